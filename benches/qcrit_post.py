@@ -1,0 +1,51 @@
+"""Critical charge from a ladder run: the 2T figure, and with --ratio the minimum 6T cell's over it."""
+import argparse
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import readout  # noqa: E402
+
+
+def two_transistor(table, vdd):
+    rows, _ = readout.latched_rows(table, vdd, strobe="xtop.strobe_b")
+    ladder = readout.ladder_cells()
+    expected = readout.checkerboard()
+    clean = sum(1 for cell in readout.mismatches(rows, expected) if cell not in ladder)
+    return readout.critical_charge(ladder, lambda cell: rows[cell[0]][cell[1]] == 1, clean)
+
+
+def six_transistor(table, vdd):
+    charges = readout.reference_charges()
+    ladder = {index: charge for index, charge in enumerate(charges)}
+    final = {index: readout.column(table, f"xref{index}.q")[-1] for index in ladder}
+    if any(vdd * 0.2 < level < vdd * 0.8 for level in final.values()):
+        raise readout.BenchError("a 6T node ends between levels")
+    return readout.critical_charge(ladder, lambda index: final[index] > vdd / 2, 0)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("raw")
+    parser.add_argument("--ratio", action="store_true")
+    options = parser.parse_args()
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        table = readout.load(folder / options.raw)
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        qcrit, disorder = two_transistor(table, vdd)
+        lines = {"qcrit_fc": qcrit * 1e15, "ladder_disorder": disorder}
+        if options.ratio:
+            reference, _ = six_transistor(table, vdd)
+            lines = {"qcrit_2t_fc": qcrit * 1e15, "qcrit_6t_fc": reference * 1e15, "qcrit_ratio": reference / qcrit}
+    except (readout.BenchError, KeyError) as error:
+        print(f"ERROR critical charge: {error}")
+        return 1
+    for name, value in lines.items():
+        print(f"{name} = {value:.5g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,175 @@
+"""Reading ngspice wrdata tables of the array benches: strobe edges, latched rows and critical-charge ladders."""
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+
+ROWS = COLUMNS = 16
+
+
+class BenchError(Exception):
+    """A table or a bracket that can't give a figure."""
+
+
+# TABLES
+def load(path):
+    """Columns of an ngspice rawfile (binary) or of a wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path} is missing")
+    if path.read_bytes()[:6] == b"Title:":
+        return load_raw(path)
+    lines = path.read_text().split("\n")
+    names = lines[0].split()
+    if not names or names[0] != "time":
+        raise BenchError(f"{path} has no header line starting with 'time'")
+    try:
+        rows = [[float(word) for word in line.split()] for line in lines[1:] if line.strip()]
+    except ValueError as error:
+        raise BenchError(f"{path}: {error}") from None
+    if len(rows) < 2 or any(len(row) != len(names) for row in rows):
+        raise BenchError(f"{path} has too few rows or rows of the wrong width")
+    data = np.array(rows)
+    if np.any(np.diff(data[:, 0]) < 0) or not np.all(np.isfinite(data)):
+        raise BenchError(f"{path}: time runs backwards or a value is not finite")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def load_raw(path):
+    """A binary rawfile of one real analysis, with names lowered and v(...) taken off."""
+    blob = path.read_bytes()
+    mark = blob.find(b"Binary:\n")
+    if mark < 0:
+        raise BenchError(f"{path} is not a binary rawfile")
+    header = blob[:mark].decode(errors="replace").split("\n")
+    try:
+        count = int(next(line for line in header if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in header if line.startswith("No. Points:")).split(":")[1])
+        start = header.index("Variables:")
+    except (StopIteration, ValueError):
+        raise BenchError(f"{path} has a broken header") from None
+    if any("complex" in line for line in header if line.startswith("Flags:")):
+        raise BenchError(f"{path} holds complex data")
+    names = []
+    for line in header[start + 1:start + 1 + count]:
+        words = line.split()
+        if len(words) < 3:
+            raise BenchError(f"{path} has a broken variable line: {line!r}")
+        names.append(re.sub(r"^v\((.*)\)$", r"\1", words[1].lower()))
+    data = np.frombuffer(blob[mark + 8:], dtype="<f8")
+    if data.size != count * points or points < 2:
+        raise BenchError(f"{path} holds {data.size} values, not {count} x {points}")
+    data = data.reshape(points, count)
+    if names[0] != "time" or np.any(np.diff(data[:, 0]) < 0) or not np.all(np.isfinite(data)):
+        raise BenchError(f"{path}: no time scale, time runs backwards or a value is not finite")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def column(table, name):
+    if name not in table:
+        raise BenchError(f"the table has no column {name}")
+    return table[name]
+
+
+# EDGES AND SAMPLES
+def rising_edges(time, value, level):
+    """Times at which value crosses level going up, interpolated."""
+    above = value >= level
+    edges = np.nonzero(~above[:-1] & above[1:])[0]
+    return [time[i] + (level - value[i]) * (time[i + 1] - time[i]) / (value[i + 1] - value[i]) for i in edges]
+
+
+def sample(time, value, at):
+    if at < time[0] or at > time[-1]:
+        raise BenchError(f"sample time {at:.4g} s is outside the run")
+    return float(np.interp(at, time, value))
+
+
+def latched_rows(table, vdd, strobe="strobe", delay=5e-9, first=0, count=ROWS):
+    """The bits that the comparators hold `delay` after each of `count` strobes, from strobe number `first` on."""
+    time = column(table, "time")
+    edges = rising_edges(time, column(table, strobe), vdd / 2)
+    if len(edges) < first + count:
+        raise BenchError(f"{len(edges)} strobes seen, {first + count} needed")
+    rows = []
+    for edge in edges[first:first + count]:
+        levels = [sample(time, column(table, f"q{index}"), edge + delay) for index in range(COLUMNS)]
+        if any(vdd * 0.2 < level < vdd * 0.8 for level in levels):
+            raise BenchError(f"a comparator output is between levels at {edge + delay:.4g} s")
+        rows.append([int(level > vdd / 2) for level in levels])
+    return rows, edges[first:first + count]
+
+
+def word(table, prefix, bits, at, vdd):
+    """An unsigned number from bit columns prefix0 (LSB) to prefix{bits-1}."""
+    total = 0
+    for bit in range(bits):
+        level = sample(column(table, "time"), column(table, f"{prefix}{bit}"), at)
+        if vdd * 0.2 < level < vdd * 0.8:
+            raise BenchError(f"{prefix}{bit} is between levels")
+        total |= (level > vdd / 2) << bit
+    return total
+
+
+# PATTERNS
+def checkerboard(invert=0):
+    return [[((row ^ column_index) & 1) ^ invert for column_index in range(COLUMNS)] for row in range(ROWS)]
+
+
+def mismatches(read, expected):
+    return [(row, col) for row in range(ROWS) for col in range(COLUMNS) if read[row][col] != expected[row][col]]
+
+
+# CRITICAL CHARGE
+def critical_charge(ladder, flipped, clean_errors):
+    """Smallest charge of a ladder that flips its cell, once the bracket is shown.
+
+    ladder maps a cell to its strike charge; flipped tells whether that cell read upset. clean_errors counts the
+    cells with no strike that read wrong. Returns the critical charge and the number of cells out of order
+    (flipped below a charge that did not flip).
+    """
+    if clean_errors:
+        raise BenchError(f"{clean_errors} cells with no strike read wrong")
+    if not ladder:
+        raise BenchError("the ladder is empty")
+    order = sorted(ladder, key=ladder.get)
+    if not flipped(order[-1]):
+        raise BenchError(f"the largest strike, {ladder[order[-1]]:.4g}, does not flip its cell")
+    if flipped(order[0]):
+        raise BenchError(f"the smallest strike, {ladder[order[0]]:.4g}, already flips its cell")
+    first = next(cell for cell in order if flipped(cell))
+    highest_kept = max(ladder[cell] for cell in order if not flipped(cell))
+    disorder = sum(1 for cell in order if flipped(cell) and ladder[cell] < highest_kept)
+    return ladder[first], disorder
+
+
+def geometric_ladder(low, high, steps):
+    ratio = (high / low) ** (1 / (steps - 1))
+    return [low * ratio ** step for step in range(steps)]
+
+
+def strike_current(charge, tau, time):
+    """Substrate pulse of charge Q and time constant tau: Q/(tau - tau/2) (exp(-t/tau) - exp(-2t/tau))."""
+    if time < 0:
+        return 0.0
+    return charge / (tau - 0.5 * tau) * (math.exp(-time / tau) - math.exp(-2 * time / tau))
+
+
+# LADDERS OF THE CRITICAL-CHARGE BENCHES
+LADDER_ROWS = 6          # the '0' cells of rows 0 to 5 take the ladder, the rest stay unstruck
+LADDER_FC = (0.1, 2.5)   # total charge 1.5 Q of the smallest and largest strike
+REFERENCE_FC = (2.0, 40.0)
+REFERENCE_STEPS = 16
+
+
+def ladder_cells(invert=0):
+    """Strike charge in coulombs for each ladder cell, spread so that neighbouring steps sit in other rows."""
+    pattern = checkerboard(invert)
+    cells = [(row, col) for row in range(LADDER_ROWS) for col in range(COLUMNS) if not pattern[row][col]]
+    charges = geometric_ladder(LADDER_FC[0] * 1e-15, LADDER_FC[1] * 1e-15, len(cells))
+    return {cell: charges[(index * 7) % len(cells)] for index, cell in enumerate(cells)}
+
+
+def reference_charges():
+    return geometric_ladder(REFERENCE_FC[0] * 1e-15, REFERENCE_FC[1] * 1e-15, REFERENCE_STEPS)

@@ -1,0 +1,51 @@
+"""Figures of the whole-macro scan from its rawfile: misreads against the expected map, upsets, address, levels."""
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import readout  # noqa: E402
+
+STRUCK = (9, 5)
+
+
+def figures(table, vdd, invert=0, struck=STRUCK):
+    rows, strobes = readout.latched_rows(table, vdd, strobe="xtop.strobe_b")
+    expected = readout.checkerboard(invert)
+    if struck is not None:
+        expected[struck[0]][struck[1]] ^= 1
+    done = readout.rising_edges(table["time"], readout.column(table, "done"), vdd / 2)
+    if not done:
+        raise readout.BenchError("DONE never rose")
+    at = done[0] + 2e-9
+    upsets = readout.word(table, "upsets", 9, at, vdd)
+    address = readout.word(table, "upset_addr", 8, at, vdd)
+    wrong = readout.mismatches(rows, expected)
+    result = {"misreads": len(wrong) + abs(upsets - (1 if struck is not None else 0)),
+              "cells_wrong": len(wrong), "upsets": upsets, "upset_row": address >> 4, "upset_column": address & 15,
+              "vref_first_strobe_v": readout.sample(table["time"], readout.column(table, "xtop.vref"), strobes[0])}
+    for row, edge in enumerate(strobes):
+        levels = [readout.sample(table["time"], readout.column(table, f"xtop.xarray.xr{row}c{col}.sn"), edge - 0.2e-9)
+                  for col in range(readout.COLUMNS)]
+        ones = [level for col, level in enumerate(levels) if expected[row][col] and (row, col) != struck]
+        zeros = [level for col, level in enumerate(levels) if not expected[row][col]]
+        result[f"row{row}_lowest_one_v"] = min(ones)
+        result[f"row{row}_highest_zero_v"] = max(zeros)
+    return result
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        table = readout.load(folder / "scan.raw")
+        values = figures(table, float(os.environ["SIGNOFF_VDD"]))
+    except (readout.BenchError, KeyError) as error:
+        print(f"ERROR scan: {error}")
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

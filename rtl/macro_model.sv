@@ -1,0 +1,238 @@
+// Behavioural model of the ketrad array, drivers, read path and comparators.
+`timescale 1ns/1ps
+
+module macro_model #(
+  parameter real PERIOD_NS  = 10.0,
+  parameter real LATCH_NS   = 3.0,   // strobe to q
+  parameter int  VREF_SETTLE = 128
+) (
+  input  logic [15:0] wsel,
+  input  logic [15:0] wdata,
+  input  logic        wen,
+  input  logic [15:0] rsel,
+  input  logic        pre_b,
+  input  logic        ren,
+  input  logic        strobe,
+  input  logic        en,
+  output logic [15:0] q
+);
+
+  localparam int NEVER = 32'h3fff_ffff;
+  localparam int MAX_SCANS = 256;
+
+  // CELL STATE
+  logic    stored [256];
+  int      retain_one [256];     // cycles of hold before a '1' reads '0'
+  int      retain_zero [256];    // cycles of hold before a '0' reads '1'
+  realtime float_start [16];     // per row, when its WWLB last rose
+
+  // LOGS
+  realtime write_end;            // last WWLB rise of any row
+  int      hold_cycles [16];     // write end to each row's strobe
+  int      float_cycles [16];    // each row's own floating time at its strobe
+  int      scan_count;
+  int      scan_holds [MAX_SCANS];
+  logic    scan_inverts [MAX_SCANS];
+  int      settle_cycles;        // en rise to the latest row-0 strobe
+  int      strobe_count;
+  int      strike_hits;
+  int      strike_misses;
+  int      order_errors;
+  int      read_errors;
+
+  realtime last_wsel_rise, last_wsel_fall, last_data_change;
+  realtime last_rsel_fall, last_ren_fall, last_pre_fall, last_strobe, en_rise;
+  int      selected_row;
+
+  // SETUP
+  task automatic clear_retention();
+    for (int i = 0; i < 256; i++) begin
+      retain_one[i]  = NEVER;
+      retain_zero[i] = NEVER;
+    end
+  endtask
+
+  task automatic set_retention(input int row, input int column, input int one_cycles, input int zero_cycles);
+    retain_one[row * 16 + column]  = one_cycles;
+    retain_zero[row * 16 + column] = zero_cycles;
+  endtask
+
+  task automatic clear_logs();
+    scan_count    = 0;
+    strobe_count  = 0;
+    strike_hits   = 0;
+    strike_misses = 0;
+    order_errors  = 0;
+    read_errors   = 0;
+    settle_cycles = -1;
+    for (int r = 0; r < 16; r++) begin
+      hold_cycles[r]  = -1;
+      float_cycles[r] = -1;
+    end
+  endtask
+
+  initial begin
+    for (int i = 0; i < 256; i++)
+      stored[i] = 1'b0;
+    for (int r = 0; r < 16; r++)
+      float_start[r] = 0.0;
+    clear_retention();
+    clear_logs();
+    write_end        = 0.0;
+    last_wsel_rise   = -1.0e9;
+    last_wsel_fall   = -1.0e9;
+    last_data_change = -1.0e9;
+    last_rsel_fall   = -1.0e9;
+    last_ren_fall    = -1.0e9;
+    last_pre_fall    = -1.0e9;
+    last_strobe      = -1.0e9;
+    en_rise          = 1.0e18;
+    selected_row     = -1;
+    q                = '0;
+  end
+
+  function automatic int cycles_between(input realtime t0, input realtime t1);
+    return $rtoi((t1 - t0) / PERIOD_NS + 0.5);
+  endfunction
+
+  function automatic logic reads_as(input int row, input int column, input realtime now);
+    int elapsed;
+    elapsed = cycles_between(float_start[row], now);
+    if (stored[row * 16 + column] && elapsed >= retain_one[row * 16 + column])
+      return 1'b0;
+    if (!stored[row * 16 + column] && elapsed >= retain_zero[row * 16 + column])
+      return 1'b1;
+    return stored[row * 16 + column];
+  endfunction
+
+  // A strike only moves a node that holds '0'.
+  task automatic strike(input int row, input int column);
+    if (reads_as(row, column, $realtime) == 1'b0) begin
+      stored[row * 16 + column] = 1'b1;
+      strike_hits++;
+    end else begin
+      strike_misses++;
+    end
+  endtask
+
+  // WRITE
+  always @(wsel or wdata or wen) begin
+    if (!$isunknown(wsel) && !$isunknown(wdata) && !$isunknown(wen))
+      for (int r = 0; r < 16; r++)
+        if (wsel[r])
+          for (int c = 0; c < 16; c++)
+            stored[r * 16 + c] = wen ? wdata[c] : 1'b0;
+  end
+
+  logic [15:0] wsel_seen = '0;
+
+  always @(wsel) begin
+    if (!$isunknown(wsel)) begin
+      for (int r = 0; r < 16; r++)
+        if (wsel_seen[r] && !wsel[r]) begin
+          float_start[r] = $realtime;
+          write_end      = $realtime;
+          last_wsel_fall = $realtime;
+        end
+
+      // wdata must have settled a cycle before any WWLB falls
+      if ((wsel & ~wsel_seen) != '0) begin
+        last_wsel_rise = $realtime;
+        if ($realtime - last_data_change < PERIOD_NS - 0.001) begin
+          order_errors++;
+          $display("MODEL write order: wsel rose %0t after a data change", $realtime - last_data_change);
+        end
+      end
+      wsel_seen = wsel;
+    end
+  end
+
+  // Data must stay put while any row is selected and for the cycle after it is released.
+  always @(wdata or wen) begin
+    if (!$isunknown(wdata) && !$isunknown(wen)) begin
+      if (wsel_seen != '0 || $realtime - last_wsel_fall < PERIOD_NS - 0.001) begin
+        order_errors++;
+        $display("MODEL write order: data moved at %0t with a row selected or just released", $realtime);
+      end
+      last_data_change = $realtime;
+    end
+  end
+
+  // READ
+  always @(rsel) begin
+    if (!$isunknown(rsel)) begin
+      if (rsel == '0) begin
+        last_rsel_fall = $realtime;
+      end else if ($onehot(rsel)) begin
+        for (int r = 0; r < 16; r++)
+          if (rsel[r])
+            selected_row = r;
+      end else begin
+        read_errors++;
+        selected_row = -1;
+        $display("MODEL read: more than one RSL low at %0t", $realtime);
+      end
+    end
+  end
+
+  always @(negedge ren) last_ren_fall = $realtime;
+  always @(negedge pre_b) last_pre_fall = $realtime;
+
+  always @(en) begin
+    if (en === 1'b1)
+      en_rise = $realtime;
+    else
+      en_rise = 1.0e18;
+  end
+
+  always @(posedge strobe) begin : compare
+    logic [15:0] row_value;
+    realtime     edge_time;
+    int          row;
+    bit          row_ok;
+
+    // Look 1 ps after the edge, because RSL and the mirror load are released by the
+    // same edge that raises the strobe and their order inside that step is not defined.
+    edge_time = $realtime;
+    #0.001;
+
+    row_ok = ($onehot(rsel) || (rsel == '0 && last_rsel_fall == edge_time)) && selected_row >= 0;
+    if (!row_ok) begin
+      read_errors++;
+      $display("MODEL read: strobe at %0t with no row selected", edge_time);
+    end
+    if (!(ren === 1'b1 || last_ren_fall == edge_time)) begin
+      read_errors++;
+      $display("MODEL read: strobe at %0t with the mirror load off", edge_time);
+    end
+    if (!(pre_b === 1'b1 && last_pre_fall > last_strobe)) begin
+      read_errors++;
+      $display("MODEL read: strobe at %0t without a precharge since the last one", edge_time);
+    end
+    if (en !== 1'b1 || edge_time - en_rise < VREF_SETTLE * PERIOD_NS - 0.001) begin
+      read_errors++;
+      $display("MODEL read: strobe at %0t before VREF settled", edge_time);
+    end
+    last_strobe = edge_time;
+    strobe_count++;
+
+    row = row_ok ? selected_row : 0;
+    for (int c = 0; c < 16; c++)
+      row_value[c] = reads_as(row, c, edge_time);
+    hold_cycles[row]  = cycles_between(write_end, edge_time);
+    float_cycles[row] = cycles_between(float_start[row], edge_time);
+
+    if (row == 0) begin
+      settle_cycles = cycles_between(en_rise, edge_time);
+      if (scan_count < MAX_SCANS) begin
+        scan_holds[scan_count]   = hold_cycles[0];
+        scan_inverts[scan_count] = stored[0];
+      end
+      scan_count++;
+    end
+
+    q <= #(LATCH_NS - 0.001) row_value;
+    selected_row = -1;
+  end
+
+endmodule

@@ -1,0 +1,349 @@
+// Scan and hold-search controller of the ketrad array.
+`timescale 1ns/1ps
+
+module scan_ctrl (
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic        start,
+  input  logic        mode,          // 0 scan, 1 hold search
+  input  logic [15:0] hold,          // hold in cycles, or the search ceiling
+  input  logic        invert,
+  input  logic [15:0] q,             // comparators of the row being read
+
+  output logic        busy,
+  output logic        done,
+  output logic [8:0]  upsets,
+  output logic [7:0]  upset_addr,    // {row, column}
+  output logic [15:0] hold_found,
+  output logic        fail_first,
+  output logic        ceiling,
+
+  output logic [15:0] wsel,
+  output logic [15:0] wdata,
+  output logic        wen,
+  output logic [15:0] rsel,
+  output logic        pre_b,
+  output logic        ren,
+  output logic        strobe,
+  output logic        en
+);
+
+  // VREF settle from the edge that raises en to the first strobe
+  localparam int SETTLE_CYCLES = 128;
+  localparam int MIN_HOLD      = 3;
+  localparam int LAST_ROW_SPAN = 45;   // row 15 is strobed 3 * 15 cycles after row 0
+
+  typedef enum logic [2:0] {
+    IDLE, SETTLE, WRITE, HOLD, READ, DECIDE, FINISH
+  } state_t;
+
+  state_t      state;
+  logic [15:0] count;          // settle, write step, hold wait, or {row, phase} while reading
+  logic [15:0] lower;          // last clean hold, or the result before FINISH
+  logic [15:0] upper;          // latched HOLD (scan, ceiling), then first failing hold
+  logic        search;
+  logic        pass;           // checkerboard polarity of the running scan
+  logic        trial_failed;
+  logic        bisect;
+  logic        found;          // a clean trial has been seen
+
+  // Row and column lines repeat in pairs, so one flop drives each half.
+  logic wsel_even, wsel_odd;
+  logic wdata_even, wdata_odd;
+
+  assign wsel  = {8{wsel_odd, wsel_even}};
+  assign wdata = {8{wdata_odd, wdata_even}};
+
+  // TRIAL HOLD
+  logic [16:0] doubled;
+  logic [16:0] middle;
+  logic [15:0] trial;
+  logic [15:0] first_hold;
+  logic [15:0] trial_clamped;
+  logic [15:0] first_clamped;
+
+  assign doubled = {lower, 1'b0};
+  assign middle  = ({1'b0, lower} + {1'b0, upper}) >> 1;
+
+  assign trial = !search ? upper
+               : bisect  ? middle[15:0]
+               : !found  ? ((upper < 16'd8) ? upper : 16'd8)
+               : (doubled > {1'b0, upper}) ? upper : doubled[15:0];
+
+  assign first_hold    = (mode && hold > 16'd8) ? 16'd8 : hold;
+  assign trial_clamped = (trial < MIN_HOLD) ? 16'(MIN_HOLD) : trial;
+  assign first_clamped = (first_hold < MIN_HOLD) ? 16'(MIN_HOLD) : first_hold;
+
+  // The write starts later for a short hold, so that the hold itself is never stretched
+  // to cover the VREF settle.
+  logic [15:0] settle_wait;
+  assign settle_wait = (first_clamped >= 16'(SETTLE_CYCLES - 12)) ? 16'd0
+                                                                  : 16'(SETTLE_CYCLES - 12) - first_clamped;
+
+  // ROW COMPARE
+  logic [3:0]  row;
+  logic [1:0]  phase;
+  logic [15:0] expected;
+  logic [15:0] mismatch;
+  logic [4:0]  mismatch_count;
+  logic [3:0]  first_column;
+  logic [9:0]  upsets_sum;
+
+  assign row   = count[5:2];
+  assign phase = count[1:0];
+
+  assign expected = (row[0] ? 16'h5555 : 16'haaaa) ^ {16{pass}};
+  assign mismatch = q ^ expected;
+
+  always_comb begin
+    mismatch_count = '0;
+    for (int c = 0; c < 16; c++)
+      mismatch_count = mismatch_count + 5'(mismatch[c]);
+  end
+
+  always_comb begin
+    first_column = '0;
+    for (int c = 15; c >= 0; c--)
+      if (mismatch[c])
+        first_column = 4'(c);
+  end
+
+  assign upsets_sum = {1'b0, upsets} + {5'd0, mismatch_count};
+
+  // SEARCH STEP
+  logic        scan_failed;
+  logic        trial_clean;
+  logic [15:0] next_lower;
+  logic [15:0] next_upper;
+  logic        narrow;
+
+  assign scan_failed = (upsets != '0);
+  assign trial_clean = !trial_failed && !scan_failed;
+
+  always_comb begin
+    next_lower = lower;
+    next_upper = upper;
+    if (trial_clean)
+      next_lower = trial;
+    else
+      next_upper = trial;
+  end
+
+  assign narrow = (next_upper - next_lower) <= 16'd1;
+
+  // MARGIN
+  // Row 15 floats H + 45 cycles, and a quarter of that is kept as margin.
+  logic [17:0] span;
+  logic [17:0] kept;
+
+  assign span = 18'(lower) + 18'(LAST_ROW_SPAN);
+  assign kept = (span + (span << 1)) >> 2;
+
+  // SEQUENCER
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state        <= IDLE;
+      count        <= '0;
+      lower        <= '0;
+      upper        <= '0;
+      search       <= 1'b0;
+      pass         <= 1'b0;
+      trial_failed <= 1'b0;
+      bisect       <= 1'b0;
+      found        <= 1'b0;
+      busy         <= 1'b0;
+      done         <= 1'b0;
+      upsets       <= '0;
+      upset_addr   <= '0;
+      hold_found   <= '0;
+      fail_first   <= 1'b0;
+      ceiling      <= 1'b0;
+      wsel_even    <= 1'b0;
+      wsel_odd     <= 1'b0;
+      wdata_even   <= 1'b0;
+      wdata_odd    <= 1'b0;
+      wen          <= 1'b0;
+      rsel         <= '0;
+      pre_b        <= 1'b1;
+      ren          <= 1'b0;
+      strobe       <= 1'b0;
+      en           <= 1'b0;
+    end else begin
+      case (state)
+
+        IDLE: begin
+          if (start) begin
+            busy         <= 1'b1;
+            done         <= 1'b0;
+            en           <= 1'b1;
+            upsets       <= '0;
+            upset_addr   <= '0;
+            hold_found   <= '0;
+            fail_first   <= 1'b0;
+            ceiling      <= 1'b0;
+            search       <= mode;
+            pass         <= mode ? 1'b0 : invert;
+            upper        <= hold;
+            lower        <= '0;
+            found        <= 1'b0;
+            bisect       <= 1'b0;
+            trial_failed <= 1'b0;
+            count        <= settle_wait;
+            state        <= SETTLE;
+          end
+        end
+
+        // Every '0' must be reached from VDD, so the first step writes '1' everywhere.
+        // wdata settles a cycle before wsel rises, and wsel drops a cycle before
+        // wdata or wen moves, so driver skew cannot miswrite a cell.
+        SETTLE: begin
+          if (count == '0) begin
+            wen        <= 1'b1;
+            wdata_even <= 1'b1;
+            wdata_odd  <= 1'b1;
+            upsets     <= '0;
+            upset_addr <= '0;
+            count      <= 16'd1;
+            state      <= WRITE;
+          end else begin
+            count <= count - 16'd1;
+          end
+        end
+
+        WRITE: begin
+          count <= count + 16'd1;
+          case (count[3:0])
+            4'd1, 4'd5: begin
+              wsel_even <= 1'b1;
+              wsel_odd  <= 1'b1;
+            end
+            4'd3, 4'd7: begin
+              wsel_even <= 1'b0;
+              wsel_odd  <= 1'b0;
+            end
+            4'd4: begin
+              wdata_even <= pass;
+              wdata_odd  <= !pass;
+            end
+            4'd8: begin
+              wdata_even <= !pass;
+              wdata_odd  <= pass;
+            end
+            4'd9: wsel_odd <= 1'b1;
+            4'd11: begin
+              // Write end. Row 0's strobe follows after exactly the trial hold.
+              wsel_odd <= 1'b0;
+              count    <= trial_clamped - 16'(MIN_HOLD);
+              state    <= HOLD;
+            end
+            default: ;
+          endcase
+        end
+
+        HOLD: begin
+          wen        <= 1'b0;
+          wdata_even <= 1'b0;
+          wdata_odd  <= 1'b0;
+          if (count == '0) begin
+            pre_b <= 1'b0;
+            count <= 16'd1;
+            state <= READ;
+          end else begin
+            count <= count - 16'd1;
+          end
+        end
+
+        // Three cycles a row: precharge, select, strobe. RSL is released at the strobe
+        // to bound the current of unselected '1' cells on a low bitline.
+        READ: begin
+          case (phase)
+            2'd1: begin
+              pre_b     <= 1'b1;
+              rsel      <= 16'd1 << row;
+              ren       <= 1'b1;
+              count[1:0] <= 2'd2;
+            end
+            2'd2: begin
+              strobe     <= 1'b1;
+              rsel       <= '0;
+              ren        <= 1'b0;
+              count[1:0] <= 2'd0;
+            end
+            default: begin
+              strobe <= 1'b0;
+              upsets <= (upsets_sum > 10'd511) ? 9'd511 : upsets_sum[8:0];
+              if (upsets == '0 && mismatch != '0)
+                upset_addr <= {row, first_column};
+              if (row == 4'd15) begin
+                if (search) begin
+                  state <= DECIDE;
+                end else begin
+                  busy  <= 1'b0;
+                  done  <= 1'b1;
+                  en    <= 1'b0;
+                  state <= IDLE;
+                end
+              end else begin
+                pre_b <= 1'b0;
+                count <= {10'd0, row + 4'd1, 2'd1};
+              end
+            end
+          endcase
+        end
+
+        DECIDE: begin
+          count <= '0;
+          state <= SETTLE;
+          if (!pass) begin
+            trial_failed <= scan_failed;
+            pass         <= 1'b1;
+          end else begin
+            pass         <= 1'b0;
+            trial_failed <= 1'b0;
+            if (!bisect) begin
+              if (trial_clean && trial >= upper) begin
+                ceiling <= 1'b1;
+                lower   <= trial;
+                state   <= FINISH;
+              end else if (trial_clean) begin
+                lower <= trial;
+                found <= 1'b1;
+              end else if (!found) begin
+                fail_first <= 1'b1;
+                lower      <= '0;
+                state      <= FINISH;
+              end else begin
+                upper  <= trial;
+                bisect <= 1'b1;
+                if (trial - lower <= 16'd1)
+                  state <= FINISH;
+              end
+            end else begin
+              lower <= next_lower;
+              upper <= next_upper;
+              if (narrow)
+                state <= FINISH;
+            end
+          end
+        end
+
+        FINISH: begin
+          if (kept > 18'(LAST_ROW_SPAN) && !fail_first) begin
+            hold_found <= 16'(kept - 18'(LAST_ROW_SPAN));
+          end else begin
+            hold_found <= '0;
+            fail_first <= 1'b1;
+          end
+          busy  <= 1'b0;
+          done  <= 1'b1;
+          en    <= 1'b0;
+          state <= IDLE;
+        end
+
+        default: state <= IDLE;
+
+      endcase
+    end
+  end
+
+endmodule

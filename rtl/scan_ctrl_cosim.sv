@@ -1,0 +1,73 @@
+// scan_ctrl flattened to one input and one output vector for ngspice d_cosim.
+`timescale 1ns/1ps
+
+// The Icarus shim of d_cosim carries at most 32 bits a port and lists each port from its
+// left index, so the vectors are cut into ascending pieces. A-device node k is then din[k]
+// or dout[k].
+module scan_ctrl_cosim (
+  input  logic [0:31]  din_0,
+  input  logic [32:36] din_1,
+  output logic [0:31]  dout_0,
+  output logic [32:63] dout_1,
+  output logic [64:89] dout_2
+);
+
+  logic [36:0] din;
+  logic [89:0] dout;
+
+  always_comb begin
+    for (int k = 0; k < 32; k++)
+      din[k] = din_0[k];
+    for (int k = 32; k < 37; k++)
+      din[k] = din_1[k];
+    for (int k = 0; k < 32; k++)
+      dout_0[k] = dout[k];
+    for (int k = 32; k < 64; k++)
+      dout_1[k] = dout[k];
+    for (int k = 64; k < 90; k++)
+      dout_2[k] = dout[k];
+  end
+
+  // INPUT VECTOR
+  logic        clk, rst_n, start, mode, invert;
+  logic [15:0] hold, q;
+
+  assign clk    = din[0];
+  assign rst_n  = din[1];
+  assign start  = din[2];
+  assign mode   = din[3];
+  assign invert = din[4];
+  assign hold   = din[20:5];
+  assign q      = din[36:21];
+
+  // OUTPUT VECTOR
+  logic        busy, done, fail_first, ceiling;
+  logic [8:0]  upsets;
+  logic [7:0]  upset_addr;
+  logic [15:0] hold_found;
+  logic [15:0] wsel, wdata, rsel;
+  logic        wen, pre_b, ren, strobe, en;
+
+  assign dout[0]     = busy;
+  assign dout[1]     = done;
+  assign dout[10:2]  = upsets;
+  assign dout[18:11] = upset_addr;
+  assign dout[34:19] = hold_found;
+  assign dout[35]    = fail_first;
+  assign dout[36]    = ceiling;
+  assign dout[52:37] = wsel;
+  assign dout[68:53] = wdata;
+  assign dout[69]    = wen;
+  assign dout[85:70] = rsel;
+  assign dout[86]    = pre_b;
+  assign dout[87]    = ren;
+  assign dout[88]    = strobe;
+  assign dout[89]    = en;
+
+  scan_ctrl controller (
+    .clk, .rst_n, .start, .mode, .hold, .invert, .q,
+    .busy, .done, .upsets, .upset_addr, .hold_found, .fail_first, .ceiling,
+    .wsel, .wdata, .wen, .rsel, .pre_b, .ren, .strobe, .en
+  );
+
+endmodule

@@ -1,0 +1,115 @@
+import numpy as np
+import pytest
+
+import power_post
+import qcrit_post
+import readout
+import scan_post
+from test_readout import VDD, strobed_table
+
+
+def with_results(table, upsets, address, done_at):
+    time = table["time"]
+    for bit in range(9):
+        table[f"upsets{bit}"] = np.where(time >= done_at, VDD * ((upsets >> bit) & 1), 0.0)
+    for bit in range(8):
+        table[f"upset_addr{bit}"] = np.where(time >= done_at, VDD * ((address >> bit) & 1), 0.0)
+    table["done"] = np.where(time >= done_at, VDD, 0.0)
+    table["xtop.vref"] = np.full_like(time, 0.9)
+    for row in range(16):
+        for col in range(16):
+            table[f"xtop.xarray.xr{row}c{col}.sn"] = np.full_like(time, 1.1 if (row ^ col) & 1 else 0.5)
+    return table
+
+
+def scan_table(rows, upsets, address):
+    table = strobed_table(rows)
+    return with_results(table, upsets, address, table["time"][-1] - 5e-9)
+
+
+def struck_map():
+    rows = readout.checkerboard()
+    rows[9][5] = 1
+    return rows
+
+
+def test_scan_with_the_strike_reported_is_clean():
+    values = scan_post.figures(scan_table(struck_map(), 1, 0x95), VDD)
+    assert values["misreads"] == 0
+    assert (values["upset_row"], values["upset_column"]) == (9, 5)
+    assert values["row0_lowest_one_v"] == pytest.approx(1.1) and values["row0_highest_zero_v"] == pytest.approx(0.5)
+
+
+def test_scan_counts_missed_strike_and_wrong_count():
+    assert scan_post.figures(scan_table(readout.checkerboard(), 0, 0), VDD)["misreads"] == 2
+    assert scan_post.figures(scan_table(struck_map(), 2, 0x95), VDD)["misreads"] == 1
+    flipped = struck_map()
+    flipped[3][4] ^= 1
+    assert scan_post.figures(scan_table(flipped, 2, 0x34), VDD)["misreads"] == 2
+
+
+def test_scan_without_done_fails():
+    table = scan_table(struck_map(), 1, 0x95)
+    table["done"] = table["done"] * 0
+    with pytest.raises(readout.BenchError):
+        scan_post.figures(table, VDD)
+
+
+def ladder_rows(threshold):
+    rows = readout.checkerboard()
+    for (row, col), charge in readout.ladder_cells().items():
+        rows[row][col] = int(charge >= threshold)
+    return rows
+
+
+def test_qcrit_finds_the_first_flipping_step():
+    charges = sorted(readout.ladder_cells().values())
+    table = strobed_table(ladder_rows(charges[20]))
+    qcrit, disorder = qcrit_post.two_transistor(table, VDD)
+    assert qcrit == pytest.approx(charges[20]) and disorder == 0
+
+
+def test_qcrit_refuses_a_cell_that_reads_one_with_no_strike():
+    rows = ladder_rows(1e-15)
+    rows[10][0] = 1
+    with pytest.raises(readout.BenchError):
+        qcrit_post.two_transistor(strobed_table(rows), VDD)
+
+
+def test_reference_ladder_and_ratio_direction():
+    time = np.array([0, 1e-9])
+    charges = readout.reference_charges()
+    table = {"time": time}
+    for index, charge in enumerate(charges):
+        table[f"xref{index}.q"] = np.array([0, VDD if charge >= charges[9] else 0])
+    reference, _ = qcrit_post.six_transistor(table, VDD)
+    assert reference == pytest.approx(charges[9])
+    table["xref3.q"] = np.array([0, VDD / 2])
+    with pytest.raises(readout.BenchError):
+        qcrit_post.six_transistor(table, VDD)
+
+
+def power_table(scan_current, idle_current, done_at=1e-6, end=2e-6):
+    time = np.linspace(0, end, 20001)
+    current = np.where((time >= 50e-9) & (time <= done_at), scan_current, idle_current)
+    return {"time": time, "i(vsupply)": -current, "done": np.where(time >= done_at, VDD, 0.0)}
+
+
+def test_power_average_known_answer():
+    values = power_post.figures(power_table(100e-6, 2e-6), VDD, start=50e-9)
+    scan_time = 1e-6 + 50e-9 - 50e-9
+    expected = (100e-6 * (1e-6 - 50e-9) + 2e-6 * (50e-9 + 100e-6 - scan_time)) / 100e-6
+    assert values["i_analog_ua"] == pytest.approx(expected * 1e6, rel=0.01)
+    assert values["i_idle_ua"] == pytest.approx(2.0, rel=0.01)
+    assert values["i_avg_ua"] == pytest.approx(values["i_analog_ua"] + 1.0)
+
+
+def test_power_refuses_unsettled_idle_and_missing_done():
+    table = power_table(100e-6, 2e-6)
+    table["i(vsupply)"] = table["i(vsupply)"] * np.where(table["time"] > 1.9e-6, 1.5, 1.0)
+    with pytest.raises(readout.BenchError):
+        power_post.figures(table, VDD, start=50e-9)
+    table = power_table(100e-6, 2e-6)
+    table["done"] = table["done"] * 0
+    with pytest.raises(readout.BenchError):
+        power_post.figures(table, VDD, start=50e-9)

@@ -1,0 +1,7 @@
+# Controller clock in d_cosim
+
+The first whole-macro scan at tt strobed row 0 at 1166 ns, 111 cycles after the wake edge where the controller counts 128, and its strobes came 20 and 30 ns apart. The same RTL in Icarus alone strobed at 1335 ns. In a deck with the controller alone the error changed with the transient step: 0.1 ns and 0.25 ns gave the right times, 0.2 ns and 0.5 ns did not.
+
+Cause: the clock came from an analog PULSE source through an adc_bridge. When ngspice rejects a time step it backs up, and the XSPICE bridges back up with it, but Icarus behind d_cosim cannot. A clock edge inside a rejected step was then seen twice.
+
+Fix: the controller's clock is made in the event domain by a d_osc at 100 MHz, so no analog step decides where its edges fall. With it the deck with the controller alone gave the same strobe times at steps of 0.1, 0.2, 0.5 and 1 ns. Comparator outputs still cross into the controller through adc_bridges, and they are sampled a full cycle after they settle.
