@@ -10,7 +10,8 @@ ketrad hold search: the controller's own search on the whole macro, ceiling 64 c
 .options method=gear reltol=1e-4 interp
 .control
 set num_threads=1
-tran 0.5n 14u
+tran 0.5n 14u uic
 write holdsearch.raw
+rusage time
 .endc
 .end

@@ -1,8 +1,8 @@
 read path offset: storage-node trip of one cell through bitline, mirror load and comparator
 
 .param t0=10n
-.param v0=0.9
-.param dv=2m
+.param v0=0.5
+.param dv=4m
 .param nstep=200
 
 * SUPPLY AND BIAS
@@ -96,5 +96,6 @@ else
     echo "t_strobe_q_ns = $&t_q_ns"
   end
 end
+rusage time
 .endc
 .end

@@ -3,11 +3,12 @@ ketrad average supply current: one whole-macro scan and the idle macro after it
 
 .param mode=0 invert=0 hold=10 t_reset=20n t_start=50n
 
-.save i(vsupply) v(done) v(busy)
+.save i(vmeter) v(done) v(busy)
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-tran 0.1n 2.4u
+tran 0.5n 2.4u uic
 write power.raw
+rusage time
 .endc
 .end

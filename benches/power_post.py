@@ -23,7 +23,7 @@ def charge(time, current, start, stop):
 
 def figures(table, vdd, start, period=PERIOD):
     time = readout.column(table, "time")
-    current = -readout.column(table, "i(vsupply)")
+    current = readout.column(table, "i(vmeter)")
     done = readout.rising_edges(time, readout.column(table, "done"), vdd / 2)
     if not done:
         raise readout.BenchError("DONE never rose")

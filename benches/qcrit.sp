@@ -10,7 +10,8 @@ ketrad critical charge of a '0' cell 100 ns after write, one ladder of strikes t
 .options method=gear reltol=1e-4 interp
 .control
 set num_threads=1
-tran 0.5n 1.95u
+tran 0.5n 1.95u uic
 write qcrit.raw
+rusage time
 .endc
 .end

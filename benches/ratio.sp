@@ -11,7 +11,8 @@ ketrad critical charge of the 2T cell against the minimum 6T cell, same strike
 .options method=gear reltol=1e-4 interp
 .control
 set num_threads=1
-tran 0.5n 1.95u
+tran 0.5n 1.95u uic
 write ratio.raw
+rusage time
 .endc
 .end

@@ -4,7 +4,7 @@ ketrad read time: far row 15, every neighbour in its column holding the other va
 .include $ROOT/circuits/ketrad.spice
 
 * SUPPLY, MASTER CURRENT AND REFERENCE
-Vsupply vsupply 0 {vdd}
+Vsupply vsupply 0 PWL(0 0 10n {vdd})
 Rsupply vsupply vdd 1
 Cboard vdd 0 100n
 Ibias vdd ibias_src 1u
@@ -15,19 +15,21 @@ Rref_host vref_host vref_in 10k
 
 * CONTROLS
 * Every '1' is written first, then rows 0 to 14 take the inverse of row 15, then row 15 its own pattern.
-* Row 15 is read 100 ns after its write: precharge 220 ns, RSL low 230 ns, strobe with RSL released 240 ns.
-.param tr=100p
-Vwsel_rest wsel_rest 0 PWL(0 0 20n 0 {20n+tr} {vdd} 40n {vdd} {40n+tr} 0 60n 0 {60n+tr} {vdd} 80n {vdd} {80n+tr} 0)
-Vwsel_far wsel_far 0 PWL(0 0 20n 0 {20n+tr} {vdd} 40n {vdd} {40n+tr} 0 60n 0 {60n+tr} {vdd} 80n {vdd} {80n+tr} 0 100n 0 {100n+tr} {vdd} 120n {vdd} {120n+tr} 0)
+* The run starts from power-up with every node at 0 V, and the VREF buffer is enabled throughout; controls start
+* at t0, once VREF has settled. Row 15 is read 100 ns after its write: precharge t0 + 220 ns, RSL low t0 + 230 ns,
+* strobe with RSL released t0 + 240 ns.
+.param tr=100p t0=1.4u  ; the measures below are written for t0 = 1.4 us
+Vwsel_rest wsel_rest 0 PWL(0 0 {t0+20n} 0 {t0+20n+tr} {vdd} {t0+40n} {vdd} {t0+40n+tr} 0 {t0+60n} 0 {t0+60n+tr} {vdd} {t0+80n} {vdd} {t0+80n+tr} 0)
+Vwsel_far wsel_far 0 PWL(0 0 {t0+20n} 0 {t0+20n+tr} {vdd} {t0+40n} {vdd} {t0+40n+tr} 0 {t0+60n} 0 {t0+60n+tr} {vdd} {t0+80n} {vdd} {t0+80n+tr} 0 {t0+100n} 0 {t0+100n+tr} {vdd} {t0+120n} {vdd} {t0+120n+tr} 0)
 * wdata_one columns read '1' in row 15 and '0' elsewhere; wdata_zero columns the other way round
-Vwdata_one wdata_one 0 PWL(0 0 10n 0 {10n+tr} {vdd} 50n {vdd} {50n+tr} 0 90n 0 {90n+tr} {vdd} 130n {vdd} {130n+tr} 0)
-Vwdata_zero wdata_zero 0 PWL(0 0 10n 0 {10n+tr} {vdd} 90n {vdd} {90n+tr} 0)
-Vwen wen_src 0 PWL(0 0 10n 0 {10n+tr} {vdd} 130n {vdd} {130n+tr} 0)
-Vrsel_far rsel_far 0 PWL(0 0 230n 0 {230n+tr} {vdd} 240n {vdd} {240n+tr} 0)
-Vpre pre_src 0 PWL(0 {vdd} 220n {vdd} {220n+tr} 0 230n 0 {230n+tr} {vdd})
-Vren ren_src 0 PWL(0 0 230n 0 {230n+tr} {vdd} 240n {vdd} {240n+tr} 0)
-* A first strobe on the precharged bitlines clears every latch, so the timed strobe sees q rise.
-Vstrobe strobe_src 0 PWL(0 0 200n 0 {200n+tr} {vdd} 210n {vdd} {210n+tr} 0 240n 0 {240n+tr} {vdd} 250n {vdd} {250n+tr} 0)
+Vwdata_one wdata_one 0 PWL(0 0 {t0+10n} 0 {t0+10n+tr} {vdd} {t0+50n} {vdd} {t0+50n+tr} 0 {t0+90n} 0 {t0+90n+tr} {vdd} {t0+130n} {vdd} {t0+130n+tr} 0)
+Vwdata_zero wdata_zero 0 PWL(0 0 {t0+10n} 0 {t0+10n+tr} {vdd} {t0+90n} {vdd} {t0+90n+tr} 0)
+Vwen wen_src 0 PWL(0 0 {t0+10n} 0 {t0+10n+tr} {vdd} {t0+130n} {vdd} {t0+130n+tr} 0)
+Vrsel_far rsel_far 0 PWL(0 0 {t0+230n} 0 {t0+230n+tr} {vdd} {t0+240n} {vdd} {t0+240n+tr} 0)
+Vpre pre_src 0 PWL(0 {vdd} {t0+190n} {vdd} {t0+190n+tr} 0 {t0+198n} 0 {t0+198n+tr} {vdd} {t0+220n} {vdd} {t0+220n+tr} 0 {t0+230n} 0 {t0+230n+tr} {vdd})
+Vren ren_src 0 PWL(0 0 {t0+230n} 0 {t0+230n+tr} {vdd} {t0+240n} {vdd} {t0+240n+tr} 0)
+* A first strobe on bitlines precharged at 190 ns clears every latch, so the timed strobe sees q rise.
+Vstrobe strobe_src 0 PWL(0 0 {t0+200n} 0 {t0+200n+tr} {vdd} {t0+210n} {vdd} {t0+210n+tr} 0 {t0+240n} 0 {t0+240n+tr} {vdd} {t0+250n} {vdd} {t0+250n+tr} 0)
 Ven en_src 0 {vdd}
 * 200 ohm of driver and routing on every control
 Rwsel0 wsel_rest wsel0 200
@@ -107,25 +109,25 @@ Cq15 q15 0 5f
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-tran 0.1n 260n
-meas tran t_rsl when v(xtop.rsl15)={vdd/2} fall=1 from=225n
-meas tran t_strobe when v(xtop.strobe_b)={vdd/2} rise=1 from=235n
-meas tran t_cross0 when v(xtop.rbl0)=v(xtop.vref) fall=1 from=225n
-meas tran t_q0 when v(q0)={vdd/2} rise=1 from=235n
-meas tran t_cross2 when v(xtop.rbl2)=v(xtop.vref) fall=1 from=225n
-meas tran t_q2 when v(q2)={vdd/2} rise=1 from=235n
-meas tran t_cross4 when v(xtop.rbl4)=v(xtop.vref) fall=1 from=225n
-meas tran t_q4 when v(q4)={vdd/2} rise=1 from=235n
-meas tran t_cross6 when v(xtop.rbl6)=v(xtop.vref) fall=1 from=225n
-meas tran t_q6 when v(q6)={vdd/2} rise=1 from=235n
-meas tran t_cross8 when v(xtop.rbl8)=v(xtop.vref) fall=1 from=225n
-meas tran t_q8 when v(q8)={vdd/2} rise=1 from=235n
-meas tran t_cross10 when v(xtop.rbl10)=v(xtop.vref) fall=1 from=225n
-meas tran t_q10 when v(q10)={vdd/2} rise=1 from=235n
-meas tran t_cross12 when v(xtop.rbl12)=v(xtop.vref) fall=1 from=225n
-meas tran t_q12 when v(q12)={vdd/2} rise=1 from=235n
-meas tran t_cross14 when v(xtop.rbl14)=v(xtop.vref) fall=1 from=225n
-meas tran t_q14 when v(q14)={vdd/2} rise=1 from=235n
+tran 0.1n 1660n uic
+meas tran t_rsl when v(xtop.rsl15)={vdd/2} fall=1 from=1625n
+meas tran t_strobe when v(xtop.strobe_b)={vdd/2} rise=1 from=1635n
+meas tran t_cross0 when v(xtop.rbl0)=v(xtop.vref) fall=1 from=1625n
+meas tran t_q0 when v(q0)={vdd/2} rise=1 from=1635n
+meas tran t_cross2 when v(xtop.rbl2)=v(xtop.vref) fall=1 from=1625n
+meas tran t_q2 when v(q2)={vdd/2} rise=1 from=1635n
+meas tran t_cross4 when v(xtop.rbl4)=v(xtop.vref) fall=1 from=1625n
+meas tran t_q4 when v(q4)={vdd/2} rise=1 from=1635n
+meas tran t_cross6 when v(xtop.rbl6)=v(xtop.vref) fall=1 from=1625n
+meas tran t_q6 when v(q6)={vdd/2} rise=1 from=1635n
+meas tran t_cross8 when v(xtop.rbl8)=v(xtop.vref) fall=1 from=1625n
+meas tran t_q8 when v(q8)={vdd/2} rise=1 from=1635n
+meas tran t_cross10 when v(xtop.rbl10)=v(xtop.vref) fall=1 from=1625n
+meas tran t_q10 when v(q10)={vdd/2} rise=1 from=1635n
+meas tran t_cross12 when v(xtop.rbl12)=v(xtop.vref) fall=1 from=1625n
+meas tran t_q12 when v(q12)={vdd/2} rise=1 from=1635n
+meas tran t_cross14 when v(xtop.rbl14)=v(xtop.vref) fall=1 from=1625n
+meas tran t_q14 when v(q14)={vdd/2} rise=1 from=1635n
 let cross_max = t_cross0
 if t_cross2 > cross_max
   let cross_max = t_cross2
@@ -170,99 +172,101 @@ end
 if t_q14 > q_max
   let q_max = t_q14
 end
-meas tran zero_rbl_min min v(xtop.rbl1) from=231n to=240n
-meas tran zero_rbl3 min v(xtop.rbl3) from=231n to=240n
+meas tran zero_rbl_min min v(xtop.rbl1) from=1631n to=1640n
+meas tran zero_rbl3 min v(xtop.rbl3) from=1631n to=1640n
 if zero_rbl3 < zero_rbl_min
   let zero_rbl_min = zero_rbl3
 end
-meas tran zero_rbl5 min v(xtop.rbl5) from=231n to=240n
+meas tran zero_rbl5 min v(xtop.rbl5) from=1631n to=1640n
 if zero_rbl5 < zero_rbl_min
   let zero_rbl_min = zero_rbl5
 end
-meas tran zero_rbl7 min v(xtop.rbl7) from=231n to=240n
+meas tran zero_rbl7 min v(xtop.rbl7) from=1631n to=1640n
 if zero_rbl7 < zero_rbl_min
   let zero_rbl_min = zero_rbl7
 end
-meas tran zero_rbl9 min v(xtop.rbl9) from=231n to=240n
+meas tran zero_rbl9 min v(xtop.rbl9) from=1631n to=1640n
 if zero_rbl9 < zero_rbl_min
   let zero_rbl_min = zero_rbl9
 end
-meas tran zero_rbl11 min v(xtop.rbl11) from=231n to=240n
+meas tran zero_rbl11 min v(xtop.rbl11) from=1631n to=1640n
 if zero_rbl11 < zero_rbl_min
   let zero_rbl_min = zero_rbl11
 end
-meas tran zero_rbl13 min v(xtop.rbl13) from=231n to=240n
+meas tran zero_rbl13 min v(xtop.rbl13) from=1631n to=1640n
 if zero_rbl13 < zero_rbl_min
   let zero_rbl_min = zero_rbl13
 end
-meas tran zero_rbl15 min v(xtop.rbl15) from=231n to=240n
+meas tran zero_rbl15 min v(xtop.rbl15) from=1631n to=1640n
 if zero_rbl15 < zero_rbl_min
   let zero_rbl_min = zero_rbl15
 end
-meas tran vref_at_strobe find v(xtop.vref) at=239.9n
-meas tran vref_dip min v(xtop.vref) from=240n to=250n
-meas tran vref_back find v(xtop.vref) at=259.9n
-meas tran one_sn_read find v(xtop.xarray.xr15c0.sn) at=239n
-meas tran one_sn_hold find v(xtop.xarray.xr15c0.sn) at=229n
-meas tran q_one_min min v(q0) from=248n to=259n
-meas tran q_zero_max max v(q1) from=248n to=259n
-meas tran q_2 min v(q2) from=248n to=259n
+meas tran vref_at_strobe find v(xtop.vref) at=1639.9n
+meas tran vref_dip min v(xtop.vref) from=1640n to=1650n
+meas tran vref_back find v(xtop.vref) at=1659.9n
+meas tran one_sn_read find v(xtop.xarray.xr15c0.sn) at=1639n
+meas tran one_sn_hold find v(xtop.xarray.xr15c0.sn) at=1629n
+meas tran q_one_min min v(q0) from=1648n to=1659n
+meas tran q_zero_max max v(q1) from=1648n to=1659n
+meas tran q_2 min v(q2) from=1648n to=1659n
 if q_2 < q_one_min
   let q_one_min = q_2
 end
-meas tran q_3 max v(q3) from=248n to=259n
+meas tran q_3 max v(q3) from=1648n to=1659n
 if q_3 > q_zero_max
   let q_zero_max = q_3
 end
-meas tran q_4 min v(q4) from=248n to=259n
+meas tran q_4 min v(q4) from=1648n to=1659n
 if q_4 < q_one_min
   let q_one_min = q_4
 end
-meas tran q_5 max v(q5) from=248n to=259n
+meas tran q_5 max v(q5) from=1648n to=1659n
 if q_5 > q_zero_max
   let q_zero_max = q_5
 end
-meas tran q_6 min v(q6) from=248n to=259n
+meas tran q_6 min v(q6) from=1648n to=1659n
 if q_6 < q_one_min
   let q_one_min = q_6
 end
-meas tran q_7 max v(q7) from=248n to=259n
+meas tran q_7 max v(q7) from=1648n to=1659n
 if q_7 > q_zero_max
   let q_zero_max = q_7
 end
-meas tran q_8 min v(q8) from=248n to=259n
+meas tran q_8 min v(q8) from=1648n to=1659n
 if q_8 < q_one_min
   let q_one_min = q_8
 end
-meas tran q_9 max v(q9) from=248n to=259n
+meas tran q_9 max v(q9) from=1648n to=1659n
 if q_9 > q_zero_max
   let q_zero_max = q_9
 end
-meas tran q_10 min v(q10) from=248n to=259n
+meas tran q_10 min v(q10) from=1648n to=1659n
 if q_10 < q_one_min
   let q_one_min = q_10
 end
-meas tran q_11 max v(q11) from=248n to=259n
+meas tran q_11 max v(q11) from=1648n to=1659n
 if q_11 > q_zero_max
   let q_zero_max = q_11
 end
-meas tran q_12 min v(q12) from=248n to=259n
+meas tran q_12 min v(q12) from=1648n to=1659n
 if q_12 < q_one_min
   let q_one_min = q_12
 end
-meas tran q_13 max v(q13) from=248n to=259n
+meas tran q_13 max v(q13) from=1648n to=1659n
 if q_13 > q_zero_max
   let q_zero_max = q_13
 end
-meas tran q_14 min v(q14) from=248n to=259n
+meas tran q_14 min v(q14) from=1648n to=1659n
 if q_14 < q_one_min
   let q_one_min = q_14
 end
-meas tran q_15 max v(q15) from=248n to=259n
+meas tran q_15 max v(q15) from=1648n to=1659n
 if q_15 > q_zero_max
   let q_zero_max = q_15
 end
-if q_one_min < {vdd/2} | q_zero_max > {vdd/2}
+meas tran supply find v(vdd) at=1401n
+let half = supply/2
+if q_one_min < half | q_zero_max > half
   echo "ERROR read: row 15 read wrong"
 else
   let t_select_ns = (cross_max - t_rsl) * 1e9
@@ -280,5 +284,6 @@ else
   echo "one_sn_hold_v = $&one_sn_hold"
   echo "one_sn_read_v = $&one_sn_read"
 end
+rusage time
 .endc
 .end

@@ -15,7 +15,8 @@ Bdrain vdd xtop.xarray.xr9c5.sn I=(0.5*q_strike/(0.5*tau_strike))*(exp(-max(time
 .options method=gear reltol=1e-4 interp
 .control
 set num_threads=1
-tran 0.5n 1.95u
+tran 0.5n 1.95u uic
 write scan.raw
+rusage time
 .endc
 .end

@@ -74,5 +74,6 @@ else
   echo "dc_gain_db = $&dc_gain"
   echo "offset_mv = $offset_text"
 end
+rusage time
 .endc
 .end

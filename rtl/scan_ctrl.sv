@@ -1,5 +1,5 @@
 // Scan and hold-search controller of the ketrad array.
-`timescale 1ns/1ps
+`timescale 1ns/1ns
 
 module scan_ctrl (
   input  logic        clk,

@@ -1,5 +1,5 @@
 // scan_ctrl flattened to one input and one output vector for ngspice d_cosim.
-`timescale 1ns/1ps
+`timescale 1ns/1ns
 
 // The Icarus shim of d_cosim carries at most 32 bits a port and lists each port from its
 // left index, so the vectors are cut into ascending pieces. A-device node k is then din[k]

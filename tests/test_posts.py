@@ -92,7 +92,7 @@ def test_reference_ladder_and_ratio_direction():
 def power_table(scan_current, idle_current, done_at=1e-6, end=2e-6):
     time = np.linspace(0, end, 20001)
     current = np.where((time >= 50e-9) & (time <= done_at), scan_current, idle_current)
-    return {"time": time, "i(vsupply)": -current, "done": np.where(time >= done_at, VDD, 0.0)}
+    return {"time": time, "i(vmeter)": current, "done": np.where(time >= done_at, VDD, 0.0)}
 
 
 def test_power_average_known_answer():
@@ -106,7 +106,7 @@ def test_power_average_known_answer():
 
 def test_power_refuses_unsettled_idle_and_missing_done():
     table = power_table(100e-6, 2e-6)
-    table["i(vsupply)"] = table["i(vsupply)"] * np.where(table["time"] > 1.9e-6, 1.5, 1.0)
+    table["i(vmeter)"] = table["i(vmeter)"] * np.where(table["time"] > 1.9e-6, 1.5, 1.0)
     with pytest.raises(readout.BenchError):
         power_post.figures(table, VDD, start=50e-9)
     table = power_table(100e-6, 2e-6)

@@ -25,7 +25,6 @@ MR's gate charge couples SN to RSL through more than its source overlap. As RSL 
 
 ## Fix
 
-This belongs to the cell and the read scheme, not to the read path. Options that we see:
-- Release less of the gate coupling, for example by holding unselected RSL lower so the selected RSL swings less.
-- Raise the trip current sensitivity instead, with a smaller load current or a later strobe, which lowers the read-time SN needed by about 85 mV per decade of current.
-- Add a small MIM capacitor from SN to VSS to dilute the coupling, at the cost of critical charge.
+We dilute the coupling with a fixed capacitance on SN. Each cell gets the kit's smallest MIM (1.14 um by 1.14 um, 1.95 fF) from SN to VSS, stacked over the cell between Metal5 and TopMetal1, so the cell keeps its two transistors and its footprint. The pre-read trip then moved from 1156 mV to 755 mV at tt and from 1204 mV to 819 mV at ss_cold (offset bench with a 0.5 to 1.3 V staircase of 4 mV steps, one nominal run each). A 1.6 um MIM gave 655 mV and 738 mV, which left too little distance from the '0' level of about 0.45 V, so we kept the smallest one.
+
+The larger C_SN raises the critical charge, which the 2 fC row and the 6T ratio leave room for. The other options were weaker: a smaller load current or a later strobe moves the trip by only tens of millivolts per decade, and a lower idle RSL lets unselected '1' cells conduct into the bitline.

@@ -1,0 +1,113 @@
+# ketrad
+
+ketrad is a soft-error monitor macro on IHP SG13G2. A 16 by 16 array of two-transistor floating-node cells is written with a checkerboard, left floating for a hold time and read back, and every cell that changed is counted as an upset. Nothing restores a written node, so a particle strike of about a femtocoulomb flips a cell that holds '0', where a minimum 6T cell needs several times more. A SystemVerilog scan controller sequences the array, counts upsets, reports the first upset's address and searches for the longest safe hold time. The macro runs from one 1.08 to 1.32 V supply, from -40 to 125 C, with a 1 uA master current and a clock from outside.
+
+Each cell holds one storage node SN. A PMOS write device MW passes the column's WBL onto SN while the row's WWLB is low, and an NMOS read device MR has SN as its gate, the column's RBL as drain and the row's RSL as source. A '1' is written as VDD and a '0' as the degraded level that MW passes (about 0.45 V). The kit's smallest MIM sits on SN, stacked over the cell, because MR's gate alone couples SN to RSL by about half of RSL's swing at read (doc/notes/rsl-coupling.md).
+
+## Block diagram
+
+```
+ CLK RST_N START MODE HOLD[15:0] INVERT           IBIAS (1 uA in)       VREF_IN
+   |    |     |    |     |         |                  |                    |
+ +-v----v-----v----v-----v---------v-----+      +-----v------+ nbias  +----v-------+
+ | scan_ctrl (rtl/scan_ctrl.sv)           | en   | bias       |------->| vref_buffer|
+ | checkerboard, hold, row reads, upsets, |----->| mirror     | pbias  | 2-stage    |
+ | hold search, VREF enable and settle    |      +------------+   |    | Miller     |
+ +--+--------+---------+----------+-------+                       |    +----+-------+
+    |wsel    |wdata    |rsel      |pre_b, ren, strobe             |         | VREF
+ +--v------+ +--v-----------+ +---v-------------------------+     |         |
+ | row drv | | column drv   | | read_path x16: mirror load  |<----+         |
+ | WWLB,RSL| | WBL          | | and precharge on RBL        |               |
+ +--+------+ +--+-----------+ +---+-------------------------+               |
+    |           |                 | RBL[15:0]                               |
+ +--v-----------v--------------+  +--v------------------------+             |
+ | array 16x16 2T cells        |  | strongarm x16 with latch  |<------------+
+ | with dummy ring             |  +--+------------------------+
+ +-----------------------------+     | Q[15:0] to scan_ctrl
+```
+
+## Results
+
+Every figure below comes from the schematic with estimated wire loads, simulated by `signoff sim` of the named bench at the named corner on the circuits of this commit. No layout is drawn yet, and the model is not built. CI runs every bench at every corner its row names, and leaves its table in build/signoff/ketrad/spec/table.md.
+
+| row | limit | figure | corners run | source and run |
+|---|---|---|---|---|
+| function_typical, function | 0 misread cells | 0 at tt, ss_cold, sf_cold, ff_hot and fs_hot; UPSETS = 1 at (9, 5) | all five | schematic, `scan` |
+| qcrit | at most 2 fC | 1.26 fC tt, 1.10 ss_cold, 1.45 sf_cold, 1.45 ff_hot, 1.45 fs_hot (ladder steps of 7%) | all five | schematic, `qcrit`; the row names the extracted array, which is not drawn yet |
+| qcrit_ratio (stretch 10) | at least 4 | 26.0 tt (6T 32.8 fC), 18.6 sf_cold (6T 26.8 fC) | tt, sf_cold | schematic, `ratio` |
+| offset | 3 sigma at most 50 mV | sigma 14.6 mV, mean - 3 sigma -49.0 mV, mean + 3 sigma 38.5 mV, about a nominal trip of 755 mV | tt, 30 samples | schematic, `offset` |
+| read_time | at most 50 ns | 0.37 ns tt, 0.65 ns ss_cold, 0.27 ns ff_hot | tt, ss_cold, ff_hot | schematic, `read`; the row names the extracted array |
+| vref_pm | at least 60 deg | 100 tt, 75 ss_cold, 82 ff_hot, 91 sf_cold, 91 fs_hot | all five | schematic, `vref_loop` |
+| avg_current | at most 10 uA | 3.37 uA: 2.37 uA measured on the analog macro, 1.0 uA budgeted for the controller | tt | schematic, `power`; the controller's share is a budget figure, not a measurement |
+| model_qcrit | within 15% | not built | | |
+| hold_found (stretch) | at least 300 ns | not run | | `make holdsearch`, too long for CI |
+| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | RTL | Icarus, `logic` |
+| flow_* | | not built | | |
+
+Other figures of the same runs:
+- The storage nodes at each row's strobe (RSL low) are printed by `scan`. At row 15 the lowest '1' and the highest '0' were 0.98 V and 0.32 V at tt, 0.90 V and 0.48 V at ss_cold, 0.89 V and 0.34 V at sf_cold.
+- VREF at the first strobe after power-up was 10 mV under VREF_IN at tt, 6 mV at ss_cold and 14 mV at ff_hot, because the buffer's cold start takes longer than the 128-cycle wait (doc/notes/vref_power_up.md). Every cell still read right.
+- With all 16 comparators firing, VREF dipped 19 mV at tt and 13 mV at ss_cold and was 4.0 mV and 2.8 mV from its level 20 ns later (`read`), against the plan's 2 mV by the next strobe.
+- A '1' held at 1.29 V (tt) and 1.18 V (ss_cold) sat at 0.83 V and 0.80 V while RSL was low, and the '0' bitlines stayed 295 mV above VREF (`read`).
+
+![Whole-macro scan at tt](doc/scan_tt.png)
+
+The figure shows storage nodes and bitlines of the `scan` run at tt on the schematic: the write ending at 1240 ns, the strike into (9, 5) at 1290 ns, and the sixteen row reads. It is drawn by scripts/plot_scan.py from that run's rawfile.
+
+## Set-up
+
+Two commands on a fresh machine of this kind do all the set-up and work:
+
+```
+make scan        # builds the netlists and the controller, runs one whole-macro scan at tt, prints UPSETS and UPSET_ADDR
+bash .ci/run     # installs the Python packages, runs the tests and the whole sign-off
+```
+
+`make scan` prints `upsets = 1`, `upset_row = 9` and `upset_column = 5` for the strike that the scan bench injects, and `misreads = 0` when every other cell reads its written value.
+
+The project needs `signoff`, the sign-off tool installed on this machine, and ngspice 45 with d_cosim, Icarus Verilog 13 and the IHP SG13G2 kit at $PDK_ROOT. Only a last line of `SIGNOFF PASS` from `signoff run signoff/ketrad.toml` is signed off. Until then every open item stands in signoff/pending with its reason, and CI prints that list.
+
+## Ports
+
+| port | dir | description |
+|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V |
+| IBIAS | in | master current, 1 uA into the bias mirror |
+| VREF_IN | in | read reference, VDD - 0.3 V, high impedance |
+| CLK | in | 100 MHz, must run from before START is asserted until BUSY falls |
+| RST_N | in | asynchronous reset, active low |
+| START | in | starts one scan, or one hold search when MODE = 1; must be held until BUSY rises and dropped before BUSY falls; ignored while BUSY |
+| MODE | in | 0 scan, 1 hold search |
+| HOLD[15:0] | in | hold in cycles (scan), or the ceiling of the search, latched at START |
+| INVERT | in | writes the inverse checkerboard, latched at START |
+| BUSY, DONE | out | scan state |
+| UPSETS[8:0] | out | cells of the last scan that read other than written |
+| UPSET_ADDR[7:0] | out | row (high nibble) and column of the first upset |
+| HOLD_FOUND[15:0], FAIL_FIRST, CEILING | out | result of the hold search |
+
+A host that gates CLK with BUSY can never start a scan, because the controller needs a clock edge to see START. Every analog control is parked by the edge that clears BUSY, so the clock may stop after that.
+
+## Operation
+
+- Wake. START raises EN, which enables the VREF buffer and the read bias. The first strobe comes at least 128 cycles later. A short hold delays the write instead of stretching the hold.
+- Write. Every cell is first written '1', then every row takes the even-row pattern, then the odd rows take its inverse, so that every '0' is reached from VDD. Each step selects rows for two cycles. WWLB rises a full cycle before WDATA or WEN change, and WDATA settles a cycle before a row is selected.
+- Hold. WWLB and RSL stay at VDD and every WBL is parked at VSS. Row r is strobed HOLD + 3r cycles after the last write step ends.
+- Read. Each row takes three cycles: RBL precharge, RSL low with the mirror loads on, and the strobe, which releases RSL and turns the loads off on the same edge. A cell that sinks more than the load pulls RBL under VREF and reads '1'.
+- Hold search. The hold doubles from 8 cycles to the ceiling on HOLD, and each trial scans both checkerboards. After the first failing trial the controller bisects to one cycle. HOLD_FOUND = floor(0.75 (H + 45)) - 45, where H is the longest clean hold, because row 15 floats H + 45 cycles. FAIL_FIRST is set when that is not positive, and CEILING when the ceiling itself was clean.
+
+## Layout of the project
+
+| folder | contents |
+|---|---|
+| circuits/ | one ngspice subcircuit per block; array.spice and ketrad.spice are written by scripts/gen_array.py and scripts/gen_top.py |
+| rtl/ | scan_ctrl.sv, its d_cosim wrapper, and the logic testbench with its model of the macro |
+| benches/ | ngspice decks and their measurement scripts; rig*.spice are written by scripts/gen_rig.py |
+| scripts/ | netlist generators, sizing tables (scripts/sizing_tables.py), CPU-time report |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| sweeps/ | runs too long for CI (the hold search at ff_hot, `make holdsearch`) |
+| doc/ | design review table and design notes |
+| tests/ | tests of the measurement scripts, and the planted faults |
+
+## Design notes
+
+The findings of the design review and the runs that cover them are in doc/design_review.rst. Each design failure met on the way is a short note in doc/notes/. The critical charge follows the strike model of "A Compact High-Sensitivity 2-Transistor Radiation Sensor Array" (Tang, Kumar, Kim and Fulkerson), Section IV: a substrate pulse of charge Q and a drain pulse of 0.5 Q, Q = 10 LET d_s fC, tau = (4/pi^2) d_s^2 / D_a. The test sequence and the hold-time pre-calibration follow its Section III.
