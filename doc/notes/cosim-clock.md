@@ -5,3 +5,7 @@ The first whole-macro scan at tt strobed row 0 at 1166 ns, 111 cycles after the 
 Cause: the clock came from an analog PULSE source through an adc_bridge. When ngspice rejects a time step it backs up, and the XSPICE bridges back up with it, but Icarus behind d_cosim cannot. A clock edge inside a rejected step was then seen twice.
 
 Fix: the controller's clock is made in the event domain by a d_osc at 100 MHz, so no analog step decides where its edges fall. With it the deck with the controller alone gave the same strobe times at steps of 0.1, 0.2, 0.5 and 1 ns. Comparator outputs still cross into the controller through adc_bridges, and they are sampled a full cycle after they settle.
+
+## Time reversal at sf_cold
+
+With the clock in the event domain, the first scan at sf_cold stopped on `Error: time reversal (6e-08->5.99746483e-08) in Icarus Shim VPI!`. The shim compares Icarus's time with the analog time and reports any lead larger than one Icarus tick. The controller's `timescale 1ns/1ps` made that tick 1 ps, so a rejected analog step 2.5 ps behind a clock edge was reported. Both controller files now use `timescale 1ns/1ns`. Every event of the controller falls on whole nanoseconds, and the comparator outputs are sampled a full cycle after they settle, so nothing is lost, and the scan then passed at all five corners.
