@@ -63,7 +63,7 @@ Two changes came after the review and have not been reviewed yet: the MIM on eve
      - A cell that reads '1' with no strike gives a critical charge of zero, which meets the row.
      - serious
      - Each ladder checks its bracket and prints ERROR with no figure when it fails.
-     - Fault ``struck_cell_written_one`` (the column driver writes the inverse) with ``fails = "spec:qcrit"``: run at tt on a patched copy, where the bench refused its bracket (208 cells with no strike read wrong), and at every corner by ``signoff run`` in CI.
+     - Fault ``struck_cell_written_one`` (the column driver writes the inverse) with ``fails = "spec:qcrit"``: run at tt on a patched copy, where the bench refused its bracket (208 cells with no strike read wrong), and at every corner by ``signoff run``, where the bench refused its bracket at all five corners. signoff counts a refusal as an error rather than a catch, so the item stands in signoff/pending as a tool row, with tests/test_posts.py as the check of the refusal.
    * - R11
      - The CI budget came to 385 CPU-minutes.
      - serious

@@ -28,16 +28,16 @@ Each cell holds one storage node SN. A PMOS write device MW passes the column's 
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads, simulated by `signoff sim` of the named bench at the named corner on the circuits of this commit. No layout is drawn yet, and the model is not built. CI runs every bench at every corner its row names, and leaves its table in build/signoff/ketrad/spec/table.md.
+Every figure below comes from the schematic with estimated wire loads. The table is that of `signoff run signoff/ketrad.toml` in `.ci/run` on a clean clone with the circuits of this commit, and the list under it comes from `signoff sim` runs of the same benches. No layout is drawn yet, and the model is not built. CI runs every bench at every corner its row names, and leaves its table in build/signoff/ketrad/spec/table.md.
 
-| row | limit | figure | corners run | source and run |
+| row | limit | figure | corners | source |
 |---|---|---|---|---|
-| function_typical, function | 0 misread cells | 0 at tt, ss_cold, sf_cold, ff_hot and fs_hot; UPSETS = 1 at (9, 5) | all five | schematic, `scan` |
+| function_typical, function | 0 misread cells | 0 at every corner, UPSETS = 1 at (9, 5) | all five | schematic, `scan` |
 | qcrit | at most 2 fC | 1.26 fC tt, 1.10 ss_cold, 1.45 sf_cold, 1.45 ff_hot, 1.45 fs_hot (ladder steps of 7%) | all five | schematic, `qcrit`; the row names the extracted array, which is not drawn yet |
-| qcrit_ratio (stretch 10) | at least 4 | 26.0 tt (6T 32.8 fC), 18.6 sf_cold (6T 26.8 fC) | tt, sf_cold | schematic, `ratio` |
-| offset | 3 sigma at most 50 mV | sigma 14.6 mV, mean - 3 sigma -49.0 mV, mean + 3 sigma 38.5 mV, about a nominal trip of 755 mV | tt, 30 samples | schematic, `offset` |
-| read_time | at most 50 ns | 0.37 ns tt, 0.65 ns ss_cold, 0.27 ns ff_hot | tt, ss_cold, ff_hot | schematic, `read`; the row names the extracted array |
-| vref_pm | at least 60 deg | 100 tt, 75 ss_cold, 82 ff_hot, 91 sf_cold, 91 fs_hot | all five | schematic, `vref_loop` |
+| qcrit_ratio (stretch 10) | at least 4 | 26.0 tt, 24.4 ss_cold, 18.6 sf_cold, 27.7 ff_hot, 27.7 fs_hot | all five | schematic, `ratio`; at ff_hot and fs_hot the 6T cell flipped only at the ladder's top step (40 fC) |
+| offset | 3 sigma at most 50 mV | sigma 14.6 mV, band -49.0 to +38.5 mV about a nominal trip of 755 mV | tt, 30 samples | schematic, `offset` |
+| read_time | at most 50 ns | 0.37 ns tt, 0.65 ss_cold, 0.52 sf_cold, 0.27 ff_hot, 0.31 fs_hot | all five | schematic, `read`; the row names the extracted array |
+| vref_pm | at least 60 deg | 100 tt, 75 ss_cold, 91 sf_cold, 81 ff_hot, 91 fs_hot | all five | schematic, `vref_loop` |
 | avg_current | at most 10 uA | 3.37 uA: 2.37 uA measured on the analog macro, 1.0 uA budgeted for the controller | tt | schematic, `power`; the controller's share is a budget figure, not a measurement |
 | model_qcrit | within 15% | not built | | |
 | hold_found (stretch) | at least 300 ns | not run | | `make holdsearch`, too long for CI |
