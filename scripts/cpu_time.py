@@ -9,6 +9,14 @@ from pathlib import Path
 TIME = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)\s*$", re.M)
 
 
+def bench_name(parts):
+    """The bench a log belongs to: the folder after spec/, led by the fault's name for a fault's rerun."""
+    if "spec" not in parts[:-1]:
+        return parts[-2] if len(parts) > 1 else "other"
+    bench = parts[parts.index("spec") + 1]
+    return f"{parts[1]}/{bench}" if parts[0] == "faults" else bench
+
+
 def bench_times(folder):
     """Seconds of analysis by bench, from each run's logs (a command bench's own decks included)."""
     folder = Path(folder)
@@ -18,8 +26,7 @@ def bench_times(folder):
     for log in sorted(folder.rglob("*.log")):
         seconds = [float(value) for value in TIME.findall(log.read_text(errors="replace"))]
         if seconds:
-            bench = log.relative_to(folder).parts[1] if log.relative_to(folder).parts[0] == "spec" else log.parent.name
-            totals[bench] += seconds[-1]
+            totals[bench_name(log.relative_to(folder).parts)] += seconds[-1]
     return dict(totals)
 
 

@@ -13,8 +13,9 @@ def test_times_add_up_by_bench(tmp_path):
     write(tmp_path / "spec/scan/ss_cold/run.log", "Total analysis time (seconds) = 60\n")
     write(tmp_path / "spec/offset/tt_sample_1/sample.log", "Total analysis time (seconds) = 30\n")
     write(tmp_path / "spec/offset/tt_sample_1/nominal.log", "Total analysis time (seconds) = 31\n")
+    write(tmp_path / "faults/struck/run/spec/qcrit/tt/run.log", "Total analysis time (seconds) = 300\n")
     totals = cpu_time.bench_times(tmp_path)
-    assert totals == {"scan": pytest.approx(180.5), "offset": pytest.approx(61)}
+    assert totals == {"scan": pytest.approx(180.5), "offset": pytest.approx(61), "struck/qcrit": pytest.approx(300)}
 
 
 def test_missing_folder_and_empty_logs_fail(tmp_path, capsys):
