@@ -18,6 +18,12 @@ $(BUILD)/rtl/scan_ctrl_cosim.vvp: rtl/scan_ctrl.sv rtl/scan_ctrl_cosim.sv
 	mkdir -p $(BUILD)/rtl
 	iverilog -g2012 -o $@ rtl/scan_ctrl_cosim.sv rtl/scan_ctrl.sv
 
+# DRAWN ARRAY
+.PHONY: layout
+all: layout
+layout:
+	$(PYTHON) layout/array.py --out $(BUILD)/layout/array.gds
+
 # SIZING TABLES
 tables:
 	$(PYTHON) scripts/sizing_tables.py --out $(BUILD)/tables
@@ -37,6 +43,7 @@ check: test signoff
 	@echo "== signoff/pending"
 	@cat signoff/pending
 	$(PYTHON) scripts/cpu_time.py build/signoff/ketrad
+	$(PYTHON) layout/rules.py $(BUILD)/layout/array.gds
 
 # HOLD SEARCH AT FF_HOT, TOO LONG FOR CI
 holdsearch: all

@@ -5,10 +5,6 @@ from pathlib import Path
 
 ROWS = COLUMNS = 16
 
-# ESTIMATED WIRE LOADS (until the array is drawn)
-# Metal2 columns and Metal3 rows over a 2.2 um by 1.6 um cell, about 0.2 fF/um with neighbours.
-WIRE_FF = {"rbl": 7.0, "wbl": 7.0, "wwlb": 8.0, "rsl": 8.0}
-
 
 def ports():
     groups = [[f"{line}{index}" for index in range(16)] for line in ("wbl", "wwlb", "rbl", "rsl")]
@@ -31,11 +27,6 @@ def netlist():
     for row, column in ring:
         name = f"Xd{'m' if row < 0 else ''}{abs(row)}_{'m' if column < 0 else ''}{abs(column)}"
         lines.append(f"{name} vdd vss vss vss vdd vss cell")
-
-    lines.append("* ESTIMATED WIRE LOADS")
-    for line, femto in WIRE_FF.items():
-        for index in range(16):
-            lines.append(f"Cw_{line}{index} {line}{index} vss {femto}f")
 
     lines.append(".ends array")
     return "\n".join(lines) + "\n"
