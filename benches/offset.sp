@@ -11,12 +11,13 @@ IBIAS vdd ibias 1u
 XBIAS ibias vdd nbias pbias vdd 0 bias
 
 * CONTROL
-* Each step is three 10 ns cycles: write the level, precharge, read. The strobe, the RSL release
-* and the load switch-off share the edge at the end of the read cycle.
-VWWLB wwlbs 0 PULSE({vdd} 0 {t0-0.1n} 200p 200p 9.8n 30n)
+* Each step is three 10 ns cycles: write the level, precharge, read. As in the controller, RSL and the
+* load are released half a cycle after the strobe. The write of the next level waits for that release,
+* so it runs from 6 to 16 ns of its cycle, beside the precharge.
+VWWLB wwlbs 0 PULSE({vdd} 0 {t0+5.9n} 200p 200p 9.8n 30n)
 VPREB pre_b 0 PULSE({vdd} 0 {t0+9.9n} 200p 200p 9.8n 30n)
-VRSL rsls 0 PULSE({vdd} 0 {t0+19.9n} 200p 200p 9.8n 30n)
-VREN ren 0 PULSE(0 {vdd} {t0+19.9n} 200p 200p 9.8n 30n)
+VRSL rsls 0 PULSE({vdd} 0 {t0+19.9n} 200p 200p 14.8n 30n)
+VREN ren 0 PULSE(0 {vdd} {t0+19.9n} 200p 200p 14.8n 30n)
 VCLK clk 0 PULSE(0 {vdd} {t0+29.9n} 200p 200p 4.8n 30n)
 RWWLB wwlbs wwlb 500                               ; row driver estimates
 RRSL rsls rsl 200
@@ -28,7 +29,9 @@ BWBL wbls 0 V = time < {t0} ? {v0-dv} :
 RWBL wbls wbl 1k
 
 * REFERENCE
-VREF vrefs 0 {vdd-0.3}
+* vref_shift moves VREF off VDD - 0.3 V, to see what a VREF error does to the trip.
+.param vref_shift=0
+VREF vrefs 0 {vdd-0.3+vref_shift}
 RREF vrefs vref 1k
 CREF vref 0 200f                                   ; one comparator's share of the VREF decoupling
 

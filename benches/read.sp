@@ -1,7 +1,7 @@
-ketrad read time: far row 15, every neighbour in its column holding the other value, real VREF buffer and 16 comparators
+ketrad read: far row 15 of the checkerboard with the controller's timing, real VREF buffer and 16 comparators
 .include $ROOT/circuits/array.spice
 .include $ROOT/circuits/vref_buffer.spice
-.include $ROOT/circuits/ketrad.spice
+.include $ROOT/circuits/periphery.spice
 
 * SUPPLY, MASTER CURRENT AND REFERENCE
 Vsupply vsupply 0 PWL(0 0 10n {vdd})
@@ -13,57 +13,100 @@ Rbias ibias_src ibias 1k
 Vref_host vref_host 0 {vdd - 0.3}
 Rref_host vref_host vref_in 10k
 
-* CONTROLS
-* Every '1' is written first, then rows 0 to 14 take the inverse of row 15, then row 15 its own pattern.
-* The run starts from power-up with every node at 0 V, and the VREF buffer is enabled throughout; controls start
-* at t0, once VREF has settled. Row 15 is read 100 ns after its write: precharge t0 + 220 ns, RSL low t0 + 230 ns,
-* strobe with RSL released t0 + 240 ns.
-.param tr=100p t0=1.4u  ; the measures below are written for t0 = 1.4 us
-Vwsel_rest wsel_rest 0 PWL(0 0 {t0+20n} 0 {t0+20n+tr} {vdd} {t0+40n} {vdd} {t0+40n+tr} 0 {t0+60n} 0 {t0+60n+tr} {vdd} {t0+80n} {vdd} {t0+80n+tr} 0)
-Vwsel_far wsel_far 0 PWL(0 0 {t0+20n} 0 {t0+20n+tr} {vdd} {t0+40n} {vdd} {t0+40n+tr} 0 {t0+60n} 0 {t0+60n+tr} {vdd} {t0+80n} {vdd} {t0+80n+tr} 0 {t0+100n} 0 {t0+100n+tr} {vdd} {t0+120n} {vdd} {t0+120n+tr} 0)
-* wdata_one columns read '1' in row 15 and '0' elsewhere; wdata_zero columns the other way round
-Vwdata_one wdata_one 0 PWL(0 0 {t0+10n} 0 {t0+10n+tr} {vdd} {t0+50n} {vdd} {t0+50n+tr} 0 {t0+90n} 0 {t0+90n+tr} {vdd} {t0+130n} {vdd} {t0+130n+tr} 0)
-Vwdata_zero wdata_zero 0 PWL(0 0 {t0+10n} 0 {t0+10n+tr} {vdd} {t0+90n} {vdd} {t0+90n+tr} 0)
+* WRITE
+* The controller's order: every cell '1', every row the even-row pattern, then the odd rows their own.
+* Row 15 ends with '1' in the even columns, so each of them has seven unselected '1' cells (rows 1 to 13).
+* EN rises 50 ns after power-up and the first strobe comes 128 cycles later, as in the controller's
+* first scan, so VREF starts cold.
+.param tr=100p t0=1130n  ; the measures below are written for t0 = 1130 ns
+Vwsel_even wsel_even 0 PWL(0 0 {t0+20n} 0 {t0+20n+tr} {vdd} {t0+40n} {vdd} {t0+40n+tr} 0 {t0+60n} 0
++ {t0+60n+tr} {vdd} {t0+80n} {vdd} {t0+80n+tr} 0)
+Vwsel_odd wsel_odd 0 PWL(0 0 {t0+20n} 0 {t0+20n+tr} {vdd} {t0+40n} {vdd} {t0+40n+tr} 0 {t0+60n} 0
++ {t0+60n+tr} {vdd} {t0+80n} {vdd} {t0+80n+tr} 0 {t0+100n} 0 {t0+100n+tr} {vdd} {t0+120n} {vdd} {t0+120n+tr} 0)
+Vwdata_even wdata_even 0 PWL(0 0 {t0+10n} 0 {t0+10n+tr} {vdd} {t0+50n} {vdd} {t0+50n+tr} 0 {t0+90n} 0
++ {t0+90n+tr} {vdd} {t0+130n} {vdd} {t0+130n+tr} 0)
+Vwdata_odd wdata_odd 0 PWL(0 0 {t0+10n} 0 {t0+10n+tr} {vdd} {t0+90n} {vdd} {t0+90n+tr} 0)
 Vwen wen_src 0 PWL(0 0 {t0+10n} 0 {t0+10n+tr} {vdd} {t0+130n} {vdd} {t0+130n+tr} 0)
-Vrsel_far rsel_far 0 PWL(0 0 {t0+230n} 0 {t0+230n+tr} {vdd} {t0+240n} {vdd} {t0+240n+tr} 0)
-Vpre pre_src 0 PWL(0 {vdd} {t0+190n} {vdd} {t0+190n+tr} 0 {t0+198n} 0 {t0+198n+tr} {vdd} {t0+220n} {vdd} {t0+220n+tr} 0 {t0+230n} 0 {t0+230n+tr} {vdd})
-Vren ren_src 0 PWL(0 0 {t0+230n} 0 {t0+230n+tr} {vdd} {t0+240n} {vdd} {t0+240n+tr} 0)
-* A first strobe on bitlines precharged at 190 ns clears every latch, so the timed strobe sees q rise.
-Vstrobe strobe_src 0 PWL(0 0 {t0+200n} 0 {t0+200n+tr} {vdd} {t0+210n} {vdd} {t0+210n+tr} 0 {t0+240n} 0 {t0+240n+tr} {vdd} {t0+250n} {vdd} {t0+250n+tr} 0)
-Ven en_src 0 {vdd}
+
+* READS
+* Row 15 is read five times, 110 ns after the write end and then every 60 ns. Each read is a row of the
+* controller's rhythm (precharge, RSL low, strobe) after a row that precharges and strobes with no RSL low,
+* so that every latch starts from '0'. Every strobe lasts half a cycle. Read 0 releases RSL and the loads
+* as the strobe ends, as the controller does. Reads 1 to 4 release them 1.1, 0.75, 0.5 and 0.25 ns before
+* the strobe at the sources. RSL rises up to 0.06 ns later than the strobe inside the macro, so read 1 is
+* set 0.1 ns further out to keep at least 1 ns there. The leads printed are those measured inside.
+.param ts0={t0+230n} ts1={ts0+60n} ts2={ts1+60n} ts3={ts2+60n} ts4={ts3+60n}
+.param lag0=5n lag1=-1.1n lag2=-0.75n lag3=-0.5n lag4=-0.25n
+Vpre pre_src 0 PWL(0 {vdd}
++ {ts0-50n} {vdd} {ts0-50n+tr} 0 {ts0-40n} 0 {ts0-40n+tr} {vdd}
++ {ts0-20n} {vdd} {ts0-20n+tr} 0 {ts0-10n} 0 {ts0-10n+tr} {vdd}
++ {ts1-50n} {vdd} {ts1-50n+tr} 0 {ts1-40n} 0 {ts1-40n+tr} {vdd}
++ {ts1-20n} {vdd} {ts1-20n+tr} 0 {ts1-10n} 0 {ts1-10n+tr} {vdd}
++ {ts2-50n} {vdd} {ts2-50n+tr} 0 {ts2-40n} 0 {ts2-40n+tr} {vdd}
++ {ts2-20n} {vdd} {ts2-20n+tr} 0 {ts2-10n} 0 {ts2-10n+tr} {vdd}
++ {ts3-50n} {vdd} {ts3-50n+tr} 0 {ts3-40n} 0 {ts3-40n+tr} {vdd}
++ {ts3-20n} {vdd} {ts3-20n+tr} 0 {ts3-10n} 0 {ts3-10n+tr} {vdd}
++ {ts4-50n} {vdd} {ts4-50n+tr} 0 {ts4-40n} 0 {ts4-40n+tr} {vdd}
++ {ts4-20n} {vdd} {ts4-20n+tr} 0 {ts4-10n} 0 {ts4-10n+tr} {vdd}
++ {ts4+10n} {vdd} {ts4+10n+tr} 0)
+Vstrobe strobe_src 0 PWL(0 0
++ {ts0-30n} 0 {ts0-30n+tr} {vdd} {ts0-25n} {vdd} {ts0-25n+tr} 0
++ {ts0} 0 {ts0+tr} {vdd} {ts0+5n} {vdd} {ts0+5n+tr} 0
++ {ts1-30n} 0 {ts1-30n+tr} {vdd} {ts1-25n} {vdd} {ts1-25n+tr} 0
++ {ts1} 0 {ts1+tr} {vdd} {ts1+5n} {vdd} {ts1+5n+tr} 0
++ {ts2-30n} 0 {ts2-30n+tr} {vdd} {ts2-25n} {vdd} {ts2-25n+tr} 0
++ {ts2} 0 {ts2+tr} {vdd} {ts2+5n} {vdd} {ts2+5n+tr} 0
++ {ts3-30n} 0 {ts3-30n+tr} {vdd} {ts3-25n} {vdd} {ts3-25n+tr} 0
++ {ts3} 0 {ts3+tr} {vdd} {ts3+5n} {vdd} {ts3+5n+tr} 0
++ {ts4-30n} 0 {ts4-30n+tr} {vdd} {ts4-25n} {vdd} {ts4-25n+tr} 0
++ {ts4} 0 {ts4+tr} {vdd} {ts4+5n} {vdd} {ts4+5n+tr} 0)
+Vrsel_far rsel_far 0 PWL(0 0
++ {ts0-10n} 0 {ts0-10n+tr} {vdd} {ts0+lag0} {vdd} {ts0+lag0+tr} 0
++ {ts1-10n} 0 {ts1-10n+tr} {vdd} {ts1+lag1} {vdd} {ts1+lag1+tr} 0
++ {ts2-10n} 0 {ts2-10n+tr} {vdd} {ts2+lag2} {vdd} {ts2+lag2+tr} 0
++ {ts3-10n} 0 {ts3-10n+tr} {vdd} {ts3+lag3} {vdd} {ts3+lag3+tr} 0
++ {ts4-10n} 0 {ts4-10n+tr} {vdd} {ts4+lag4} {vdd} {ts4+lag4+tr} 0)
+Vren ren_src 0 PWL(0 0
++ {ts0-10n} 0 {ts0-10n+tr} {vdd} {ts0+lag0} {vdd} {ts0+lag0+tr} 0
++ {ts1-10n} 0 {ts1-10n+tr} {vdd} {ts1+lag1} {vdd} {ts1+lag1+tr} 0
++ {ts2-10n} 0 {ts2-10n+tr} {vdd} {ts2+lag2} {vdd} {ts2+lag2+tr} 0
++ {ts3-10n} 0 {ts3-10n+tr} {vdd} {ts3+lag3} {vdd} {ts3+lag3+tr} 0
++ {ts4-10n} 0 {ts4-10n+tr} {vdd} {ts4+lag4} {vdd} {ts4+lag4+tr} 0)
+Ven en_src 0 PWL(0 0 50n 0 {50n+tr} {vdd})
+
 * 200 ohm of driver and routing on every control
-Rwsel0 wsel_rest wsel0 200
-Rwsel1 wsel_rest wsel1 200
-Rwsel2 wsel_rest wsel2 200
-Rwsel3 wsel_rest wsel3 200
-Rwsel4 wsel_rest wsel4 200
-Rwsel5 wsel_rest wsel5 200
-Rwsel6 wsel_rest wsel6 200
-Rwsel7 wsel_rest wsel7 200
-Rwsel8 wsel_rest wsel8 200
-Rwsel9 wsel_rest wsel9 200
-Rwsel10 wsel_rest wsel10 200
-Rwsel11 wsel_rest wsel11 200
-Rwsel12 wsel_rest wsel12 200
-Rwsel13 wsel_rest wsel13 200
-Rwsel14 wsel_rest wsel14 200
-Rwsel15 wsel_far wsel15 200
-Rwdata0 wdata_one wdata0 200
-Rwdata1 wdata_zero wdata1 200
-Rwdata2 wdata_one wdata2 200
-Rwdata3 wdata_zero wdata3 200
-Rwdata4 wdata_one wdata4 200
-Rwdata5 wdata_zero wdata5 200
-Rwdata6 wdata_one wdata6 200
-Rwdata7 wdata_zero wdata7 200
-Rwdata8 wdata_one wdata8 200
-Rwdata9 wdata_zero wdata9 200
-Rwdata10 wdata_one wdata10 200
-Rwdata11 wdata_zero wdata11 200
-Rwdata12 wdata_one wdata12 200
-Rwdata13 wdata_zero wdata13 200
-Rwdata14 wdata_one wdata14 200
-Rwdata15 wdata_zero wdata15 200
+Rwsel0 wsel_even wsel0 200
+Rwsel1 wsel_odd wsel1 200
+Rwsel2 wsel_even wsel2 200
+Rwsel3 wsel_odd wsel3 200
+Rwsel4 wsel_even wsel4 200
+Rwsel5 wsel_odd wsel5 200
+Rwsel6 wsel_even wsel6 200
+Rwsel7 wsel_odd wsel7 200
+Rwsel8 wsel_even wsel8 200
+Rwsel9 wsel_odd wsel9 200
+Rwsel10 wsel_even wsel10 200
+Rwsel11 wsel_odd wsel11 200
+Rwsel12 wsel_even wsel12 200
+Rwsel13 wsel_odd wsel13 200
+Rwsel14 wsel_even wsel14 200
+Rwsel15 wsel_odd wsel15 200
+Rwdata0 wdata_even wdata0 200
+Rwdata1 wdata_odd wdata1 200
+Rwdata2 wdata_even wdata2 200
+Rwdata3 wdata_odd wdata3 200
+Rwdata4 wdata_even wdata4 200
+Rwdata5 wdata_odd wdata5 200
+Rwdata6 wdata_even wdata6 200
+Rwdata7 wdata_odd wdata7 200
+Rwdata8 wdata_even wdata8 200
+Rwdata9 wdata_odd wdata9 200
+Rwdata10 wdata_even wdata10 200
+Rwdata11 wdata_odd wdata11 200
+Rwdata12 wdata_even wdata12 200
+Rwdata13 wdata_odd wdata13 200
+Rwdata14 wdata_even wdata14 200
+Rwdata15 wdata_odd wdata15 200
 Rrsel0 0 rsel0 200
 Rrsel1 0 rsel1 200
 Rrsel2 0 rsel2 200
@@ -85,9 +128,21 @@ Rpre_b pre_src pre_b 200
 Rren ren_src ren 200
 Rstrobe strobe_src strobe 200
 Ren en_src en 200
+
 * MACRO
-Xtop vdd 0 ibias vref_in wsel0 wsel1 wsel2 wsel3 wsel4 wsel5 wsel6 wsel7 wsel8 wsel9 wsel10 wsel11 wsel12 wsel13 wsel14 wsel15 wdata0 wdata1 wdata2 wdata3 wdata4 wdata5 wdata6 wdata7 wdata8 wdata9
-+ wdata10 wdata11 wdata12 wdata13 wdata14 wdata15 wen rsel0 rsel1 rsel2 rsel3 rsel4 rsel5 rsel6 rsel7 rsel8 rsel9 rsel10 rsel11 rsel12 rsel13 rsel14 rsel15 pre_b ren strobe en q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 ketrad
+* The array sits beside the periphery at the top level, so that its nets keep their names once it is extracted.
+Xtop vdd 0 ibias vref_in wsel0 wsel1 wsel2 wsel3 wsel4 wsel5 wsel6 wsel7 wsel8 wsel9 wsel10 wsel11 wsel12 wsel13 wsel14 wsel15
++ wdata0 wdata1 wdata2 wdata3 wdata4 wdata5 wdata6 wdata7 wdata8 wdata9 wdata10 wdata11 wdata12 wdata13 wdata14 wdata15 wen
++ rsel0 rsel1 rsel2 rsel3 rsel4 rsel5 rsel6 rsel7 rsel8 rsel9 rsel10 rsel11 rsel12 rsel13 rsel14 rsel15 pre_b ren strobe en
++ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
++ wbl0 wbl1 wbl2 wbl3 wbl4 wbl5 wbl6 wbl7 wbl8 wbl9 wbl10 wbl11 wbl12 wbl13 wbl14 wbl15
++ wwlb0 wwlb1 wwlb2 wwlb3 wwlb4 wwlb5 wwlb6 wwlb7 wwlb8 wwlb9 wwlb10 wwlb11 wwlb12 wwlb13 wwlb14 wwlb15
++ rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15
++ rsl0 rsl1 rsl2 rsl3 rsl4 rsl5 rsl6 rsl7 rsl8 rsl9 rsl10 rsl11 rsl12 rsl13 rsl14 rsl15 periphery
+Xarray wbl0 wbl1 wbl2 wbl3 wbl4 wbl5 wbl6 wbl7 wbl8 wbl9 wbl10 wbl11 wbl12 wbl13 wbl14 wbl15
++ wwlb0 wwlb1 wwlb2 wwlb3 wwlb4 wwlb5 wwlb6 wwlb7 wwlb8 wwlb9 wwlb10 wwlb11 wwlb12 wwlb13 wwlb14 wwlb15
++ rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15
++ rsl0 rsl1 rsl2 rsl3 rsl4 rsl5 rsl6 rsl7 rsl8 rsl9 rsl10 rsl11 rsl12 rsl13 rsl14 rsl15 vdd 0 array
 * Each comparator output drives the controller's input pin, about 5 fF.
 Cq0 q0 0 5f
 Cq1 q1 0 5f
@@ -107,182 +162,168 @@ Cq14 q14 0 5f
 Cq15 q15 0 5f
 
 .options method=gear reltol=1e-4
+.save v(vdd) v(vref_in) v(xtop.vref) v(xtop.strobe_b) v(rsl15) v(xarray.xr15c0.sn)
++ v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
++ v(rbl0) v(rbl1) v(rbl2) v(rbl3) v(rbl4) v(rbl5) v(rbl6) v(rbl7)
++ v(rbl8) v(rbl9) v(rbl10) v(rbl11) v(rbl12) v(rbl13) v(rbl14) v(rbl15)
 .control
 set num_threads=1
-tran 0.1n 1660n uic
-meas tran t_rsl when v(xtop.rsl15)={vdd/2} fall=1 from=1625n
-meas tran t_strobe when v(xtop.strobe_b)={vdd/2} rise=1 from=1635n
-meas tran t_cross0 when v(xtop.rbl0)=v(xtop.vref) fall=1 from=1625n
-meas tran t_q0 when v(q0)={vdd/2} rise=1 from=1635n
-meas tran t_cross2 when v(xtop.rbl2)=v(xtop.vref) fall=1 from=1625n
-meas tran t_q2 when v(q2)={vdd/2} rise=1 from=1635n
-meas tran t_cross4 when v(xtop.rbl4)=v(xtop.vref) fall=1 from=1625n
-meas tran t_q4 when v(q4)={vdd/2} rise=1 from=1635n
-meas tran t_cross6 when v(xtop.rbl6)=v(xtop.vref) fall=1 from=1625n
-meas tran t_q6 when v(q6)={vdd/2} rise=1 from=1635n
-meas tran t_cross8 when v(xtop.rbl8)=v(xtop.vref) fall=1 from=1625n
-meas tran t_q8 when v(q8)={vdd/2} rise=1 from=1635n
-meas tran t_cross10 when v(xtop.rbl10)=v(xtop.vref) fall=1 from=1625n
-meas tran t_q10 when v(q10)={vdd/2} rise=1 from=1635n
-meas tran t_cross12 when v(xtop.rbl12)=v(xtop.vref) fall=1 from=1625n
-meas tran t_q12 when v(q12)={vdd/2} rise=1 from=1635n
-meas tran t_cross14 when v(xtop.rbl14)=v(xtop.vref) fall=1 from=1625n
-meas tran t_q14 when v(q14)={vdd/2} rise=1 from=1635n
-let cross_max = t_cross0
-if t_cross2 > cross_max
-  let cross_max = t_cross2
-end
-if t_cross4 > cross_max
-  let cross_max = t_cross4
-end
-if t_cross6 > cross_max
-  let cross_max = t_cross6
-end
-if t_cross8 > cross_max
-  let cross_max = t_cross8
-end
-if t_cross10 > cross_max
-  let cross_max = t_cross10
-end
-if t_cross12 > cross_max
-  let cross_max = t_cross12
-end
-if t_cross14 > cross_max
-  let cross_max = t_cross14
-end
-let q_max = t_q0
-if t_q2 > q_max
-  let q_max = t_q2
-end
-if t_q4 > q_max
-  let q_max = t_q4
-end
-if t_q6 > q_max
-  let q_max = t_q6
-end
-if t_q8 > q_max
-  let q_max = t_q8
-end
-if t_q10 > q_max
-  let q_max = t_q10
-end
-if t_q12 > q_max
-  let q_max = t_q12
-end
-if t_q14 > q_max
-  let q_max = t_q14
-end
-meas tran zero_rbl_min min v(xtop.rbl1) from=1631n to=1640n
-meas tran zero_rbl3 min v(xtop.rbl3) from=1631n to=1640n
-if zero_rbl3 < zero_rbl_min
-  let zero_rbl_min = zero_rbl3
-end
-meas tran zero_rbl5 min v(xtop.rbl5) from=1631n to=1640n
-if zero_rbl5 < zero_rbl_min
-  let zero_rbl_min = zero_rbl5
-end
-meas tran zero_rbl7 min v(xtop.rbl7) from=1631n to=1640n
-if zero_rbl7 < zero_rbl_min
-  let zero_rbl_min = zero_rbl7
-end
-meas tran zero_rbl9 min v(xtop.rbl9) from=1631n to=1640n
-if zero_rbl9 < zero_rbl_min
-  let zero_rbl_min = zero_rbl9
-end
-meas tran zero_rbl11 min v(xtop.rbl11) from=1631n to=1640n
-if zero_rbl11 < zero_rbl_min
-  let zero_rbl_min = zero_rbl11
-end
-meas tran zero_rbl13 min v(xtop.rbl13) from=1631n to=1640n
-if zero_rbl13 < zero_rbl_min
-  let zero_rbl_min = zero_rbl13
-end
-meas tran zero_rbl15 min v(xtop.rbl15) from=1631n to=1640n
-if zero_rbl15 < zero_rbl_min
-  let zero_rbl_min = zero_rbl15
-end
-meas tran vref_at_strobe find v(xtop.vref) at=1639.9n
-meas tran vref_dip min v(xtop.vref) from=1640n to=1650n
-meas tran vref_back find v(xtop.vref) at=1659.9n
-meas tran one_sn_read find v(xtop.xarray.xr15c0.sn) at=1639n
-meas tran one_sn_hold find v(xtop.xarray.xr15c0.sn) at=1629n
-meas tran q_one_min min v(q0) from=1648n to=1659n
-meas tran q_zero_max max v(q1) from=1648n to=1659n
-meas tran q_2 min v(q2) from=1648n to=1659n
-if q_2 < q_one_min
-  let q_one_min = q_2
-end
-meas tran q_3 max v(q3) from=1648n to=1659n
-if q_3 > q_zero_max
-  let q_zero_max = q_3
-end
-meas tran q_4 min v(q4) from=1648n to=1659n
-if q_4 < q_one_min
-  let q_one_min = q_4
-end
-meas tran q_5 max v(q5) from=1648n to=1659n
-if q_5 > q_zero_max
-  let q_zero_max = q_5
-end
-meas tran q_6 min v(q6) from=1648n to=1659n
-if q_6 < q_one_min
-  let q_one_min = q_6
-end
-meas tran q_7 max v(q7) from=1648n to=1659n
-if q_7 > q_zero_max
-  let q_zero_max = q_7
-end
-meas tran q_8 min v(q8) from=1648n to=1659n
-if q_8 < q_one_min
-  let q_one_min = q_8
-end
-meas tran q_9 max v(q9) from=1648n to=1659n
-if q_9 > q_zero_max
-  let q_zero_max = q_9
-end
-meas tran q_10 min v(q10) from=1648n to=1659n
-if q_10 < q_one_min
-  let q_one_min = q_10
-end
-meas tran q_11 max v(q11) from=1648n to=1659n
-if q_11 > q_zero_max
-  let q_zero_max = q_11
-end
-meas tran q_12 min v(q12) from=1648n to=1659n
-if q_12 < q_one_min
-  let q_one_min = q_12
-end
-meas tran q_13 max v(q13) from=1648n to=1659n
-if q_13 > q_zero_max
-  let q_zero_max = q_13
-end
-meas tran q_14 min v(q14) from=1648n to=1659n
-if q_14 < q_one_min
-  let q_one_min = q_14
-end
-meas tran q_15 max v(q15) from=1648n to=1659n
-if q_15 > q_zero_max
-  let q_zero_max = q_15
-end
-meas tran supply find v(vdd) at=1401n
+tran 0.1n 1620n uic
+meas tran supply find v(vdd) at=1100n
 let half = supply/2
-if q_one_min < half | q_zero_max > half
-  echo "ERROR read: row 15 read wrong"
+
+* READ RESULTS
+* Column c of row 15 holds '1' when c is even. A read is right when every q has its column's level 4 ns
+* after the strobe, and its '1' margin is the least VREF - RBL of the '1' columns at the strobe.
+foreach k 0 1 2 3 4
+  let from = 1359n + $k*60n
+  meas tran t_strobe$k when v(xtop.strobe_b)=$&half rise=1 from=$&from
+  let t_now = t_strobe$k
+  let t_sample = t_now + 4n
+  let wrong$k = 0
+  let one_margin$k = 1
+  let zero_margin$k = 1
+  foreach c 0 2 4 6 8 10 12 14
+    meas tran q_level find v(q$c) at=$&t_sample
+    if q_level < half
+      let wrong$k = wrong$k + 1
+    end
+    meas tran rbl_level find v(rbl$c) at=$&t_now
+    meas tran vref_level find v(xtop.vref) at=$&t_now
+    if vref_level - rbl_level < one_margin$k
+      let one_margin$k = vref_level - rbl_level
+    end
+  end
+  foreach c 1 3 5 7 9 11 13 15
+    meas tran q_level find v(q$c) at=$&t_sample
+    if q_level > half
+      let wrong$k = wrong$k + 1
+    end
+    meas tran rbl_level find v(rbl$c) at=$&t_now
+    meas tran vref_level find v(xtop.vref) at=$&t_now
+    if rbl_level - vref_level < zero_margin$k
+      let zero_margin$k = rbl_level - vref_level
+    end
+  end
+  let rsl_from = t_now - 2n
+  meas tran t_release$k when v(rsl15)=$&half rise=1 from=$&rsl_from
+  let lag$k = (t_release$k - t_now) * 1e9
+end
+
+* RELEASE MARGIN
+* The earliest release before the strobe that reads right with every '1' bitline under VREF at the strobe,
+* with every later one of reads 1 to 4 doing the same
+let lead_ok = 0
+let broken = 0
+foreach k 4 3 2 1
+  if wrong$k > 0 | one_margin$k < 0
+    let broken = 1
+  end
+  if broken eq 0 & lag$k < 0
+    let lead_ok = -lag$k
+  end
+end
+
+* READ TIME OF READ 0
+* Selected RSL falling through half supply to the last '1' column's q rising through it
+let t_from = t_strobe0 - 12n
+meas tran t_rsl when v(rsl15)=$&half fall=1 from=$&t_from
+let t_q_last = 0
+let t_cross_last = 0
+if wrong0 eq 0
+  foreach c 0 2 4 6 8 10 12 14
+    meas tran t_q$c when v(q$c)=$&half rise=1 from=$&t_from
+    if t_q$c > t_q_last
+      let t_q_last = t_q$c
+    end
+    meas tran t_cross$c when v(rbl$c)=v(xtop.vref) fall=1 from=$&t_rsl
+    if t_cross$c > t_cross_last
+      let t_cross_last = t_cross$c
+    end
+  end
+end
+
+* VREF
+* VREF against VREF_IN just before each of the ten strobes, the first of them 128 cycles after EN
+let vref_worst = 0
+foreach k 0 1 2 3 4
+  let t_now = t_strobe$k - 30.2n
+  meas tran vref_level find v(xtop.vref) at=$&t_now
+  meas tran vref_in_level find v(vref_in) at=$&t_now
+  let vref_before_clear$k = vref_level - vref_in_level
+  let t_now = t_strobe$k - 0.2n
+  meas tran vref_level find v(xtop.vref) at=$&t_now
+  meas tran vref_in_level find v(vref_in) at=$&t_now
+  let vref_before_read$k = vref_level - vref_in_level
+  if abs(vref_before_clear$k) > vref_worst
+    let vref_worst = abs(vref_before_clear$k)
+  end
+  if abs(vref_before_read$k) > vref_worst
+    let vref_worst = abs(vref_before_read$k)
+  end
+end
+let t_now = t_strobe0 - 0.2n
+meas tran vref_at_strobe find v(xtop.vref) at=$&t_now
+let t_to = t_strobe0 + 10n
+meas tran vref_low min v(xtop.vref) from=$&t_now to=$&t_to
+let t_now = t_strobe0 + 20n
+meas tran vref_level find v(xtop.vref) at=$&t_now
+meas tran vref_in_level find v(vref_in) at=$&t_now
+let vref_20 = vref_level - vref_in_level
+
+* FLOATING '1' OF COLUMN 0
+let t_now = t_strobe0 - 11n
+meas tran one_sn_hold find v(xarray.xr15c0.sn) at=$&t_now
+let t_now = t_strobe0 - 0.5n
+meas tran one_sn_read find v(xarray.xr15c0.sn) at=$&t_now
+
+* FIGURES
+let early_misreads = wrong1
+let early_one_margin_mv = one_margin1 * 1000
+let early_lead_ns = -lag1
+let release_lag_ns = lag0
+let release_margin_ns = lag0 + lead_ok
+let one_margin_mv = one_margin0 * 1000
+let zero_margin_mv = zero_margin0 * 1000
+let vref_first_mv = vref_before_clear0 * 1000
+let vref_read_mv = vref_before_read0 * 1000
+let vref_dip_mv = (vref_at_strobe - vref_low) * 1000
+let vref_20ns_mv = vref_20 * 1000
+let vref_next_mv = vref_before_clear1 * 1000
+let vref_worst_mv = vref_worst * 1000
+echo "early_misreads = $&early_misreads"
+echo "early_lead_ns = $&early_lead_ns"
+echo "early_one_margin_mv = $&early_one_margin_mv"
+foreach k 2 3 4
+  let lead = -lag$k
+  let misreads = wrong$k
+  let margin_mv = one_margin$k * 1000
+  echo "read{$k}_lead_ns = $&lead"
+  echo "read{$k}_misreads = $&misreads"
+  echo "read{$k}_one_margin_mv = $&margin_mv"
+end
+echo "release_lead_ok_ns = $&lead_ok"
+echo "release_lag_ns = $&release_lag_ns"
+echo "release_margin_ns = $&release_margin_ns"
+echo "vref_first_mv = $&vref_first_mv"
+echo "vref_read_mv = $&vref_read_mv"
+echo "vref_dip_mv = $&vref_dip_mv"
+echo "vref_20ns_mv = $&vref_20ns_mv"
+echo "vref_next_mv = $&vref_next_mv"
+echo "vref_worst_mv = $&vref_worst_mv"
+echo "one_sn_hold_v = $&one_sn_hold"
+echo "one_sn_read_v = $&one_sn_read"
+if wrong0 > 0
+  echo "ERROR read: row 15 read wrong in $&wrong0 columns with the controller's timing"
 else
-  let t_select_ns = (cross_max - t_rsl) * 1e9
-  let t_strobe_q_ns = (q_max - t_strobe) * 1e9
-  let t_read_ns = t_select_ns + t_strobe_q_ns
-  let zero_margin_mv = (zero_rbl_min - vref_at_strobe) * 1000
-  let vref_dip_mv = (vref_at_strobe - vref_dip) * 1000
-  let vref_error_mv = abs(vref_back - vref_at_strobe) * 1000
+  let t_read_ns = (t_q_last - t_rsl) * 1e9
+  let t_select_ns = (t_cross_last - t_rsl) * 1e9
+  let t_strobe_q_ns = (t_q_last - t_strobe0) * 1e9
   echo "t_read_ns = $&t_read_ns"
   echo "t_select_ns = $&t_select_ns"
   echo "t_strobe_q_ns = $&t_strobe_q_ns"
+  echo "one_margin_mv = $&one_margin_mv"
   echo "zero_margin_mv = $&zero_margin_mv"
-  echo "vref_dip_mv = $&vref_dip_mv"
-  echo "vref_error_mv = $&vref_error_mv"
-  echo "one_sn_hold_v = $&one_sn_hold"
-  echo "one_sn_read_v = $&one_sn_read"
 end
 rusage time
 .endc

@@ -4,6 +4,7 @@
 module macro_model #(
   parameter real PERIOD_NS  = 10.0,
   parameter real LATCH_NS   = 3.0,   // strobe to q
+  parameter real RELEASE_NS = 5.0,   // least strobe to RSL and load release
   parameter int  VREF_SETTLE = 128
 ) (
   input  logic [15:0] wsel,
@@ -39,9 +40,11 @@ module macro_model #(
   int      strike_misses;
   int      order_errors;
   int      read_errors;
+  realtime release_first;        // shortest and longest strobe to RSL or load release
+  realtime release_last;
 
   realtime last_wsel_rise, last_wsel_fall, last_data_change;
-  realtime last_rsel_fall, last_ren_fall, last_pre_fall, last_strobe, en_rise;
+  realtime last_rsel_rise, last_pre_fall, last_strobe, en_rise;
   int      selected_row;
 
   // SETUP
@@ -65,6 +68,8 @@ module macro_model #(
     order_errors  = 0;
     read_errors   = 0;
     settle_cycles = -1;
+    release_first = 1.0e18;
+    release_last  = -1.0e18;
     for (int r = 0; r < 16; r++) begin
       hold_cycles[r]  = -1;
       float_cycles[r] = -1;
@@ -82,8 +87,7 @@ module macro_model #(
     last_wsel_rise   = -1.0e9;
     last_wsel_fall   = -1.0e9;
     last_data_change = -1.0e9;
-    last_rsel_fall   = -1.0e9;
-    last_ren_fall    = -1.0e9;
+    last_rsel_rise   = -1.0e9;
     last_pre_fall    = -1.0e9;
     last_strobe      = -1.0e9;
     en_rise          = 1.0e18;
@@ -159,11 +163,29 @@ module macro_model #(
   end
 
   // READ
+  // A row that was strobed must keep RSL low and its loads on for RELEASE_NS after the strobe,
+  // because the bitline of a '1' column climbs back above VREF once RSL rises.
+  task automatic check_release(input string line);
+    realtime lead;
+    if (last_strobe > last_rsel_rise) begin
+      lead = $realtime - last_strobe;
+      if (lead < release_first)
+        release_first = lead;
+      if (lead > release_last)
+        release_last = lead;
+      if (lead < RELEASE_NS - 0.001) begin
+        read_errors++;
+        $display("MODEL read: %s released %.2f ns after the strobe", line, lead);
+      end
+    end
+  endtask
+
   always @(rsel) begin
     if (!$isunknown(rsel)) begin
       if (rsel == '0) begin
-        last_rsel_fall = $realtime;
+        check_release("RSL");
       end else if ($onehot(rsel)) begin
+        last_rsel_rise = $realtime;
         for (int r = 0; r < 16; r++)
           if (rsel[r])
             selected_row = r;
@@ -175,7 +197,14 @@ module macro_model #(
     end
   end
 
-  always @(negedge ren) last_ren_fall = $realtime;
+  always @(negedge ren) check_release("mirror load");
+
+  // The comparator must be clocked until its latch has settled.
+  always @(negedge strobe)
+    if ($realtime - last_strobe < LATCH_NS - 0.001) begin
+      read_errors++;
+      $display("MODEL read: strobe at %0t ended %.2f ns after it rose", last_strobe, $realtime - last_strobe);
+    end
   always @(negedge pre_b) last_pre_fall = $realtime;
 
   always @(en) begin
@@ -191,17 +220,14 @@ module macro_model #(
     int          row;
     bit          row_ok;
 
-    // Look 1 ps after the edge, because RSL and the mirror load are released by the
-    // same edge that raises the strobe and their order inside that step is not defined.
     edge_time = $realtime;
-    #0.001;
 
-    row_ok = ($onehot(rsel) || (rsel == '0 && last_rsel_fall == edge_time)) && selected_row >= 0;
+    row_ok = $onehot(rsel) && selected_row >= 0;
     if (!row_ok) begin
       read_errors++;
       $display("MODEL read: strobe at %0t with no row selected", edge_time);
     end
-    if (!(ren === 1'b1 || last_ren_fall == edge_time)) begin
+    if (ren !== 1'b1) begin
       read_errors++;
       $display("MODEL read: strobe at %0t with the mirror load off", edge_time);
     end
@@ -231,7 +257,7 @@ module macro_model #(
       scan_count++;
     end
 
-    q <= #(LATCH_NS - 0.001) row_value;
+    q <= #(LATCH_NS) row_value;
     selected_row = -1;
   end
 

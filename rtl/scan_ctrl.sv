@@ -47,6 +47,28 @@ module scan_ctrl (
   logic        bisect;
   logic        found;          // a clean trial has been seen
 
+  // READ RELEASE
+  // RSL and the mirror loads are released on the falling edge after the strobe rises. Once RSL
+  // rises, the unselected '1' cells of a '1' column pull its bitline back above VREF, so the
+  // comparators must have latched first. The strobe ends on the same falling edge, because
+  // VREF dips while the comparators evaluate and the buffer holds VREF's average, so a
+  // shorter strobe leaves VREF closer to VREF_IN at the next one.
+  logic [15:0] row_select;
+  logic        load_on;
+  logic        strobe_on;
+  logic        released;
+
+  assign rsel   = row_select & {16{!released}};
+  assign ren    = load_on & !released;
+  assign strobe = strobe_on & !released;
+
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n)
+      released <= 1'b0;
+    else
+      released <= strobe_on;
+  end
+
   // Row and column lines repeat in pairs, so one flop drives each half.
   logic wsel_even, wsel_odd;
   logic wdata_even, wdata_odd;
@@ -163,10 +185,10 @@ module scan_ctrl (
       wdata_even   <= 1'b0;
       wdata_odd    <= 1'b0;
       wen          <= 1'b0;
-      rsel         <= '0;
+      row_select   <= '0;
       pre_b        <= 1'b1;
-      ren          <= 1'b0;
-      strobe       <= 1'b0;
+      load_on      <= 1'b0;
+      strobe_on    <= 1'b0;
       en           <= 1'b0;
     end else begin
       case (state)
@@ -253,24 +275,24 @@ module scan_ctrl (
           end
         end
 
-        // Three cycles a row: precharge, select, strobe. RSL is released at the strobe
-        // to bound the current of unselected '1' cells on a low bitline.
+        // Three cycles a row: precharge, select, strobe. RSL is released half a cycle after
+        // the strobe to bound the current of unselected '1' cells on a low bitline.
         READ: begin
           case (phase)
             2'd1: begin
-              pre_b     <= 1'b1;
-              rsel      <= 16'd1 << row;
-              ren       <= 1'b1;
+              pre_b      <= 1'b1;
+              row_select <= 16'd1 << row;
+              load_on    <= 1'b1;
               count[1:0] <= 2'd2;
             end
             2'd2: begin
-              strobe     <= 1'b1;
-              rsel       <= '0;
-              ren        <= 1'b0;
+              strobe_on  <= 1'b1;
               count[1:0] <= 2'd0;
             end
             default: begin
-              strobe <= 1'b0;
+              strobe_on  <= 1'b0;
+              row_select <= '0;
+              load_on    <= 1'b0;
               upsets <= (upsets_sum > 10'd511) ? 9'd511 : upsets_sum[8:0];
               if (upsets == '0 && mismatch != '0)
                 upset_addr <= {row, first_column};

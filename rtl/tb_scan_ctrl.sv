@@ -24,6 +24,7 @@ module tb_scan_ctrl;
   bit clock_on = 1'b0;
   int cycle = 0;
   int failures = 0;
+  realtime search_began;
 
   always #5 if (clock_on) clk = !clk;
 
@@ -66,9 +67,13 @@ module tb_scan_ctrl;
     check(busy === 1'b0, {what, ": busy still high"});
   endtask
 
+  // Every row keeps RSL low and its loads on for exactly half a cycle after its strobe.
   task automatic expect_model_clean(input string what);
     expect_value({what, ": write order errors"}, model.order_errors, 0);
     expect_value({what, ": read protocol errors"}, model.read_errors, 0);
+    check(model.release_first > 4.999 && model.release_last < 5.001,
+          $sformatf("%s: strobe to release from %.2f to %.2f ns, expected 5 ns", what, model.release_first,
+                    model.release_last));
   endtask
 
   // Row r of hold h is strobed h + 3r after the write end.
@@ -416,6 +421,15 @@ module tb_scan_ctrl;
     model.set_retention(15, 4, 62, NEVER);
     run_search(1000, "no margin", 0, 16);
     check(fail_first === 1'b1, "no margin: fail_first expected");
+    model.clear_retention();
+
+    // A search bisected to H = 55 under a ceiling of 64 must end within the holdsearch deck,
+    // which starts it 50 ns in and stops at 24 us.
+    model.set_retention(0, 0, 60, NEVER);
+    search_began = $realtime;
+    run_search(64, "bisect to 55", 30, 55);
+    $display("bisect to 55: done %0.0f ns after start", $realtime - search_began);
+    check($realtime - search_began < 23900.0, "bisect to 55: done too late for the holdsearch deck");
     model.clear_retention();
 
     // a plain scan after a search keeps no search result
