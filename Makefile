@@ -1,7 +1,7 @@
 PYTHON ?= python3
 BUILD  := build
 
-.PHONY: all rtl netlists tables scan test signoff check holdsearch clean
+.PHONY: all rtl netlists tables scan test signoff check holdsearch read_row clean
 
 all: netlists rtl
 
@@ -35,19 +35,48 @@ scan: all
 test: all
 	$(PYTHON) -m pytest -q tests
 
+# Both configurations run even when the first one fails, and the target fails if either did.
 signoff: all
-	signoff run signoff/ketrad.toml
+	@status=0; \
+	signoff run signoff/array.toml || status=1; \
+	signoff run signoff/ketrad.toml || status=1; \
+	exit $$status
 
 # WHAT CI RUNS
 check: test signoff
 	@echo "== signoff/pending"
 	@cat signoff/pending
 	$(PYTHON) scripts/cpu_time.py build/signoff/ketrad
+	$(PYTHON) scripts/cpu_time.py build/signoff/array
 	$(PYTHON) layout/rules.py $(BUILD)/layout/array.gds
 
 # HOLD SEARCH AT FF_HOT, TOO LONG FOR CI
 holdsearch: all
 	signoff sim sweeps/holdsearch.toml holdsearch --corner ff_hot
 
+# ROW READS: PATTERN, CHARGE AND FLOATING '1', OUTSIDE CI
+read_row: all
+	signoff sim sweeps/read_row.toml read_row --corner tt,ss_cold,sf_cold,fs_hot -j 4
+
 clean:
 	rm -rf $(BUILD)
+
+# CROSSINGS OF THE RANGES, OUTSIDE CI
+# Every run goes even after a miss, and the target fails at the end if any run failed.
+CROSSINGS := signoff sim sweeps/crossings.toml
+COLD_HIGH := --corner ss_cold,sf_cold --at vdd=1.32 --samples 0 -j 2
+HOT_LOW := --corner ff_hot,fs_hot --at vdd=1.08 --samples 0 -j 2
+PASSIVES := --corner ss_cold_bcs,ff_hot_wcs,tt_wcs,tt_bcs --samples 0 -j 3
+
+.PHONY: crossings
+crossings: all
+	@status=0; \
+	for bench in bias_start comparator offset vref_loop read; do \
+	  $(CROSSINGS) $$bench $(COLD_HIGH) --out $(BUILD)/crossings/$${bench}_cold_1v32 || status=1; \
+	  $(CROSSINGS) $$bench $(HOT_LOW) --out $(BUILD)/crossings/$${bench}_hot_1v08 || status=1; \
+	  $(CROSSINGS) $$bench $(PASSIVES) --out $(BUILD)/crossings/$${bench}_passives || status=1; \
+	done; \
+	$(CROSSINGS) qcrit --corner sf_cold --at vdd=1.32 --out $(BUILD)/crossings/qcrit_sf_cold_1v32 || status=1; \
+	$(CROSSINGS) qcrit --corner fs_hot --at vdd=1.08 --out $(BUILD)/crossings/qcrit_fs_hot_1v08 || status=1; \
+	$(CROSSINGS) scan --corner fs_hot --at vdd=1.08 --out $(BUILD)/crossings/scan_fs_hot_1v08 || status=1; \
+	exit $$status

@@ -9,11 +9,16 @@ import readout  # noqa: E402
 
 
 def two_transistor(table, vdd):
+    """Critical charge of the even-row and the odd-row '0' cells, each with its ladder's disorder."""
     rows, _ = readout.latched_rows(table, vdd, strobe="xtop.strobe_b")
     ladder = readout.ladder_cells()
     expected = readout.checkerboard()
     clean = sum(1 for cell in readout.mismatches(rows, expected) if cell not in ladder)
-    return readout.critical_charge(ladder, lambda cell: rows[cell[0]][cell[1]] == 1, clean)
+    found = {}
+    for parity, name in ((0, "even"), (1, "odd")):
+        part = {cell: charge for cell, charge in ladder.items() if cell[0] % 2 == parity}
+        found[name] = readout.critical_charge(part, lambda cell: rows[cell[0]][cell[1]] == 1, clean)
+    return found
 
 
 def six_transistor(table, vdd):
@@ -34,8 +39,12 @@ def main():
     try:
         table = readout.load(folder / options.raw)
         vdd = float(os.environ["SIGNOFF_VDD"])
-        qcrit, disorder = two_transistor(table, vdd)
-        lines = {"qcrit_fc": qcrit * 1e15, "ladder_disorder": disorder}
+        found = two_transistor(table, vdd)
+        # Every cell must meet the row, so the figure is the larger of the two rows' critical charges.
+        qcrit = max(charge for charge, _ in found.values())
+        lines = {"qcrit_fc": qcrit * 1e15, "qcrit_even_fc": found["even"][0] * 1e15,
+                 "qcrit_odd_fc": found["odd"][0] * 1e15,
+                 "ladder_disorder": sum(disorder for _, disorder in found.values())}
         if options.ratio:
             reference, _ = six_transistor(table, vdd)
             lines = {"qcrit_2t_fc": qcrit * 1e15, "qcrit_6t_fc": reference * 1e15, "qcrit_ratio": reference / qcrit}

@@ -72,6 +72,14 @@ def column(table, name):
     return table[name]
 
 
+def storage_node(table, row, col):
+    """SN of one cell: xarray.xr9c5.sn on the schematic, xarray.xr9c5_sn on the extracted array."""
+    for name in (f"xarray.xr{row}c{col}.sn", f"xarray.xr{row}c{col}_sn"):
+        if name in table:
+            return table[name]
+    raise BenchError(f"the table has no storage node of cell ({row}, {col})")
+
+
 # EDGES AND SAMPLES
 def rising_edges(time, value, level):
     """Times at which value crosses level going up, interpolated."""
@@ -157,18 +165,37 @@ def strike_current(charge, tau, time):
 
 
 # LADDERS OF THE CRITICAL-CHARGE BENCHES
-LADDER_ROWS = 6          # the '0' cells of rows 0 to 5 take the ladder, the rest stay unstruck
-LADDER_FC = (0.1, 2.5)   # total charge 1.5 Q of the smallest and largest strike
+LADDER_ROWS = 8          # the '0' cells of rows 0 to 7 take the fine ladder, once in even and once in odd rows
+LADDER_FC = (0.5, 3.0)   # total charge 1.5 Q of the smallest and largest fine strike
+UPPER_ROWS = 3           # rows 8 to 10 take a coarse ladder above it, and the rest stay unstruck
+UPPER_FC = 15.0
 REFERENCE_FC = (2.0, 40.0)
 REFERENCE_STEPS = 16
 
 
-def ladder_cells(invert=0):
-    """Strike charge in coulombs for each ladder cell, spread so that neighbouring steps sit in other rows."""
-    pattern = checkerboard(invert)
-    cells = [(row, col) for row in range(LADDER_ROWS) for col in range(COLUMNS) if not pattern[row][col]]
-    charges = geometric_ladder(LADDER_FC[0] * 1e-15, LADDER_FC[1] * 1e-15, len(cells))
+def spread(cells, charges):
+    """Each cell its step, so that neighbouring steps sit in other rows."""
     return {cell: charges[(index * 7) % len(cells)] for index, cell in enumerate(cells)}
+
+
+def ladder_cells(invert=0):
+    """Strike charge in coulombs for each ladder cell.
+
+    Even and odd rows each take the whole fine ladder, because a '0' in an even row is written a step earlier than
+    one in an odd row and their levels differ. The coarse steps up to 15 fC keep a cell that needs several times
+    the usual charge inside the bracket. They sit in rows of their own, because a row's '1' cells load its RSL and
+    so move the trip of the fine steps' cells.
+    """
+    pattern = checkerboard(invert)
+    zeros = [(row, col) for row in range(ROWS) for col in range(COLUMNS) if not pattern[row][col]]
+    fine = geometric_ladder(LADDER_FC[0] * 1e-15, LADDER_FC[1] * 1e-15, LADDER_ROWS * COLUMNS // 4)
+    ladder = {}
+    for parity in (0, 1):
+        ladder.update(spread([cell for cell in zeros if cell[0] < LADDER_ROWS and cell[0] % 2 == parity], fine))
+    coarse = [cell for cell in zeros if LADDER_ROWS <= cell[0] < LADDER_ROWS + UPPER_ROWS]
+    high = geometric_ladder(LADDER_FC[1] * 1e-15, UPPER_FC * 1e-15, len(coarse) + 1)[1:]
+    ladder.update(spread(coarse, high))
+    return ladder
 
 
 def reference_charges():

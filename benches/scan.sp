@@ -9,8 +9,8 @@ ketrad whole-macro scan: checkerboard, 100 ns hold, one strike into a '0' cell
 * tau = (4/pi^2) d_s^2 / D_a = 0.225 ns with D_a = 18 cm2/s. The strike lands 50 ns into the hold.
 .param q_strike=7.36f tau_strike=0.225n t_strike=1.290u
 Vstrike_mark strike_mark 0 PWL(0 0 {t_strike} 0 {t_strike + 1p} 1)
-Bsubstrate vdd xtop.xarray.xr9c5.sn I=(q_strike/(0.5*tau_strike))*(exp(-max(time-t_strike,0)/tau_strike)-exp(-2*max(time-t_strike,0)/tau_strike))
-Bdrain vdd xtop.xarray.xr9c5.sn I=(0.5*q_strike/(0.5*tau_strike))*(exp(-max(time-t_strike,0)/tau_strike)-exp(-2*max(time-t_strike,0)/tau_strike))
+Bsubstrate vdd xarray.xr9c5.sn I=(q_strike/(0.5*tau_strike))*(exp(-max(time-t_strike,0)/tau_strike)-exp(-2*max(time-t_strike,0)/tau_strike))
+Bdrain vdd xarray.xr9c5.sn I=(0.5*q_strike/(0.5*tau_strike))*(exp(-max(time-t_strike,0)/tau_strike)-exp(-2*max(time-t_strike,0)/tau_strike))
 
 .options method=gear reltol=1e-4 interp
 .control

@@ -21,11 +21,14 @@ def figures(table, vdd, invert=0, struck=STRUCK):
     upsets = readout.word(table, "upsets", 9, at, vdd)
     address = readout.word(table, "upset_addr", 8, at, vdd)
     wrong = readout.mismatches(rows, expected)
-    result = {"misreads": len(wrong) + abs(upsets - (1 if struck is not None else 0)),
+    # The controller reports the first upset in row order, which must be the struck cell itself.
+    wrong_address = struck is not None and address != (struck[0] << 4 | struck[1])
+    # VREF is taken 0.2 ns ahead of the strobe, before the comparators' kickback starts.
+    result = {"misreads": len(wrong) + abs(upsets - (1 if struck is not None else 0)) + int(wrong_address),
               "cells_wrong": len(wrong), "upsets": upsets, "upset_row": address >> 4, "upset_column": address & 15,
-              "vref_first_strobe_v": readout.sample(table["time"], readout.column(table, "xtop.vref"), strobes[0])}
+              "vref_first_strobe_v": readout.sample(table["time"], readout.column(table, "xtop.vref"), strobes[0] - 0.2e-9)}
     for row, edge in enumerate(strobes):
-        levels = [readout.sample(table["time"], readout.column(table, f"xtop.xarray.xr{row}c{col}.sn"), edge - 0.2e-9)
+        levels = [readout.sample(table["time"], readout.storage_node(table, row, col), edge - 0.2e-9)
                   for col in range(readout.COLUMNS)]
         ones = [level for col, level in enumerate(levels) if expected[row][col] and (row, col) != struck]
         zeros = [level for col, level in enumerate(levels) if not expected[row][col]]

@@ -24,13 +24,13 @@ def main():
     window = time > 1100
 
     figure, (nodes, lines) = plt.subplots(2, 1, figsize=(7, 4.6), sharex=True)
-    for name, label in (("xtop.xarray.xr9c5.sn", "SN (9,5), struck '0'"), ("xtop.xarray.xr9c3.sn", "SN (9,3), '0'"),
-                        ("xtop.xarray.xr9c4.sn", "SN (9,4), '1'"), ("xtop.xarray.xr0c1.sn", "SN (0,1), '1', row 0")):
-        nodes.plot(time[window], table[name][window], label=label, linewidth=1)
+    for (row, col), label in (((9, 5), "SN (9,5), struck '0'"), ((9, 3), "SN (9,3), '0'"),
+                              ((9, 4), "SN (9,4), '1'"), ((0, 1), "SN (0,1), '1', row 0")):
+        nodes.plot(time[window], readout.storage_node(table, row, col)[window], label=label, linewidth=1)
     nodes.set_ylabel("V")
     nodes.legend(fontsize=7, loc="upper left", ncol=2)
     nodes.set_title(options.title, fontsize=9)
-    for name, label in (("xtop.rbl0", "RBL0"), ("xtop.rbl1", "RBL1"), ("xtop.vref", "VREF"), ("xtop.rsl0", "RSL0")):
+    for name, label in (("rbl0", "RBL0"), ("rbl1", "RBL1"), ("xtop.vref", "VREF"), ("rsl0", "RSL0")):
         lines.plot(time[window], table[name][window], label=label, linewidth=1)
     lines.set_ylabel("V")
     lines.set_xlabel("time (ns)")

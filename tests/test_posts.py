@@ -18,7 +18,7 @@ def with_results(table, upsets, address, done_at):
     table["xtop.vref"] = np.full_like(time, 0.9)
     for row in range(16):
         for col in range(16):
-            table[f"xtop.xarray.xr{row}c{col}.sn"] = np.full_like(time, 1.1 if (row ^ col) & 1 else 0.5)
+            table[f"xarray.xr{row}c{col}.sn"] = np.full_like(time, 1.1 if (row ^ col) & 1 else 0.5)
     return table
 
 
@@ -41,11 +41,18 @@ def test_scan_with_the_strike_reported_is_clean():
 
 
 def test_scan_counts_missed_strike_and_wrong_count():
-    assert scan_post.figures(scan_table(readout.checkerboard(), 0, 0), VDD)["misreads"] == 2
+    # missed strike: the cell, the count and the address are each wrong
+    assert scan_post.figures(scan_table(readout.checkerboard(), 0, 0), VDD)["misreads"] == 3
     assert scan_post.figures(scan_table(struck_map(), 2, 0x95), VDD)["misreads"] == 1
     flipped = struck_map()
     flipped[3][4] ^= 1
-    assert scan_post.figures(scan_table(flipped, 2, 0x34), VDD)["misreads"] == 2
+    assert scan_post.figures(scan_table(flipped, 2, 0x34), VDD)["misreads"] == 3
+
+
+def test_scan_counts_an_address_other_than_the_struck_cell():
+    assert scan_post.figures(scan_table(struck_map(), 1, 0x59), VDD)["misreads"] == 1
+    assert scan_post.figures(scan_table(struck_map(), 1, 0x94), VDD)["misreads"] == 1
+    assert scan_post.figures(scan_table(struck_map(), 1, 0x95), VDD)["misreads"] == 0
 
 
 def test_scan_without_done_fails():
@@ -55,23 +62,43 @@ def test_scan_without_done_fails():
         scan_post.figures(table, VDD)
 
 
-def ladder_rows(threshold):
+def ladder_rows(threshold, odd_threshold=None):
+    """Ladder cells read '1' from threshold up, or from odd_threshold up in odd rows."""
     rows = readout.checkerboard()
     for (row, col), charge in readout.ladder_cells().items():
-        rows[row][col] = int(charge >= threshold)
+        limit = odd_threshold if odd_threshold is not None and row % 2 else threshold
+        rows[row][col] = int(charge >= limit)
     return rows
 
 
+def fine_steps():
+    return sorted({charge for (row, _), charge in readout.ladder_cells().items() if row < readout.LADDER_ROWS})
+
+
 def test_qcrit_finds_the_first_flipping_step():
-    charges = sorted(readout.ladder_cells().values())
-    table = strobed_table(ladder_rows(charges[20]))
-    qcrit, disorder = qcrit_post.two_transistor(table, VDD)
-    assert qcrit == pytest.approx(charges[20]) and disorder == 0
+    steps = fine_steps()
+    found = qcrit_post.two_transistor(strobed_table(ladder_rows(steps[12])), VDD)
+    assert found["even"] == (pytest.approx(steps[12]), 0)
+    assert found["odd"] == (pytest.approx(steps[12]), 0)
+
+
+@pytest.mark.parametrize("even_step, odd_step", [(10, 20), (20, 10)])
+def test_qcrit_keeps_each_row_parity_apart(even_step, odd_step):
+    steps = fine_steps()
+    found = qcrit_post.two_transistor(strobed_table(ladder_rows(steps[even_step], steps[odd_step])), VDD)
+    assert found["even"][0] == pytest.approx(steps[even_step])
+    assert found["odd"][0] == pytest.approx(steps[odd_step])
+
+
+def test_qcrit_reaches_the_coarse_steps():
+    coarse = sorted(charge for (row, _), charge in readout.ladder_cells().items() if row >= readout.LADDER_ROWS)
+    found = qcrit_post.two_transistor(strobed_table(ladder_rows(coarse[10])), VDD)
+    assert max(charge for charge, _ in found.values()) >= coarse[10] > 2.9e-15
 
 
 def test_qcrit_refuses_a_cell_that_reads_one_with_no_strike():
     rows = ladder_rows(1e-15)
-    rows[10][0] = 1
+    rows[12][0] = 1
     with pytest.raises(readout.BenchError):
         qcrit_post.two_transistor(strobed_table(rows), VDD)
 

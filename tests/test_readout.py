@@ -117,10 +117,14 @@ def test_critical_charge_refuses_a_broken_bracket(flips, clean):
 def test_ladder_covers_zero_cells_once():
     ladder = readout.ladder_cells()
     pattern = readout.checkerboard()
-    assert len(ladder) == 48 and all(pattern[row][col] == 0 for row, col in ladder)
-    charges = sorted(ladder.values())
-    assert charges[0] == pytest.approx(0.1e-15) and charges[-1] == pytest.approx(2.5e-15)
-    assert len(set(charges)) == 48
+    assert len(ladder) == 88 and all(pattern[row][col] == 0 for row, col in ladder)
+    for parity in (0, 1):
+        fine = sorted(charge for (row, _), charge in ladder.items() if row < 8 and row % 2 == parity)
+        assert len(fine) == len(set(fine)) == 32
+        assert fine[0] == pytest.approx(0.5e-15) and fine[-1] == pytest.approx(3.0e-15)
+    coarse = sorted(charge for (row, _), charge in ladder.items() if row >= 8)
+    assert len(coarse) == 24 and coarse[0] > 3.0e-15 and coarse[-1] == pytest.approx(15e-15)
+    assert all(row < 11 for row, _ in ladder)
 
 
 def test_strike_current_integrates_to_its_charge():
@@ -130,3 +134,13 @@ def test_strike_current_integrates_to_its_charge():
     assert np.trapezoid(current, time) == pytest.approx(1e-15, rel=1e-3)
     assert readout.strike_current(1e-15, tau, -1e-12) == 0
     assert time[int(np.argmax(current))] == pytest.approx(tau * np.log(2), rel=0.02)
+
+
+def test_storage_node_on_schematic_and_extracted_names():
+    schematic = {"xarray.xr9c5.sn": np.array([0.4]), "xarray.xr9c4.sn": np.array([1.1])}
+    extracted = {"xarray.xr9c5_sn": np.array([0.5])}
+    assert readout.storage_node(schematic, 9, 5)[0] == pytest.approx(0.4)
+    assert readout.storage_node(schematic, 9, 4)[0] == pytest.approx(1.1)
+    assert readout.storage_node(extracted, 9, 5)[0] == pytest.approx(0.5)
+    with pytest.raises(readout.BenchError):
+        readout.storage_node(extracted, 5, 9)

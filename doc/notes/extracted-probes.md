@@ -10,6 +10,6 @@ The benches reach a storage node as `xtop.xarray.xr9c5.sn`. Once the array is ex
 
 ## Fix
 
-The array instance must be at the top of the deck, beside `xtop`, so that the benches name the node `xarray.xr9c5.sn` and one deck serves the schematic and the extracted array. That is a change to scripts/gen_top.py and scripts/gen_rig.py (the macro takes the array's lines as ports) and to every probe path. Until it lands, the array's layout key stays out of signoff/ketrad.toml.
+The array instance now sits at the top of each deck, beside the rest of the macro. scripts/gen_top.py writes circuits/periphery.spice, every block but the array with the array's 64 lines as ports, and scripts/gen_rig.py and benches/read.sp place `Xarray` beside `Xtop`. The benches name a storage node `xarray.xr9c5.sn`, which signoff rewrites to `xarray.xr9c5_sn` for the extracted array, so one deck serves both netlists. The post scripts read either name (`readout.storage_node`).
 
-With the strikes and probes renamed to the extracted names by hand (a local copy of the qcrit deck), qcrit at tt on the extracted array gave 1.26 fC with a ladder disorder of 3, the same ladder step as the schematic.
+With the strikes and probes first renamed by hand in a local copy of the qcrit deck, qcrit at tt on the extracted array gave 1.26 fC with a ladder disorder of 3. The same figure came from the moved top level (qcrit at tt through a working copy of signoff/ketrad.toml with the array's layout key), and the scan at tt read every cell right there.
