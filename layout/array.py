@@ -7,9 +7,11 @@ import gdstk
 
 ROWS = COLUMNS = 16
 MIM_SIDE = 1.145  # a 1.14 um square is 1.2996 um2, under MIM.f (1.30 um2)
-PITCH = round(MIM_SIDE + 2 * 0.6 + 0.24, 3)  # Metal5 bottom plate with MIM.c 0.6 round the MIM, M5.e 0.24 beside it
+PLATE = MIM_SIDE + 2 * 0.6  # Metal5 bottom plate, SN, with MIM.c 0.6 round the MIM
+PLATE_GAP = 1.0  # not M5.e's 0.24 um: at that gap each neighbour's plate took 0.5 fF of C_SN
+PITCH = round(PLATE + PLATE_GAP, 3)
 TAP_WIDTH = 1.0  # ptap, ntap, their rails and the TopMetal1 strap
-TAPS_BEFORE = (-1, COLUMNS // 2, COLUMNS + 1)  # three tap columns keep every N+ area within 12 um of a tie (LU.b)
+TAPS_BEFORE = (-1, COLUMNS // 2, COLUMNS + 1)  # three tap columns keep every N+ area within 15.2 um of a tie (LU.b)
 
 # LAYERS
 ACTIV, GATPOLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)
@@ -67,7 +69,7 @@ def two_transistors(name):
     box(cell, METAL2, 1.35, 0.62, 1.55, 1.34)
     box(cell, METAL3, 1.09, 0.88, 1.81, 1.08)
     box(cell, METAL4, 1.26, 0.79, 1.64, 1.17)
-    box(cell, METAL5, 0.12, 0.12, PITCH - 0.12, PITCH - 0.12)
+    box(cell, METAL5, 0.12, 0.12, 0.12 + PLATE, 0.12 + PLATE)
 
     # MIM, TOP PLATE ON THE VSS PLANE
     box(cell, MIM, 0.72, 0.72, 0.72 + MIM_SIDE, 0.72 + MIM_SIDE)
