@@ -16,8 +16,8 @@ def figures(table, vdd):
     at = done[0] + 2e-9
     found = readout.word(table, "hold_found", 16, at, vdd)
     return {"t_hold_ns": found * CYCLE * 1e9, "hold_found_cycles": found,
-            "fail_first": readout.word(table, "fail_first", 1, at, vdd),
-            "ceiling": readout.word(table, "ceiling", 1, at, vdd), "t_search_us": done[0] * 1e6}
+            "fail_first": readout.flag(table, "fail_first", at, vdd),
+            "ceiling": readout.flag(table, "ceiling", at, vdd), "t_search_us": done[0] * 1e6}
 
 
 def main():

@@ -109,14 +109,19 @@ def latched_rows(table, vdd, strobe="strobe", delay=5e-9, first=0, count=ROWS):
     return rows, edges[first:first + count]
 
 
+def flag(table, name, at, vdd):
+    """One logic pin, 0 or 1, at time at."""
+    level = sample(column(table, "time"), column(table, name), at)
+    if vdd * 0.2 < level < vdd * 0.8:
+        raise BenchError(f"{name} is between levels")
+    return int(level > vdd / 2)
+
+
 def word(table, prefix, bits, at, vdd):
     """An unsigned number from bit columns prefix0 (LSB) to prefix{bits-1}."""
     total = 0
     for bit in range(bits):
-        level = sample(column(table, "time"), column(table, f"{prefix}{bit}"), at)
-        if vdd * 0.2 < level < vdd * 0.8:
-            raise BenchError(f"{prefix}{bit} is between levels")
-        total |= (level > vdd / 2) << bit
+        total |= flag(table, f"{prefix}{bit}", at, vdd) << bit
     return total
 
 

@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+import holdsearch_post
 import power_post
 import qcrit_post
 import readout
@@ -140,3 +141,36 @@ def test_power_refuses_unsettled_idle_and_missing_done():
     table["done"] = table["done"] * 0
     with pytest.raises(readout.BenchError):
         power_post.figures(table, VDD, start=50e-9)
+
+
+def search_table(found, fail_first, ceiling, done_at=8e-6):
+    time = np.linspace(0, 10e-6, 1001)
+    table = {"time": time, "done": np.where(time > done_at, VDD, 0.0)}
+    for bit in range(16):
+        table[f"hold_found{bit}"] = np.full_like(time, VDD * ((found >> bit) & 1))
+    table["fail_first"] = np.full_like(time, VDD * fail_first)
+    table["ceiling"] = np.full_like(time, VDD * ceiling)
+    return table
+
+
+def test_holdsearch_known_answer():
+    values = holdsearch_post.figures(search_table(30, 0, 0), VDD)
+    assert values["hold_found_cycles"] == 30
+    assert values["t_hold_ns"] == pytest.approx(300)
+    assert (values["fail_first"], values["ceiling"]) == (0, 0)
+    assert values["t_search_us"] == pytest.approx(8.0, abs=0.02)
+
+
+@pytest.mark.parametrize("fail_first, ceiling", [(1, 0), (0, 1)])
+def test_holdsearch_flags_kept_apart(fail_first, ceiling):
+    values = holdsearch_post.figures(search_table(0, fail_first, ceiling), VDD)
+    assert (values["fail_first"], values["ceiling"]) == (fail_first, ceiling)
+
+
+def test_holdsearch_without_done_or_flag_fails():
+    with pytest.raises(readout.BenchError):
+        holdsearch_post.figures(search_table(30, 0, 0, done_at=20e-6), VDD)
+    table = search_table(30, 0, 0)
+    del table["fail_first"]
+    with pytest.raises((readout.BenchError, KeyError)):
+        holdsearch_post.figures(table, VDD)

@@ -89,6 +89,20 @@ def test_word_reads_lsb_first():
     assert readout.word(table, "w", 3, 0.5, VDD) == 5
 
 
+def test_flag_reads_one_pin():
+    table = {"time": np.array([0, 1.0]), "up": np.array([0, VDD]), "down": np.array([VDD, 0])}
+    assert readout.flag(table, "up", 0.9, VDD) == 1
+    assert readout.flag(table, "down", 0.9, VDD) == 0
+
+
+def test_flag_refuses_a_level_between_and_a_missing_pin():
+    table = {"time": np.array([0, 1.0]), "up": np.array([0, VDD])}
+    with pytest.raises(readout.BenchError):
+        readout.flag(table, "up", 0.5, VDD)
+    with pytest.raises((readout.BenchError, KeyError)):
+        readout.flag(table, "fail_first", 0.9, VDD)
+
+
 @pytest.mark.parametrize("reverse", [False, True])
 def test_critical_charge_in_either_order(reverse):
     ladder = {(0, column): 0.1e-15 * (column + 1) for column in range(8)}
