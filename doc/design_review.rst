@@ -1,7 +1,9 @@
 Design review findings
 ======================
 
-The plan was reviewed before design work by reviewers who had no part in it, and a second reading of the plan added cases C1 to C6. This table keeps each finding with its failing case, the fix we carry and the run that covers it. A run marked *not yet run* is planned but has not produced a figure. Figures quoted here come from the schematic with estimated wire loads.
+The plan was reviewed before design work by reviewers who had no part in it, and a second reading of the plan added cases C1 to C6. This table keeps each finding with its failing case, the fix we carry and the run that covers it. A run marked *not yet run* is planned but has not produced a figure. Each figure says whether it comes from the schematic (with estimated wire loads, or with the drawn array extracted by Magic) and names its run. Runs under build/s2/ are ``signoff sim`` runs of one bench at one corner on the circuits of this commit.
+
+The review of the first circuit added R14 to R19.
 
 Two changes came after the review and have not been reviewed yet: the MIM on every storage node (doc/notes/rsl-coupling.md) and the controller's clock made in the event domain of the benches (doc/notes/cosim-clock.md).
 
@@ -17,13 +19,13 @@ Two changes came after the review and have not been reviewed yet: the MIM on eve
    * - R1
      - A shared diode stack on the read source lines rose by 0.13 to 0.19 V under eight '1' columns, so the '0' trip moved with the row's pattern and a '1' read '0' at ss_cold.
      - serious
-     - No stack. The selected RSL is pulled to VSS by a 4 um NMOS in each row driver, and the trip is set by the mirror load and the strobe time.
-     - ``read`` bench, far row against 15 neighbours of the other value, run at tt, ss_cold and ff_hot (the '0' bitlines stay 294 to 297 mV above VREF), and at every corner in CI. The all-'1' row against a checkerboard row is not yet run.
+     - No stack. The selected RSL is pulled to VSS by a 16 um NMOS in each row driver (4 um at first), and the trip is set by the mirror load and the strobe time (doc/notes/rsl-driver.md).
+     - ``read`` bench at every corner in CI, extracted array: the '0' bitlines stay 290 to 300 mV above VREF. ``read_row`` (schematic cells, estimated loads): run. With 16 um the '0' trip of an all-'1' row lies 32 mV (ss_cold), 29 mV (sf_cold) and 64.5 mV (fs_hot) above that of a checkerboard row, against 57 to 109 mV with 4 um, and the selected RSL sits at 30 / 52 mV at tt and 61 / 104 mV at fs_hot (checkerboard / all '1'). At tt the bisection of the all-'1' trip did not finish in two runs.
    * - R2
      - Unselected '1' cells feed a low '1' bitline, about 0.1 mA a column over a 40 ns window, which alone exceeds the current budget.
      - serious
      - RSL is low for one 10 ns cycle and released at the strobe edge. VREF_IN is VDD - 0.3 V.
-     - ``power`` bench at tt: run, 2.37 uA for the analog macro. The charge of each '1' column per read is not yet printed.
+     - ``power`` bench at tt: run in CI. ``read_row`` prints each '1' column's charge per read (schematic cells): 1.34 pC at tt, 0.88 pC at ss_cold, 0.59 pC at sf_cold and 2.45 pC at fs_hot, so the 128 '1' reads of a scan every 100 us average 1.7 uA at tt and 3.1 uA at fs_hot. The stronger RSL pull-down raised these by about half (doc/notes/rsl-driver.md).
    * - R3
      - The couplings of the write end and of the RSL fall onto the floating node were left out of the trip point, and C_SN was overstated.
      - serious
@@ -33,12 +35,12 @@ Two changes came after the review and have not been reviewed yet: the MIM on eve
      - A floating '1' falls to about 0.78 V at ss_cold as MR's channel forms, leaving little overdrive.
      - serious
      - No source-line stack. MR's gate couples SN to RSL by about half of RSL's swing, so each cell carries the kit's smallest MIM on SN (2.1 fF), which brings the pre-read trip to about 0.75 V at tt and 0.82 V at ss_cold.
-     - ``read`` bench prints the '1' before and during the read (1.29 V and 0.83 V at tt, 1.18 V and 0.80 V at ss_cold): run. Its current at ss_cold and sf_cold against three times the load is not yet printed.
+     - ``read`` bench prints the '1' before and during the read: run, extracted array (1.14 V and 0.91 V at ss_cold, build/s2/read_ss). ``read_row`` prints the floating '1' current at the bitline's crossing of VREF against the load (schematic cells): 89 uA against 4.8 uA at ss_cold (18.7 times) and 68 uA against 5.5 uA at sf_cold (12.2 times), above the three times asked for.
    * - R5
      - Sixteen StrongARMs kick VREF down 0.1 to 0.2 V from about 0.2 pF.
      - serious
      - 3 pF of MIM inside the VREF buffer, with the buffer compensated for it.
-     - ``read`` bench prints VREF's dip and its error 20 ns later with all 16 comparators: run. The dip is 19 mV at tt and 13 mV at ss_cold, but VREF is still 4.0 mV and 2.8 mV off 20 ns later, against 2 mV. Still open: more decoupling or more second-stage current. ``vref_loop`` with the decoupling and 16 comparators: run.
+     - ``read`` bench prints VREF's dip and its error 20 ns later and before the next strobe with all 16 comparators: run, schematic. The strobe now ends half a cycle after it rises, which halves the ripple. Before a strobe VREF sits up to 4.5 mV above VREF_IN (ff_hot), against 2 mV. doc/notes/vref-strobe-ripple.md shows with the offset deck that the trip moves by a quarter of that, about 1.1 mV, so the error is left as harmless. ``vref_loop`` with the decoupling and 16 comparators: run.
    * - R6
      - A free-running controller clock and an always-on buffer put the supply at 13.1 uA.
      - serious
@@ -52,8 +54,8 @@ Two changes came after the review and have not been reviewed yet: the MIM on eve
    * - R8
      - The hold search at ff_hot takes 60 to 98 CPU-minutes.
      - serious
-     - Ceiling 64 cycles. The bench still needs about an hour of one core, so it is a recorded make target (``make holdsearch``) and the row is listed.
-     - ``holdsearch``: not yet run.
+     - Ceiling 64 cycles. The bench still needs about an hour of one core, so it is a make target outside CI (``make holdsearch``) whose result is recorded in sweeps/holdsearch_ff_hot.txt.
+     - ``holdsearch`` at ff_hot: run, 4189 s of one core (extracted array).
    * - R9
      - The read sweep lengthens the hold of later rows, so at ff_hot rows 6 to 15 would fail a linear '1' droop.
      - serious
@@ -63,7 +65,7 @@ Two changes came after the review and have not been reviewed yet: the MIM on eve
      - A cell that reads '1' with no strike gives a critical charge of zero, which meets the row.
      - serious
      - Each ladder checks its bracket and prints ERROR with no figure when it fails.
-     - Fault ``struck_cell_written_one`` (the column driver writes the inverse) with ``fails = "spec:qcrit"``: run at tt on a patched copy, where the bench refused its bracket (208 cells with no strike read wrong), and at every corner by ``signoff run``, where the bench refused its bracket at all five corners. signoff counts a refusal as an error rather than a catch, so the item stands in signoff/pending as a tool row, with tests/test_posts.py as the check of the refusal.
+     - tests/test_posts.py checks that the post script refuses a ladder whose unstruck cells read wrong: run in CI. The planted fault that exercised this through signoff is replaced (R19).
    * - R11
      - The CI budget came to 385 CPU-minutes.
      - serious
@@ -73,12 +75,42 @@ Two changes came after the review and have not been reviewed yet: the MIM on eve
      - Bias nodes were not settled at the first write.
      - minor
      - The nodes that charged slowly are gone. The controller waits 128 cycles after raising EN before the first strobe.
-     - ``scan`` prints VREF at the first strobe: run. After power-up it is 6 to 14 mV under VREF_IN, because a cold start of the buffer takes longer than 128 cycles (doc/notes/vref_power_up.md). Every cell still read right. Still open.
+     - ``scan`` prints VREF 0.2 ns before the first strobe: run. The 6 to 14 mV reported earlier was sampled after the kickback had begun. At tt VREF is now 2.2 mV under VREF_IN there (build/s2/scan_tt, extracted array). The ``read`` bench, which starts from power-up with the controller's 128 cycles and no write activity, puts it within 0.4 mV at every corner (doc/notes/vref-strobe-ripple.md, schematic). A quarter of the error reaches the trip, so we count both as harmless.
    * - R13
      - MR at 0.078 um² took 42 mV of the 50 mV offset budget.
      - minor
      - MR is 1.0 um by 0.13 um (0.13 um²).
-     - ``offset`` row, 30 samples at tt: run, sigma 14.6 mV, so mean - 3 sigma is -49.0 mV against 50 mV. MR and the comparator pair are the next place to take area.
+     - ``offset`` row, 30 samples at tt: run, schematic. With the strobe ahead of the release and a four-finger bias reference, sigma is 10.6 mV and the band -30.2 to +33.3 mV at tt, -29.2 to +34.7 mV at ss_cold and -28.5 to +38.0 mV at fs_hot (doc/notes/read-offset-load.md).
+   * - R14
+     - The controller's current was budgeted six times too low. 121 flip-flops clocked for a whole scan cost about 0.74 nJ, 6.2 uA at one scan every 100 us, and the power row passed on a 1.0 uA placeholder.
+     - serious
+     - Clock gating of the register groups that hold still, and a gate-level estimate of the controller's share inside the power bench.
+     - Not yet run. The controller's current stands in signoff/pending.
+   * - R15
+     - The '1' read was a race. Once RSL rose, the seven unselected '1' cells of a column pulled the bitline back above VREF, and a release 1 ns ahead of the strobe read '0' at fs_hot.
+     - serious
+     - The strobe rises one edge before RSL and the loads are released, on the falling edge half a cycle later (doc/notes/read-release.md). The RSL pull-down is now 16 um, which holds the selected row lower and sinks more '1' current (doc/notes/rsl-driver.md).
+     - ``read`` bench with seven unselected '1' cells in every '1' column and RSL released about 1 ns, 0.75, 0.5 and 0.25 ns before the strobe: run on the extracted array. At fs_hot a release 1.08 ns early still leaves the '1' bitlines 50 mV under VREF (build/s2/read_fs_hot), and at fs, 125 C, 1.08 V a release 1.06 ns early leaves 30.8 mV (build/crossings/read_hot_1v08). Every read at the eight crossings of doc/crossings.md was right. With the controller's timing the release comes 5.0 ns after the strobe.
+   * - R16
+     - The hold-search deck ended at 14 us, before a bisecting search could finish.
+     - moderate
+     - The deck stops 20 ns after DONE rises, with a 24 us bound.
+     - ``logic`` bench case with a macro model whose cell (0, 0) fails above H = 55 under a ceiling of 64: run, DONE rises 19.43 us after START, inside the deck's 24 us. ``make holdsearch`` at ff_hot: run on the extracted array, DONE at 8.27 us with CEILING set, HOLD_FOUND = 36 cycles (360 ns, the stretch row asks for 300 ns), recorded in sweeps/holdsearch_ff_hot.txt. The first run's post script read FAIL_FIRST and CEILING wrongly (doc/notes/holdsearch-flags.md).
+   * - R17
+     - read_time left out the cycle between the bitline crossing and the strobe.
+     - moderate
+     - read_time is RSL at 50% to the last '1' column's q at 50%, with the controller's timing, on the checkerboard with seven unselected '1' cells in each '1' column.
+     - ``read`` bench: run on the extracted array, 10.45 ns at ss_cold (build/s2/read_ss) and 10.23 ns at fs_hot (build/s2/read_fs_hot), and at every corner in CI.
+   * - R18
+     - A MIM per cell does not fit the cell that the wire loads assumed, and neighbouring plates couple SN to SN.
+     - moderate
+     - The array is drawn at a 3.345 um pitch, with Metal5 plates 1.0 um apart, and the estimated wire loads are gone (doc/layout.md). At M5.e's 0.24 um gap the plates lifted even-row '0' cells, and odd-row cells needed 2.18 fC (doc/notes/plate-coupling.md).
+     - ``signoff run signoff/array.toml``: run, DRC clean, LVS matched, C_RBL 24.7 to 25.5 fF (build/s2/array_run). ``qcrit`` on the extracted array: 1.34 fC at tt and 1.50 fC at sf_cold for the worse row parity (build/s2/qcrit_tt, build/s2/qcrit_sf), and at every corner in CI. ``read`` on the extracted array: see R17.
+   * - R19
+     - The planted fault wrote the struck cell '1', so the qcrit bench refused its bracket and signoff counted no catch.
+     - serious
+     - The fault is now tests/faults/cell_capacitor_ten_times.patch, the storage MIM drawn and netlisted at ten times its area, with ``fails = "spec:qcrit"``. The refusal stays as a unit test (R10).
+     - Run at tt on a patched copy, where ``qcrit`` printed 4.49 fC against 2 fC (odd rows, even rows 2.83 fC). At every corner by ``signoff run`` in CI.
    * - C1
      - A '0' written from a node already near 0 V stays low, because MW cannot raise it. Even-row '0' cells then need more charge than odd-row ones.
      - serious

@@ -28,31 +28,35 @@ Each cell holds one storage node SN. A PMOS write device MW passes the column's 
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads. The table is that of `signoff run signoff/ketrad.toml` in `.ci/run` on a clean clone with the circuits of this commit, and the list under it comes from `signoff sim` runs of the same benches. No layout is drawn yet, and the model is not built. CI runs every bench at every corner its row names, and leaves its table in build/signoff/ketrad/spec/table.md.
+The array is drawn (doc/layout.md), and every bench that places it simulates the netlist that Magic extracts from build/layout/array.gds, beside the periphery's schematics. The offset and VREF benches use schematic blocks only. The table is that of `signoff run signoff/ketrad.toml` in `.ci/run` on a clean clone with the circuits of this commit (CI run, build/signoff/ketrad/spec/table.md). The model is not built yet.
 
 | row | limit | figure | corners | source |
 |---|---|---|---|---|
-| function_typical, function | 0 misread cells | 0 at every corner, UPSETS = 1 at (9, 5) | all five | schematic, `scan` |
-| qcrit | at most 2 fC | 1.26 fC tt, 1.10 ss_cold, 1.45 sf_cold, 1.45 ff_hot, 1.45 fs_hot (ladder steps of 7%) | all five | schematic, `qcrit`; the row names the extracted array, which is not drawn yet |
-| qcrit_ratio (stretch 10) | at least 4 | 26.0 tt, 24.4 ss_cold, 18.6 sf_cold, 27.7 ff_hot, 27.7 fs_hot | all five | schematic, `ratio`; at ff_hot and fs_hot the 6T cell flipped only at the ladder's top step (40 fC) |
-| offset | 3 sigma at most 50 mV | sigma 14.6 mV, band -49.0 to +38.5 mV about a nominal trip of 755 mV | tt, 30 samples | schematic, `offset` |
-| read_time | at most 50 ns | 0.37 ns tt, 0.65 ss_cold, 0.52 sf_cold, 0.27 ff_hot, 0.31 fs_hot | all five | schematic, `read`; the row names the extracted array |
+| function_typical, function | 0 misread cells | 0 at every corner, UPSETS = 1 at (9, 5) | all five | extracted array, `scan` |
+| qcrit | at most 2 fC | 1.34 fC tt, 1.00 ss_cold, 1.50 sf_cold, 1.68 ff_hot, 1.19 fs_hot, the worse of even and odd rows (ladder steps of 6%) | all five | extracted array, `qcrit` |
+| qcrit_ratio (stretch 10) | at least 4 | 24.5 tt, 26.8 ss_cold, 17.9 sf_cold, 23.8 ff_hot, 33.6 fs_hot | all five | extracted array, `ratio` |
+| offset | 3 sigma at most 50 mV | sigma 10.6 mV, band -30.2 to +33.3 mV | tt, 30 samples | schematic, `offset` |
+| read_time | at most 50 ns | 10.26 ns tt, 10.45 ss_cold, 10.34 sf_cold, 10.19 ff_hot, 10.23 fs_hot | all five | extracted array, `read` |
 | vref_pm | at least 60 deg | 100 tt, 75 ss_cold, 91 sf_cold, 81 ff_hot, 91 fs_hot | all five | schematic, `vref_loop` |
-| avg_current | at most 10 uA | 3.37 uA: 2.37 uA measured on the analog macro, 1.0 uA budgeted for the controller | tt | schematic, `power`; the controller's share is a budget figure, not a measurement |
+| avg_current | at most 10 uA | 5.06 uA: 4.06 uA measured on the analog macro, 1.0 uA budgeted for the controller | tt | extracted array, `power`; the controller's share is a budget figure, not a measurement |
 | model_qcrit | within 15% | not built | | |
-| hold_found (stretch) | at least 300 ns | not run | | `make holdsearch`, too long for CI |
+| hold_found (stretch) | at least 300 ns | 360 ns (36 cycles), CEILING set at 64 cycles | ff_hot | extracted array, `make holdsearch` outside CI (sweeps/holdsearch_ff_hot.txt) |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | RTL | Icarus, `logic` |
 | flow_* | | not built | | |
 
-Other figures of the same runs:
-- The storage nodes at each row's strobe (RSL low) are printed by `scan`. At row 15 the lowest '1' and the highest '0' were 0.98 V and 0.32 V at tt, 0.90 V and 0.48 V at ss_cold, 0.89 V and 0.34 V at sf_cold.
-- VREF at the first strobe after power-up was 10 mV under VREF_IN at tt, 6 mV at ss_cold and 14 mV at ff_hot, because the buffer's cold start takes longer than the 128-cycle wait (doc/notes/vref_power_up.md). Every cell still read right.
-- With all 16 comparators firing, VREF dipped 19 mV at tt and 13 mV at ss_cold and was 4.0 mV and 2.8 mV from its level 20 ns later (`read`), against the plan's 2 mV by the next strobe.
-- A '1' held at 1.29 V (tt) and 1.18 V (ss_cold) sat at 0.83 V and 0.80 V while RSL was low, and the '0' bitlines stayed 295 mV above VREF (`read`).
+The schematic figures before the array was drawn, from the CI run of the first circuit, were qcrit 1.10 to 1.45 fC and read_time 0.27 to 0.65 ns. That read_time left out the cycle between the bitline crossing and the strobe, and the present figure runs from RSL at 50% to the last q at 50% with the controller's timing.
+
+Other figures:
+- Offset at ss_cold and fs_hot (30 samples each, outside CI, schematic): sigma 10.7 and 11.1 mV, bands -29.2 to +34.7 and -28.5 to +38.0 mV (doc/notes/read-offset-load.md).
+- The odd rows need more charge than the even rows: 1.34 against 0.94 fC at tt (doc/notes/plate-coupling.md).
+- At the rows' strobes (RSL low) in the `scan` run at tt on the extracted array (build/s2/scan_tt), the lowest '1' was 0.96 V in even rows and 0.99 V in odd rows, and the highest '0' 0.43 V in even rows and 0.36 V in odd rows.
+- The strobe leads the RSL release by half a cycle. With RSL released about 1 ns ahead of the strobe every read was still right, with the '1' bitlines 50 mV under VREF at fs_hot and 31 mV at fs, 125 C, 1.08 V (`read`, doc/notes/read-release.md, doc/crossings.md).
+- VREF sits within 0.4 mV of VREF_IN before the first strobe (`read`), and up to 4.5 mV above it before later strobes, which moves the trip by about 1.1 mV (doc/notes/vref-strobe-ripple.md).
+- Each block's shortest bench was run at the crossings of supply, temperature and passives (doc/crossings.md), and every one passed.
 
 ![Whole-macro scan at tt](doc/scan_tt.png)
 
-The figure shows storage nodes and bitlines of the `scan` run at tt on the schematic: the write ending at 1240 ns, the strike into (9, 5) at 1290 ns, and the sixteen row reads. It is drawn by scripts/plot_scan.py from that run's rawfile.
+The figure shows storage nodes and bitlines of a `scan` run at tt on the schematic of the first circuit, before the array was drawn: the write ending at 1240 ns, the strike into (9, 5) at 1290 ns, and the sixteen row reads. It is drawn by scripts/plot_scan.py from that run's rawfile.
 
 ## Set-up
 
@@ -92,19 +96,20 @@ A host that gates CLK with BUSY can never start a scan, because the controller n
 - Wake. START raises EN, which enables the VREF buffer and the read bias. The first strobe comes at least 128 cycles later. A short hold delays the write instead of stretching the hold.
 - Write. Every cell is first written '1', then every row takes the even-row pattern, then the odd rows take its inverse, so that every '0' is reached from VDD. Each step selects rows for two cycles. WWLB rises a full cycle before WDATA or WEN change, and WDATA settles a cycle before a row is selected.
 - Hold. WWLB and RSL stay at VDD and every WBL is parked at VSS. Row r is strobed HOLD + 3r cycles after the last write step ends.
-- Read. Each row takes three cycles: RBL precharge, RSL low with the mirror loads on, and the strobe, which releases RSL and turns the loads off on the same edge. A cell that sinks more than the load pulls RBL under VREF and reads '1'.
+- Read. Each row takes three cycles: RBL precharge, RSL low with the mirror loads on, and the strobe. RSL and the loads are released, and the strobe ends, on the falling edge half a cycle after the strobe rises, so the comparators have latched before the unselected '1' cells can pull a bitline back up (doc/notes/read-release.md). A cell that sinks more than the load pulls RBL under VREF and reads '1'.
 - Hold search. The hold doubles from 8 cycles to the ceiling on HOLD, and each trial scans both checkerboards. After the first failing trial the controller bisects to one cycle. HOLD_FOUND = floor(0.75 (H + 45)) - 45, where H is the longest clean hold, because row 15 floats H + 45 cycles. FAIL_FIRST is set when that is not positive, and CEILING when the ceiling itself was clean.
 
 ## Layout of the project
 
 | folder | contents |
 |---|---|
-| circuits/ | one ngspice subcircuit per block; array.spice and ketrad.spice are written by scripts/gen_array.py and scripts/gen_top.py |
+| circuits/ | one ngspice subcircuit per block; array.spice (the array's schematic) and periphery.spice (every block but the array, with the array's 64 lines as ports) are written by scripts/gen_array.py and scripts/gen_top.py |
+| layout/ | array.py, the gdstk script that draws the array (`make layout`), and rules.py, the project's own LU.b and wide-line spacing check |
 | rtl/ | scan_ctrl.sv, its d_cosim wrapper, and the logic testbench with its model of the macro |
 | benches/ | ngspice decks and their measurement scripts; rig*.spice are written by scripts/gen_rig.py |
 | scripts/ | netlist generators, sizing tables (scripts/sizing_tables.py), CPU-time report |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| sweeps/ | runs too long for CI (the hold search at ff_hot, `make holdsearch`) |
+| signoff/ | the sign-off configurations (ketrad.toml for the macro, array.toml for the drawn array alone), the locked limits and the pending list |
+| sweeps/ | runs outside CI: the hold search at ff_hot (`make holdsearch`), the row reads (`make read_row`) and the crossings of the ranges (`make crossings`) |
 | doc/ | design review table and design notes |
 | tests/ | tests of the measurement scripts, and the planted faults |
 
