@@ -42,6 +42,9 @@ XC14 vout rbl clk q14 qb14 vdd 0 strongarm
 XC15 vout rbl clk q15 qb15 vdd 0 strongarm
 
 .options method=gear reltol=1e-4
+* KLU finds no operating point at ss_cold from zero (gmin and source stepping fail, and the transient start it falls
+* back to sees the 1 GH inductor as an open loop), so the loop's two ends start at the reference.
+.nodeset v(vout)={vdd-0.3} v(fb)={vdd-0.3}
 .save v(vout) v(fb) v(vin)
 
 .control

@@ -70,7 +70,7 @@ Two changes came after the review and have not been reviewed yet: the MIM on eve
      - The CI budget came to 385 CPU-minutes.
      - serious
      - One transient with a ladder of 48 charges in place of a bisection, offset samples at tt only, the hold search out of CI.
-     - CPU time of every bench printed by ``scripts/cpu_time.py`` in CI: run.
+     - CPU time of every bench printed by ``scripts/cpu_time.py`` in CI: run. With the array extracted, the sign-off uses ngspice's KLU solver. A clean-clone ``.ci/run`` of commit 1435542 took 34.0 minutes of wall time and 227.1 CPU-minutes of analysis on 8 cores (doc/notes/ci-time.md), against 45 minutes and 240 CPU-minutes.
    * - R12
      - Bias nodes were not settled at the first write.
      - minor
