@@ -4,6 +4,7 @@ read path offset: storage-node trip of one cell through bitline, mirror load and
 .param v0=0.5
 .param dv=4m
 .param nstep=200
+.csparam nstep={nstep}
 
 * SUPPLY AND BIAS
 VDD vdd 0 {vdd}
@@ -23,7 +24,8 @@ RWWLB wwlbs wwlb 500                               ; row driver estimates
 RRSL rsls rsl 200
 
 * WBL STAIRCASE
-* The level climbs by dv in the first 2 ns of each write cycle.
+* The level climbs by dv in the first 2 ns of each write cycle, nstep times from v0. offset_run.py sets all three for
+* its coarse and fine staircases; the values above climb 0.5 to 1.3 V in 4 mV steps for a run of the deck alone.
 BWBL wbls 0 V = time < {t0} ? {v0-dv} :
 + {v0} + {dv}*(floor((time-{t0})/30n) - 1 + min(1, 15*((time-{t0})/30n - floor((time-{t0})/30n))))
 RWBL wbls wbl 1k
@@ -53,15 +55,16 @@ VRBL3 rbl3 0 {vdd-0.3}
 XRP3 rbl3 vdd vdd pbias vdd 0 read_path
 
 .options method=gear reltol=1e-4
-.save v(vdd) v(q) v(rbl) v(xc.sn) v(rbl2) v(pre_b2) i(VRBL3)
+.save v(vdd) v(q) v(rbl) v(xc.sn) v(wbl) v(rbl2) v(pre_b2) i(VRBL3)
 .control
 set num_threads=1
-tran 0.2n 6015n
+let last = nstep
+let tstop = 10n + last*30n + 5n
+tran 0.2n $&tstop
 meas tran supply find v(vdd) at=1n
 let half = supply/2
 let t0 = 10n
 let period = 30n
-let last = 200
 
 * PRECHARGE TIME AND LOAD CURRENT
 meas tran t_pre_start when v(pre_b2)=$&half fall=1
@@ -82,7 +85,9 @@ meas tran t_flip when v(q)=$&half rise=1 td=$&t_first_read
 let strobe = floor((t_flip - t0 - period)/period + 1e-3)
 let t_pre_read = t0 + strobe*period + 20n - 0.15n
 meas tran sn_trip find v(xc.sn) at=$&t_pre_read
+meas tran wbl_trip find v(wbl) at=$&t_pre_read
 let trip_mv = 1e3*sn_trip
+let wbl_trip_mv = 1e3*wbl_trip
 let t_strobe = t0 + period*(strobe + 1)
 let t_q_ns = 1e9*(t_flip - t_strobe)
 
@@ -96,6 +101,7 @@ else
   else
     echo "trip_mv = $&trip_mv"
     echo "trip_strobe = $&strobe"
+    echo "wbl_trip_mv = $&wbl_trip_mv"
     echo "t_strobe_q_ns = $&t_q_ns"
   end
 end

@@ -1,4 +1,8 @@
-"""Read-path offset of one mismatch sample: its storage-node trip less the trip of the same corner without mismatch."""
+"""Read-path offset of one mismatch sample: its storage-node trip less the trip of the same corner without mismatch.
+
+Each trip takes two staircases of the offset deck: a coarse one over the whole range of written levels, then a fine
+one that starts a step and a half of the coarse staircase under the level at which the coarse one first read '1'.
+"""
 import os
 import re
 import subprocess
@@ -6,7 +10,13 @@ import sys
 from pathlib import Path
 
 DECK = Path(__file__).resolve().parent / "offset.sp"
-FIGURE = re.compile(r"^\s*(trip_mv|t_strobe_q_ns|i_load_ua)\s*=\s*(\S+)\s*$", re.M)
+FIGURE = re.compile(r"^\s*(trip_mv|wbl_trip_mv|t_strobe_q_ns|i_load_ua)\s*=\s*(\S+)\s*$", re.M)
+
+# Written levels in volts: the coarse staircase covers every corner's trip (0.74 V at tt, 0.80 V at ss_cold),
+# the fine one 40 mV around the coarse trip.
+COARSE = {"v0": 0.45, "dv": 0.02, "nstep": 44}
+FINE_DV = 0.002
+FINE_STEPS = 20
 
 
 class OffsetError(Exception):
@@ -30,8 +40,23 @@ def figures(log):
     return found
 
 
-def simulate(folder, name, header, netlist):
-    body = DECK.read_text().split("\n", 1)[1]
+def fine_levels(wbl_trip_mv, coarse=COARSE):
+    """The fine staircase: from 1.5 coarse steps under the coarse trip's written level, FINE_STEPS steps of FINE_DV."""
+    start = wbl_trip_mv / 1e3 - 1.5 * coarse["dv"]
+    return {"v0": round(start, 6), "dv": FINE_DV, "nstep": FINE_STEPS}
+
+
+def staircase(body, levels):
+    """The deck's body with the staircase parameters set; a deck without one of them fails."""
+    for name, value in levels.items():
+        body, count = re.subn(rf"(?m)^\.param {name}=\S+$", f".param {name}={value:g}", body)
+        if count != 1:
+            raise OffsetError(f"the offset deck has no single .param {name}")
+    return body
+
+
+def simulate(folder, name, header, netlist, levels):
+    body = staircase(DECK.read_text().split("\n", 1)[1], levels)
     deck = folder / f"{name}.sp"
     deck.write_text(f"offset {name}\n{header}\n.include {netlist}\n{body}")
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
@@ -41,13 +66,21 @@ def simulate(folder, name, header, netlist):
     return figures(done.stdout)
 
 
+def trip(folder, name, header, netlist):
+    """The fine staircase's figures, placed by a coarse run of the same header."""
+    coarse = simulate(folder, f"{name}_coarse", header, netlist, COARSE)
+    if "wbl_trip_mv" not in coarse:
+        raise OffsetError(f"the coarse run of {name} printed no wbl_trip_mv")
+    return simulate(folder, name, header, netlist, fine_levels(coarse["wbl_trip_mv"]))
+
+
 def main():
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
         netlist = os.environ["SIGNOFF_NETLIST"]
-        sample = simulate(folder, "sample", header, netlist)
-        nominal = simulate(folder, "nominal", nominal_header(header), netlist)
+        sample = trip(folder, "sample", header, netlist)
+        nominal = trip(folder, "nominal", nominal_header(header), netlist)
     except (KeyError, OSError, OffsetError) as error:
         print(f"ERROR offset: {error}")
         return 1

@@ -70,7 +70,7 @@ Two changes came after the review and have not been reviewed yet: the MIM on eve
      - The CI budget came to 385 CPU-minutes.
      - serious
      - One transient with a ladder of 48 charges in place of a bisection, offset samples at tt only, the hold search out of CI.
-     - CPU time of every bench printed by ``scripts/cpu_time.py`` in CI: run. With the array extracted, the sign-off uses ngspice's KLU solver. A clean-clone ``.ci/run`` of commit 1435542 took 34.0 minutes of wall time and 227.1 CPU-minutes of analysis on 8 cores (doc/notes/ci-time.md), against 45 minutes and 240 CPU-minutes.
+     - CPU time of every bench printed by ``scripts/cpu_time.py`` in CI: run. With the array extracted, the sign-off uses ngspice's KLU solver. Clean-clone ``.ci/run`` runs took 34.0 and 37.2 minutes of wall time and 227.1 and 246.7 CPU-minutes of analysis on 8 cores (commits 1435542 and 3f9638a), against 45 minutes and 240 CPU-minutes. The offset bench now reads its trips with a coarse and a fine staircase, which takes about 30 CPU-minutes off (doc/notes/ci-time.md).
    * - R12
      - Bias nodes were not settled at the first write.
      - minor
@@ -80,7 +80,7 @@ Two changes came after the review and have not been reviewed yet: the MIM on eve
      - MR at 0.078 um² took 42 mV of the 50 mV offset budget.
      - minor
      - MR is 1.0 um by 0.13 um (0.13 um²).
-     - ``offset`` row, 30 samples at tt: run, schematic. With the strobe ahead of the release and a four-finger bias reference, sigma is 10.6 mV and the band -30.2 to +33.3 mV at tt, -29.2 to +34.7 mV at ss_cold and -28.5 to +38.0 mV at fs_hot (doc/notes/read-offset-load.md).
+     - ``offset`` row, 30 samples at tt: run, schematic. With the strobe ahead of the release and a four-finger bias reference, sigma is 10.7 mV and the band -29.3 to +35.0 mV at tt, -28.7 to +35.8 mV at ss_cold and -28.9 to +36.5 mV at fs_hot (doc/notes/read-offset-load.md), each trip read to 2 mV.
    * - R14
      - The controller's current was budgeted six times too low. 121 flip-flops clocked for a whole scan cost about 0.74 nJ, 6.2 uA at one scan every 100 us, and the power row passed on a 1.0 uA placeholder.
      - serious

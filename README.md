@@ -35,7 +35,7 @@ The array is drawn (doc/layout.md), and every bench that places it simulates the
 | function_typical, function | 0 misread cells | 0 at every corner, UPSETS = 1 at (9, 5) | all five | extracted array, `scan` |
 | qcrit | at most 2 fC | 1.34 fC tt, 1.00 ss_cold, 1.50 sf_cold, 1.68 ff_hot, 1.19 fs_hot, the worse of even and odd rows (ladder steps of 6%) | all five | extracted array, `qcrit` |
 | qcrit_ratio (stretch 10) | at least 4 | 24.5 tt, 26.8 ss_cold, 17.9 sf_cold, 23.8 ff_hot, 33.6 fs_hot | all five | extracted array, `ratio` |
-| offset | 3 sigma at most 50 mV | sigma 10.6 mV, band -30.2 to +33.3 mV | tt, 30 samples | schematic, `offset` |
+| offset | 3 sigma at most 50 mV | sigma 10.7 mV, band -29.3 to +35.0 mV | tt, 30 samples | schematic, `offset` |
 | read_time | at most 50 ns | 10.26 ns tt, 10.45 ss_cold, 10.34 sf_cold, 10.19 ff_hot, 10.23 fs_hot | all five | extracted array, `read` |
 | vref_pm | at least 60 deg | 100 tt, 75 ss_cold, 91 sf_cold, 81 ff_hot, 91 fs_hot | all five | schematic, `vref_loop` |
 | avg_current | at most 10 uA | 5.06 uA: 4.06 uA measured on the analog macro, 1.0 uA budgeted for the controller | tt | extracted array, `power`; the controller's share is a budget figure, not a measurement |
@@ -47,7 +47,7 @@ The array is drawn (doc/layout.md), and every bench that places it simulates the
 The schematic figures before the array was drawn, from the CI run of the first circuit, were qcrit 1.10 to 1.45 fC and read_time 0.27 to 0.65 ns. That read_time left out the cycle between the bitline crossing and the strobe, and the present figure runs from RSL at 50% to the last q at 50% with the controller's timing.
 
 Other figures:
-- Offset at ss_cold and fs_hot (30 samples each, outside CI, schematic): sigma 10.7 and 11.1 mV, bands -29.2 to +34.7 and -28.5 to +38.0 mV (doc/notes/read-offset-load.md).
+- Offset at ss_cold and fs_hot (30 samples each, outside CI, schematic, `signoff sim signoff/ketrad.toml offset --corner ss_cold,fs_hot --samples 30`): sigma 10.7 and 10.9 mV, bands -28.7 to +35.8 and -28.9 to +36.5 mV (doc/notes/read-offset-load.md).
 - The odd rows need more charge than the even rows: 1.34 against 0.94 fC at tt (doc/notes/plate-coupling.md).
 - At the rows' strobes (RSL low) in the `scan` run at tt on the extracted array (build/s2/scan_tt), the lowest '1' was 0.96 V in even rows and 0.99 V in odd rows, and the highest '0' 0.43 V in even rows and 0.36 V in odd rows.
 - The strobe leads the RSL release by half a cycle. With RSL released about 1 ns ahead of the strobe every read was still right, with the '1' bitlines 50 mV under VREF at fs_hot and 31 mV at fs, 125 C, 1.08 V (`read`, doc/notes/read-release.md, doc/crossings.md).

@@ -53,9 +53,9 @@ The comparator has no passive device, so ss_cold_bcs, ff_hot_wcs, tt_wcs and tt_
 
 ## Read path offset
 
-The offset bench (benches/offset_run.py around benches/offset.sp) reads one floating cell through the bitline, mirror load and comparator while its written level climbs in 4 mV steps, and prints the storage-node level before the read at which it first reads '1'. With `--samples 0` it simulates the corner without mismatch, so trip_mv is 0 by construction and the figure is the nominal trip. The offset row itself is a 30-sample statistic, and CI runs it at tt only.
+The offset bench (benches/offset_run.py around benches/offset.sp) reads one floating cell through the bitline, mirror load and comparator while its written level climbs in steps, and prints the storage-node level before the read at which it first reads '1'. With `--samples 0` it simulates the corner without mismatch, so trip_mv is 0 by construction and the figure is the nominal trip. The offset row itself is a 30-sample statistic, and CI runs it at tt only. These crossing runs were made with commit 1435542, whose bench climbed one staircase of 4 mV steps from 0.5 to 1.3 V. The bench now reads each trip to 2 mV with a coarse and a fine staircase (doc/notes/read-offset-load.md).
 
-The nominal trip must lie between the '0' and '1' levels, with room on the '0' side for the read path's offset band (-28.5 to +38.0 mV at fs_hot, doc/notes/read-offset-load.md). The bench refuses a staircase that does not bracket the trip, and every crossing bracketed it.
+The nominal trip must lie between the '0' and '1' levels, with room on the '0' side for the read path's offset band (-28.9 to +36.5 mV at fs_hot, doc/notes/read-offset-load.md). The bench refuses a staircase that does not bracket the trip, and every crossing bracketed it.
 
 | crossing | nominal trip (mV) | load current (uA) | precharge 40 fF (ns) | result | command |
 |---|---|---|---|---|---|

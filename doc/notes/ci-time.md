@@ -14,5 +14,12 @@ signoff/ketrad.toml passes `klu` in its [spice] options, so every bench of the s
 
 ## After the fix
 
-A clean clone of commit 1435542, run by `.ci/run` with an empty HOME and nothing else on the machine, took 34.0 minutes of wall time. The ngspice analysis of its benches came to 227.1 CPU-minutes (`scripts/cpu_time.py`: offset 40.9, ratio 39.2, read 39.0, qcrit 34.5, the fault's qcrit 34.2, scan 31.7, power 6.6, vref_loop 1.0), and the whole job's user time to 229.5 minutes. Every figure matched the SPARSE run. That run failed on the VREF loop's operating point at ss_cold (doc/notes/vref-loop-operating-point.md), which cost 17 s there in place of about 10 s, so its time stands for the mended job to within a minute. The budget has 13 CPU-minutes and 11 minutes of wall time to spare. Wall time is above the aim of 30 minutes, since the five-corner whole-macro benches are each about 7 minutes of one core.
+A clean clone of commit 1435542, run by `.ci/run` with an empty HOME and nothing else on the machine, took 34.0 minutes of wall time. The ngspice analysis of its benches came to 227.1 CPU-minutes (`scripts/cpu_time.py`: offset 40.9, ratio 39.2, read 39.0, qcrit 34.5, the fault's qcrit 34.2, scan 31.7, power 6.6, vref_loop 1.0), and every figure matched the SPARSE run. That run failed on the VREF loop's operating point at ss_cold (doc/notes/vref-loop-operating-point.md).
 
+The next clean-clone run, of commit 3f9638a with that bench mended, passed (SIGNOFF OPEN, exit 0) in 37.2 minutes of wall time. Its benches took 246.7 CPU-minutes (offset 44.4, read 43.4, scan 38.8, qcrit 38.2, ratio 38.0, the fault's qcrit 36.8, power 7.1), over the budget. The same 440 to 530 s transients ran 10 to 20% slower than in the run before, with eight of them sharing the machine's memory, so the budget needs room for that spread.
+
+## Second fix
+
+The offset bench ran two 200-step staircases for each of its 30 samples, a sample and the nominal corner, at about 44 s each. It now places each trip with a coarse staircase of 20 mV steps (44 steps) and reads it with a fine one of 2 mV steps (20 steps) around it, which reads the trip twice as finely for a third of the time. `signoff sim signoff/ketrad.toml offset --corner tt -j 8` took 14.8 CPU-minutes against 44.4 in CI, and gave sigma 10.7 mV and a band of -29.3 to +35.0 mV (10.6 mV and -30.2 to +33.3 mV with the 4 mV staircase). That brings the sign-off to about 217 CPU-minutes at the slower of the two paces.
+
+We also tried a maximum time step of 2 ns in place of the 0.5 ns that the whole-macro transients take by default (their print step). qcrit and scan at tt then diverged: storage nodes reached hundreds of volts and scan read 129 cells wrong. The step stays as it was.

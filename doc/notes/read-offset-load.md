@@ -26,10 +26,12 @@ The bias block's PMOS reference is now four fingers of the load device (1.2 um b
 
 | corner | sigma (mV) | band (mV) | nominal trip (mV) | load current sigma (uA) |
 |---|---|---|---|---|
-| tt | 10.6 | -30.2 to +33.3 | 736.7 | 0.35 |
-| ss_cold | 10.7 | -29.2 to +34.7 | 804.9 | 0.39 |
-| fs_hot | 11.1 | -28.5 to +38.0 | 649.5 | 0.29 |
+| tt | 10.7 | -29.3 to +35.0 | 734.7 | 0.35 |
+| ss_cold | 10.7 | -28.7 to +35.8 | 802.9 | 0.39 |
+| fs_hot | 10.9 | -28.9 to +36.5 | 649.5 | 0.29 |
 
-These are 30 fixed-seed samples of the offset bench on the schematic at each corner (`--samples 30`). Only tt is a CI row. The load current figure is that of the bench's fixture read path, which shares the reference.
+These are 30 fixed-seed samples of the offset bench on the schematic at each corner (`signoff sim signoff/ketrad.toml offset --corner tt` and `--corner ss_cold,fs_hot --samples 30`). Only tt is a CI row. The load current figure is that of the bench's fixture read path, which shares the reference.
+
+Each trip in this table is read to 2 mV: a coarse staircase of 20 mV steps over 0.45 to 1.31 V places a fine one of 2 mV steps around the trip, which takes a third of the CPU time of the single 4 mV staircase used for the figures above. With the 4 mV staircase the same seeds gave 10.6 mV and -30.2 to +33.3 mV at tt, 10.7 mV and -29.2 to +34.7 mV at ss_cold, and 11.1 mV and -28.5 to +38.0 mV at fs_hot.
 
 MR is now the larger part of what is left. Its area would move the RSL coupling, so the cell is unchanged.
