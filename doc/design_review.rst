@@ -70,7 +70,7 @@ Two changes came after the review and have not been reviewed yet: the MIM on eve
      - The CI budget came to 385 CPU-minutes.
      - serious
      - One transient with a ladder of 48 charges in place of a bisection, offset samples at tt only, the hold search out of CI.
-     - CPU time of every bench printed by ``scripts/cpu_time.py`` in CI: run. With the array extracted, the sign-off uses ngspice's KLU solver. Clean-clone ``.ci/run`` runs took 34.0 and 37.2 minutes of wall time and 227.1 and 246.7 CPU-minutes of analysis on 8 cores (commits 1435542 and 3f9638a), against 45 minutes and 240 CPU-minutes. The offset bench now reads its trips with a coarse and a fine staircase, which takes about 30 CPU-minutes off (doc/notes/ci-time.md).
+     - CPU time of every bench printed by ``scripts/cpu_time.py`` in CI: run. With the array extracted, the sign-off uses ngspice's KLU solver. Clean-clone ``.ci/run`` runs took 34.0 and 37.2 minutes of wall time and 227.1 and 246.7 CPU-minutes of analysis on 8 cores (commits 1435542 and 3f9638a), against 45 minutes and 240 CPU-minutes. The offset bench now reads its trips with a coarse and a fine staircase, and the clean-clone run of commit 310b2cf took 32.7 minutes of wall time and 209.0 CPU-minutes (doc/notes/ci-time.md). The aim of 30 minutes is not met.
    * - R12
      - Bias nodes were not settled at the first write.
      - minor

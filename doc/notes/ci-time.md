@@ -20,6 +20,6 @@ The next clean-clone run, of commit 3f9638a with that bench mended, passed (SIGN
 
 ## Second fix
 
-The offset bench ran two 200-step staircases for each of its 30 samples, a sample and the nominal corner, at about 44 s each. It now places each trip with a coarse staircase of 20 mV steps (44 steps) and reads it with a fine one of 2 mV steps (20 steps) around it, which reads the trip twice as finely for a third of the time. `signoff sim signoff/ketrad.toml offset --corner tt -j 8` took 14.8 CPU-minutes against 44.4 in CI, and gave sigma 10.7 mV and a band of -29.3 to +35.0 mV (10.6 mV and -30.2 to +33.3 mV with the 4 mV staircase). That brings the sign-off to about 217 CPU-minutes at the slower of the two paces.
+The offset bench ran two 200-step staircases for each of its 30 samples, a sample and the nominal corner, at about 44 s each. It now places each trip with a coarse staircase of 20 mV steps (44 steps) and reads it with a fine one of 2 mV steps (20 steps) around it, which reads the trip twice as finely for a third of the time. `signoff sim signoff/ketrad.toml offset --corner tt -j 8` took 14.8 CPU-minutes against 44.4 in CI, and gave sigma 10.7 mV and a band of -29.3 to +35.0 mV (10.6 mV and -30.2 to +33.3 mV with the 4 mV staircase). The clean-clone `.ci/run` of commit 310b2cf, with this bench, passed (SIGNOFF OPEN, exit 0) in 32.7 minutes of wall time and 209.0 CPU-minutes of analysis (read 43.4, ratio 38.5, the fault's qcrit 36.2, qcrit 35.1, scan 33.8, offset 14.8, power 7.1), and every other figure was the same as in the run before.
 
 We also tried a maximum time step of 2 ns in place of the 0.5 ns that the whole-macro transients take by default (their print step). qcrit and scan at tt then diverged: storage nodes reached hundreds of volts and scan read 129 cells wrong. The step stays as it was.
