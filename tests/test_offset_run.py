@@ -29,8 +29,10 @@ def test_figures_refuse_a_broken_run(log):
         offset_run.figures(log)
 
 
-def test_offset_is_sample_less_nominal(tmp_path, monkeypatch, capsys):
-    trips = {"sample": 830.0, "nominal": 812.0}
+@pytest.mark.parametrize("sample, nominal, printed", [(830.0, 812.0, "trip_mv = 18\n"),
+                                                     (790.0, 812.0, "trip_mv = -22\n")])
+def test_offset_is_sample_less_nominal(tmp_path, monkeypatch, capsys, sample, nominal, printed):
+    trips = {"sample": sample, "nominal": nominal}
     monkeypatch.setattr(offset_run, "trip", lambda folder, name, header, netlist: {"trip_mv": trips[name]})
     header = tmp_path / "header.spice"
     header.write_text(HEADER)
@@ -38,25 +40,13 @@ def test_offset_is_sample_less_nominal(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_HEADER", str(header))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
     assert offset_run.main() == 0
-    assert "trip_mv = 18" in capsys.readouterr().out
+    assert printed in capsys.readouterr().out
 
 
 def test_missing_environment_fails(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     assert offset_run.main() == 1
     assert capsys.readouterr().out.startswith("ERROR")
-
-
-def test_offset_of_the_other_sign(tmp_path, monkeypatch, capsys):
-    trips = {"sample": 790.0, "nominal": 812.0}
-    monkeypatch.setattr(offset_run, "trip", lambda folder, name, header, netlist: {"trip_mv": trips[name]})
-    header = tmp_path / "header.spice"
-    header.write_text(HEADER)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
-    assert offset_run.main() == 0
-    assert "trip_mv = -22" in capsys.readouterr().out
 
 
 def test_fine_staircase_starts_under_the_coarse_trip():
