@@ -58,13 +58,12 @@ XRP3 rbl3 vdd vdd pbias vdd 0 read_path
 .save v(vdd) v(q) v(rbl) v(xc.sn) v(wbl) v(rbl2) v(pre_b2) i(VRBL3)
 .control
 set num_threads=1
-let last = nstep
-let tstop = 10n + last*30n + 5n
+let t0 = 10n
+let period = 30n
+let tstop = t0 + nstep*period + 5n
 tran 0.2n $&tstop
 meas tran supply find v(vdd) at=1n
 let half = supply/2
-let t0 = 10n
-let period = 30n
 
 * PRECHARGE TIME AND LOAD CURRENT
 meas tran t_pre_start when v(pre_b2)=$&half fall=1
@@ -76,7 +75,7 @@ let i_load_ua = 1e6*i_load
 
 * BRACKET
 let t_first_read = t0 + period + 2n
-let t_last_read = t0 + last*period + 2n
+let t_last_read = t0 + nstep*period + 2n
 meas tran q_first find v(q) at=$&t_first_read
 meas tran q_last find v(q) at=$&t_last_read
 

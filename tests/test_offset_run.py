@@ -93,5 +93,5 @@ def test_staircase_refuses_a_deck_without_the_parameter():
 
 def test_the_deck_carries_the_staircase_parameters():
     text = offset_run.DECK.read_text()
-    offset_run.staircase(text, {**offset_run.COARSE})
+    offset_run.staircase(text, offset_run.COARSE)
 
