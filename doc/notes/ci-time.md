@@ -14,9 +14,9 @@ signoff/ketrad.toml passes `klu` in its [spice] options, so every bench of the s
 
 ## After the fix
 
-A clean clone of commit 1435542, run by `.ci/run` with an empty HOME and nothing else on the machine, took 34.0 minutes of wall time. The ngspice analysis of its benches came to 227.1 CPU-minutes (`scripts/cpu_time.py`: offset 40.9, ratio 39.2, read 39.0, qcrit 34.5, the fault's qcrit 34.2, scan 31.7, power 6.6, vref_loop 1.0), and every figure matched the SPARSE run. That run failed on the VREF loop's operating point at ss_cold (doc/notes/vref-loop-operating-point.md).
+A clean clone of commit 1435542, run by `.ci/run` with an empty HOME and nothing else on the machine, took 34.0 minutes of wall time. The ngspice analysis of its benches came to 227.1 CPU-minutes (`scripts/cpu_time.py`: offset 40.9, ratio 39.2, read 39.0, qcrit 34.5, the fault's qcrit 34.2, scan 31.7, power 6.6, vref_loop 1.0), and every figure matched the SPARSE run of commit b8bed0d. That run failed on the VREF loop's operating point at ss_cold (doc/notes/vref-loop-operating-point.md).
 
-The next clean-clone run, of commit 3f9638a with that bench mended, passed (SIGNOFF OPEN, exit 0) in 37.2 minutes of wall time. Its benches took 246.7 CPU-minutes (offset 44.4, read 43.4, scan 38.8, qcrit 38.2, ratio 38.0, the fault's qcrit 36.8, power 7.1), over the budget. The same 440 to 530 s transients ran 10 to 20% slower than in the run before, with eight of them sharing the machine's memory, so the budget needs room for that spread.
+The next clean-clone run, of commit 3f9638a with that bench mended, passed (SIGNOFF OPEN, exit 0) in 37.2 minutes of wall time. Its benches took 246.7 CPU-minutes (offset 44.4, read 43.4, scan 38.8, qcrit 38.2, ratio 38.0, the fault's qcrit 36.8, power 7.1), over the budget. The same benches ran up to 22% slower than in the run before (scan 22%, qcrit and read 11%, ratio 3% faster), with eight transients sharing the machine's memory, so the budget needs room for that spread.
 
 ## Second fix
 

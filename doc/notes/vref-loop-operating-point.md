@@ -10,4 +10,4 @@ The bench breaks the loop with a 1 GH inductor, which is a short for the operati
 
 ## Fix
 
-`benches/vref_loop.sp` sets `.nodeset v(vout)={vdd-0.3} v(fb)={vdd-0.3}`, the level the loop settles at, so the Newton iteration starts inside the loop's range. A nodeset only seeds the first iteration; the solution is the circuit's own. With it, under KLU, `signoff sim signoff/ketrad.toml vref_loop` at all five corners gives 100.1 deg at tt, 75.4 at ss_cold, 90.6 at sf_cold, 81.5 at ff_hot and 90.9 at fs_hot (schematic). These match the SPARSE run of CI #1, and no run log shows a failed stepping.
+`benches/vref_loop.sp` sets `.nodeset v(vout)={vdd-0.3} v(fb)={vdd-0.3}`, the level the loop settles at, so the Newton iteration starts inside the loop's range. A nodeset only seeds the first iteration; the solution is the circuit's own. With it, under KLU, `signoff sim signoff/ketrad.toml vref_loop` at all five corners gives 100.1 deg at tt, 75.4 at ss_cold, 90.6 at sf_cold, 81.5 at ff_hot and 90.9 at fs_hot (schematic). These match the clean-clone `.ci/run` of commit b8bed0d, which used SPARSE, and no run log shows a failed stepping.
