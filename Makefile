@@ -12,11 +12,20 @@ netlists:
 	$(PYTHON) scripts/gen_rig.py
 
 # SCAN CONTROLLER FOR D_COSIM
+# The kit's cell models are copied with a 1 ns time precision, because the d_cosim shim reports a
+# time reversal once Icarus runs ahead of ngspice by more than one tick. Icarus answers their
+# timing paths with 'sorry' lines, which land in the log.
+CELL_MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+
 rtl: $(BUILD)/rtl/scan_ctrl_cosim.vvp
 
-$(BUILD)/rtl/scan_ctrl_cosim.vvp: rtl/scan_ctrl.sv rtl/scan_ctrl_cosim.sv
+$(BUILD)/rtl/sg13g2_cells.v: $(CELL_MODELS)/sg13g2_udp.v $(CELL_MODELS)/sg13g2_stdcell.v
 	mkdir -p $(BUILD)/rtl
-	iverilog -g2012 -o $@ rtl/scan_ctrl_cosim.sv rtl/scan_ctrl.sv
+	sed 's|^`timescale .*|`timescale 1ns/1ns|' $^ > $@
+
+$(BUILD)/rtl/scan_ctrl_cosim.vvp: rtl/scan_ctrl.sv rtl/scan_ctrl_cosim.sv $(BUILD)/rtl/sg13g2_cells.v
+	iverilog -g2012 -o $@ rtl/scan_ctrl_cosim.sv rtl/scan_ctrl.sv -l $(BUILD)/rtl/sg13g2_cells.v \
+	  > $(BUILD)/rtl/compile.log 2>&1 || { cat $(BUILD)/rtl/compile.log; exit 1; }
 
 # DRAWN ARRAY
 .PHONY: layout

@@ -11,9 +11,19 @@ else
 fi
 mkdir -p "$work"
 
+# KIT CELL MODELS
+cells=${PDK_ROOT:-}/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+if [ ! -f "$cells/sg13g2_stdcell.v" ] || [ ! -f "$cells/sg13g2_udp.v" ]; then
+  echo "ERROR no standard-cell Verilog models under '$cells' (is PDK_ROOT set?)"
+  exit 1
+fi
+
 # COMPILE
+# Icarus answers the kit's timing paths with 'sorry' lines and goes on. Only the exit
+# status decides.
 if ! iverilog -g2012 -o "$work/logic.vvp" -s tb_scan_ctrl \
     "$root/rtl/scan_ctrl.sv" "$root/rtl/macro_model.sv" "$root/rtl/tb_scan_ctrl.sv" \
+    -l "$cells/sg13g2_udp.v" -l "$cells/sg13g2_stdcell.v" \
     > "$work/compile.log" 2>&1; then
   cat "$work/compile.log"
   echo "ERROR logic bench did not compile"

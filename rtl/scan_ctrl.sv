@@ -161,11 +161,117 @@ module scan_ctrl (
   assign span = 18'(lower) + 18'(LAST_ROW_SPAN);
   assign kept = (span + (span << 1)) >> 2;
 
+  // CLOCK GATES
+  // Only the sequencer's own registers see every edge. Each other group is clocked through the
+  // kit's clock gate on the cycles where its block below can load it, so an assignment added in
+  // another state needs its enable widened too.
+  logic row_done;
+  logic result_enable, upset_enable, read_enable, write_enable;
+  logic result_clk, upset_clk, read_clk, write_clk;
+
+  assign row_done = (state == READ) && (phase != 2'd1) && (phase != 2'd2);
+
+  assign result_enable = (state == IDLE && start) || state == DECIDE || state == FINISH
+                       || (row_done && row == 4'd15);
+  assign upset_enable  = (state == IDLE && start) || (state == SETTLE && count == '0) || row_done;
+  assign read_enable   = (state == READ);
+  assign write_enable  = (state == SETTLE && count == '0) || state == WRITE || (state == HOLD && wen);
+
+  sg13g2_lgcp_1 result_gate (.CLK(clk), .GATE(result_enable), .GCLK(result_clk));
+  sg13g2_lgcp_1 upset_gate  (.CLK(clk), .GATE(upset_enable),  .GCLK(upset_clk));
+  sg13g2_lgcp_1 read_gate   (.CLK(clk), .GATE(read_enable),   .GCLK(read_clk));
+  sg13g2_lgcp_1 write_gate  (.CLK(clk), .GATE(write_enable),  .GCLK(write_clk));
+
   // SEQUENCER
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      state        <= IDLE;
-      count        <= '0;
+      state <= IDLE;
+      count <= '0;
+      pre_b <= 1'b1;
+    end else begin
+      case (state)
+
+        IDLE: begin
+          if (start) begin
+            count <= settle_wait;
+            state <= SETTLE;
+          end
+        end
+
+        SETTLE: begin
+          if (count == '0) begin
+            count <= 16'd1;
+            state <= WRITE;
+          end else begin
+            count <= count - 16'd1;
+          end
+        end
+
+        WRITE: begin
+          if (count[3:0] == 4'd11) begin
+            // Write end. Row 0's strobe follows after exactly the trial hold.
+            count <= trial_clamped - 16'(MIN_HOLD);
+            state <= HOLD;
+          end else begin
+            count <= count + 16'd1;
+          end
+        end
+
+        HOLD: begin
+          if (count == '0) begin
+            pre_b <= 1'b0;
+            count <= 16'd1;
+            state <= READ;
+          end else begin
+            count <= count - 16'd1;
+          end
+        end
+
+        // Three cycles a row: precharge, select, strobe.
+        READ: begin
+          case (phase)
+            2'd1: begin
+              pre_b      <= 1'b1;
+              count[1:0] <= 2'd2;
+            end
+            2'd2: count[1:0] <= 2'd0;
+            default: begin
+              if (row == 4'd15 && search) begin
+                state <= DECIDE;
+              end else if (row == 4'd15) begin
+                state <= IDLE;
+              end else begin
+                pre_b <= 1'b0;
+                count <= {10'd0, row + 4'd1, 2'd1};
+              end
+            end
+          endcase
+        end
+
+        DECIDE: begin
+          count <= '0;
+          state <= SETTLE;
+          if (pass && !bisect) begin
+            if ((trial_clean && trial >= upper) || (!trial_clean && !found))
+              state <= FINISH;
+            else if (!trial_clean && trial - lower <= 16'd1)
+              state <= FINISH;
+          end else if (pass && narrow) begin
+            state <= FINISH;
+          end
+        end
+
+        FINISH: state <= IDLE;
+
+        default: state <= IDLE;
+
+      endcase
+    end
+  end
+
+  // SEARCH AND STATUS
+  always_ff @(posedge result_clk or negedge rst_n) begin
+    if (!rst_n) begin
       lower        <= '0;
       upper        <= '0;
       search       <= 1'b0;
@@ -175,21 +281,10 @@ module scan_ctrl (
       found        <= 1'b0;
       busy         <= 1'b0;
       done         <= 1'b0;
-      upsets       <= '0;
-      upset_addr   <= '0;
+      en           <= 1'b0;
       hold_found   <= '0;
       fail_first   <= 1'b0;
       ceiling      <= 1'b0;
-      wsel_even    <= 1'b0;
-      wsel_odd     <= 1'b0;
-      wdata_even   <= 1'b0;
-      wdata_odd    <= 1'b0;
-      wen          <= 1'b0;
-      row_select   <= '0;
-      pre_b        <= 1'b1;
-      load_on      <= 1'b0;
-      strobe_on    <= 1'b0;
-      en           <= 1'b0;
     end else begin
       case (state)
 
@@ -198,8 +293,6 @@ module scan_ctrl (
             busy         <= 1'b1;
             done         <= 1'b0;
             en           <= 1'b1;
-            upsets       <= '0;
-            upset_addr   <= '0;
             hold_found   <= '0;
             fail_first   <= 1'b0;
             ceiling      <= 1'b0;
@@ -210,30 +303,125 @@ module scan_ctrl (
             found        <= 1'b0;
             bisect       <= 1'b0;
             trial_failed <= 1'b0;
-            count        <= settle_wait;
-            state        <= SETTLE;
           end
         end
 
-        // Every '0' must be reached from VDD, so the first step writes '1' everywhere.
-        // wdata settles a cycle before wsel rises, and wsel drops a cycle before
-        // wdata or wen moves, so driver skew cannot miswrite a cell.
+        READ: begin
+          if (row_done && row == 4'd15 && !search) begin
+            busy <= 1'b0;
+            done <= 1'b1;
+            en   <= 1'b0;
+          end
+        end
+
+        DECIDE: begin
+          if (!pass) begin
+            trial_failed <= scan_failed;
+            pass         <= 1'b1;
+          end else begin
+            pass         <= 1'b0;
+            trial_failed <= 1'b0;
+            if (!bisect) begin
+              if (trial_clean && trial >= upper) begin
+                ceiling <= 1'b1;
+                lower   <= trial;
+              end else if (trial_clean) begin
+                lower <= trial;
+                found <= 1'b1;
+              end else if (!found) begin
+                fail_first <= 1'b1;
+                lower      <= '0;
+              end else begin
+                upper  <= trial;
+                bisect <= 1'b1;
+              end
+            end else begin
+              lower <= next_lower;
+              upper <= next_upper;
+            end
+          end
+        end
+
+        FINISH: begin
+          if (kept > 18'(LAST_ROW_SPAN) && !fail_first) begin
+            hold_found <= 16'(kept - 18'(LAST_ROW_SPAN));
+          end else begin
+            hold_found <= '0;
+            fail_first <= 1'b1;
+          end
+          busy <= 1'b0;
+          done <= 1'b1;
+          en   <= 1'b0;
+        end
+
+        default: ;
+
+      endcase
+    end
+  end
+
+  // UPSET COUNT
+  always_ff @(posedge upset_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      upsets     <= '0;
+      upset_addr <= '0;
+    end else if (state == IDLE || state == SETTLE) begin
+      upsets     <= '0;
+      upset_addr <= '0;
+    end else if (row_done) begin
+      upsets <= (upsets_sum > 10'd511) ? 9'd511 : upsets_sum[8:0];
+      if (upsets == '0 && mismatch != '0)
+        upset_addr <= {row, first_column};
+    end
+  end
+
+  // ROW SELECT
+  // RSL is released half a cycle after the strobe to bound the current of unselected '1'
+  // cells on a low bitline.
+  always_ff @(posedge read_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      row_select <= '0;
+      load_on    <= 1'b0;
+      strobe_on  <= 1'b0;
+    end else begin
+      case (phase)
+        2'd1: begin
+          row_select <= 16'd1 << row;
+          load_on    <= 1'b1;
+        end
+        2'd2: strobe_on <= 1'b1;
+        default: begin
+          strobe_on  <= 1'b0;
+          row_select <= '0;
+          load_on    <= 1'b0;
+        end
+      endcase
+    end
+  end
+
+  // WRITE DRIVERS
+  // Every '0' must be reached from VDD, so the first step writes '1' everywhere.
+  // wdata settles a cycle before wsel rises, and wsel drops a cycle before
+  // wdata or wen moves, so driver skew cannot miswrite a cell.
+  always_ff @(posedge write_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      wsel_even  <= 1'b0;
+      wsel_odd   <= 1'b0;
+      wdata_even <= 1'b0;
+      wdata_odd  <= 1'b0;
+      wen        <= 1'b0;
+    end else begin
+      case (state)
+
         SETTLE: begin
           if (count == '0) begin
             wen        <= 1'b1;
             wdata_even <= 1'b1;
             wdata_odd  <= 1'b1;
-            upsets     <= '0;
-            upset_addr <= '0;
-            count      <= 16'd1;
-            state      <= WRITE;
-          end else begin
-            count <= count - 16'd1;
           end
         end
 
         WRITE: begin
-          count <= count + 16'd1;
           case (count[3:0])
             4'd1, 4'd5: begin
               wsel_even <= 1'b1;
@@ -252,12 +440,7 @@ module scan_ctrl (
               wdata_odd  <= pass;
             end
             4'd9: wsel_odd <= 1'b1;
-            4'd11: begin
-              // Write end. Row 0's strobe follows after exactly the trial hold.
-              wsel_odd <= 1'b0;
-              count    <= trial_clamped - 16'(MIN_HOLD);
-              state    <= HOLD;
-            end
+            4'd11: wsel_odd <= 1'b0;
             default: ;
           endcase
         end
@@ -266,103 +449,9 @@ module scan_ctrl (
           wen        <= 1'b0;
           wdata_even <= 1'b0;
           wdata_odd  <= 1'b0;
-          if (count == '0) begin
-            pre_b <= 1'b0;
-            count <= 16'd1;
-            state <= READ;
-          end else begin
-            count <= count - 16'd1;
-          end
         end
 
-        // Three cycles a row: precharge, select, strobe. RSL is released half a cycle after
-        // the strobe to bound the current of unselected '1' cells on a low bitline.
-        READ: begin
-          case (phase)
-            2'd1: begin
-              pre_b      <= 1'b1;
-              row_select <= 16'd1 << row;
-              load_on    <= 1'b1;
-              count[1:0] <= 2'd2;
-            end
-            2'd2: begin
-              strobe_on  <= 1'b1;
-              count[1:0] <= 2'd0;
-            end
-            default: begin
-              strobe_on  <= 1'b0;
-              row_select <= '0;
-              load_on    <= 1'b0;
-              upsets <= (upsets_sum > 10'd511) ? 9'd511 : upsets_sum[8:0];
-              if (upsets == '0 && mismatch != '0)
-                upset_addr <= {row, first_column};
-              if (row == 4'd15) begin
-                if (search) begin
-                  state <= DECIDE;
-                end else begin
-                  busy  <= 1'b0;
-                  done  <= 1'b1;
-                  en    <= 1'b0;
-                  state <= IDLE;
-                end
-              end else begin
-                pre_b <= 1'b0;
-                count <= {10'd0, row + 4'd1, 2'd1};
-              end
-            end
-          endcase
-        end
-
-        DECIDE: begin
-          count <= '0;
-          state <= SETTLE;
-          if (!pass) begin
-            trial_failed <= scan_failed;
-            pass         <= 1'b1;
-          end else begin
-            pass         <= 1'b0;
-            trial_failed <= 1'b0;
-            if (!bisect) begin
-              if (trial_clean && trial >= upper) begin
-                ceiling <= 1'b1;
-                lower   <= trial;
-                state   <= FINISH;
-              end else if (trial_clean) begin
-                lower <= trial;
-                found <= 1'b1;
-              end else if (!found) begin
-                fail_first <= 1'b1;
-                lower      <= '0;
-                state      <= FINISH;
-              end else begin
-                upper  <= trial;
-                bisect <= 1'b1;
-                if (trial - lower <= 16'd1)
-                  state <= FINISH;
-              end
-            end else begin
-              lower <= next_lower;
-              upper <= next_upper;
-              if (narrow)
-                state <= FINISH;
-            end
-          end
-        end
-
-        FINISH: begin
-          if (kept > 18'(LAST_ROW_SPAN) && !fail_first) begin
-            hold_found <= 16'(kept - 18'(LAST_ROW_SPAN));
-          end else begin
-            hold_found <= '0;
-            fail_first <= 1'b1;
-          end
-          busy  <= 1'b0;
-          done  <= 1'b1;
-          en    <= 1'b0;
-          state <= IDLE;
-        end
-
-        default: state <= IDLE;
+        default: ;
 
       endcase
     end

@@ -46,6 +46,52 @@ module tb_scan_ctrl;
     .wsel, .wdata, .wen, .rsel, .pre_b, .ren, .strobe, .en, .q
   );
 
+  // WRITE TO STROBE
+  // Row r of every scan is strobed exactly HOLD + 3r cycles after the write end, the last fall
+  // of wsel. A plain scan takes HOLD from the host at its start (3 at least). A search takes
+  // row 0's hold as measured, and run_search compares that with its reference trial.
+  localparam real PERIOD_NS = 10.0;
+
+  realtime write_end_time = 0.0;
+  int      scan_hold = -1;
+  int      row0_hold = -1;
+  int      next_row = 0;
+  int      strobes_checked = 0;
+
+  always @(posedge busy)
+    scan_hold = (mode === 1'b1) ? -1 : ((hold < 3) ? 3 : int'(hold));
+
+  always @(negedge wsel[0] or negedge wsel[1])
+    write_end_time = $realtime;
+
+  always @(negedge rst_n)
+    next_row = 0;
+
+  always @(posedge strobe) begin : strobe_timing
+    int      row, want;
+    realtime held;
+    row = -1;
+    for (int r = 0; r < 16; r++)
+      if (rsel[r] === 1'b1)
+        row = r;
+    held = $realtime - write_end_time;
+    strobes_checked++;
+
+    if (row != next_row) begin
+      failures++;
+      $display("FAIL strobe at %0t: row %0d, expected row %0d", $realtime, row, next_row);
+    end
+    if (row == 0)
+      row0_hold = (scan_hold >= 0) ? scan_hold : $rtoi(held / PERIOD_NS + 0.5);
+    want = row0_hold + 3 * row;
+    if (row < 0 || held < PERIOD_NS * want - 0.001 || held > PERIOD_NS * want + 0.001) begin
+      failures++;
+      $display("FAIL strobe at %0t: row %0d held %.3f ns after the write end, expected %0d cycles",
+               $realtime, row, held, want);
+    end
+    next_row = (row < 0 || row == 15) ? 0 : row + 1;
+  end
+
   // CHECKS
   task automatic check(input bit ok, input string what);
     if (!ok) begin
@@ -480,6 +526,8 @@ module tb_scan_ctrl;
     expect_value("scan after reset: upsets", upsets, 0);
     expect_model_clean("scan after reset");
 
+    check(strobes_checked > 0, "write to strobe: no strobe was checked");
+    $display("write to strobe: %0d strobes checked", strobes_checked);
     $display("failures = %0d", failures);
     $finish;
   end
