@@ -52,7 +52,8 @@ Vmeter vdd vdd_macro 0
 
 * MASTER CURRENT AND REFERENCE
 * 1 uA from a 10 Mohm source impedance; VREF_IN from the host through 10 kohm.
-Ibias vdd_macro ibias_src 1u
+Vmeter_master vdd_macro vdd_master 0
+Ibias vdd_master ibias_src 1u
 Rbias_src ibias_src 0 10meg
 Rbias ibias_src ibias 1k
 Vref_host vref_host 0 {{vdd - 0.3}}
@@ -109,7 +110,8 @@ Ares_out [
     for name in CONTROLS:
         text += f"Rout_{name} {name}_o {name}_a 200\n"
     text += "\n* MACRO\nXtop\n" + wrap(top_ports) + "\n+ periphery\n"
-    text += "Xarray\n" + wrap(lines + ["vdd_macro", "0"]) + "\n+ array\n"
+    text += "Vmeter_array vdd_macro vdd_array 0\n"
+    text += "Xarray\n" + wrap(lines + ["vdd_array", "0"]) + "\n+ array\n"
     return text
 
 

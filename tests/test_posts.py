@@ -117,30 +117,70 @@ def test_reference_ladder_and_ratio_direction():
         qcrit_post.six_transistor(table, VDD)
 
 
+# Shares of the supply current by meter: the master current, then the blocks in the order of power_post.BLOCKS
+SHARES = {"i(vmeter_master)": 0.1, "i(v.xtop.vmeter_bias)": 0.05, "i(v.xtop.vmeter_vref)": 0.05,
+          "i(vmeter_array)": 0.3, "i(v.xtop.vmeter_read)": 0.2, "i(v.xtop.vmeter_drivers)": 0.1,
+          "i(v.xtop.vmeter_comparators)": 0.2}
+
+
 def power_table(scan_current, idle_current, done_at=1e-6, end=2e-6):
     time = np.linspace(0, end, 20001)
     current = np.where((time >= 50e-9) & (time <= done_at), scan_current, idle_current)
-    return {"time": time, "i(vmeter)": current, "done": np.where(time >= done_at, VDD, 0.0)}
+    table = {"time": time, "i(vmeter)": current, "done": np.where(time >= done_at, VDD, 0.0)}
+    for meter, share in SHARES.items():
+        table[meter] = share * current
+    return table
 
 
 def test_power_average_known_answer():
-    values = power_post.figures(power_table(100e-6, 2e-6), VDD, start=50e-9)
+    values = power_post.figures(power_table(100e-6, 2e-6), VDD, start=50e-9, controller=2e-6)
     scan_time = 1e-6 + 50e-9 - 50e-9
     expected = (100e-6 * (1e-6 - 50e-9) + 2e-6 * (50e-9 + 100e-6 - scan_time)) / 100e-6
     assert values["i_analog_ua"] == pytest.approx(expected * 1e6, rel=0.01)
     assert values["i_idle_ua"] == pytest.approx(2.0, rel=0.01)
-    assert values["i_avg_ua"] == pytest.approx(values["i_analog_ua"] + 1.0)
+    assert values["i_controller_ua"] == pytest.approx(2.0)
+    assert values["i_avg_ua"] == pytest.approx(values["i_analog_ua"] + 2.0)
+    assert values["i_read_ua"] == pytest.approx(0.5 * expected * 1e6, rel=0.01)
+    assert values["i_bias_ua"] == pytest.approx(0.15 * expected * 1e6, rel=0.01)
+    assert values["i_comparators_ua"] == pytest.approx(0.2 * expected * 1e6, rel=0.01)
 
 
 def test_power_refuses_unsettled_idle_and_missing_done():
     table = power_table(100e-6, 2e-6)
     table["i(vmeter)"] = table["i(vmeter)"] * np.where(table["time"] > 1.9e-6, 1.5, 1.0)
     with pytest.raises(readout.BenchError):
-        power_post.figures(table, VDD, start=50e-9)
+        power_post.figures(table, VDD, start=50e-9, controller=1e-6)
     table = power_table(100e-6, 2e-6)
     table["done"] = table["done"] * 0
     with pytest.raises(readout.BenchError):
-        power_post.figures(table, VDD, start=50e-9)
+        power_post.figures(table, VDD, start=50e-9, controller=1e-6)
+
+
+@pytest.mark.parametrize("meter", ["i(vmeter_array)", "i(v.xtop.vmeter_drivers)"])
+def test_power_refuses_meters_that_miss_current(meter):
+    table = power_table(100e-6, 2e-6)
+    table[meter] = table[meter] * 0.5
+    with pytest.raises(readout.BenchError):
+        power_post.figures(table, VDD, start=50e-9, controller=1e-6)
+    del table[meter]
+    with pytest.raises(readout.BenchError):
+        power_post.figures(table, VDD, start=50e-9, controller=1e-6)
+
+
+def test_power_refuses_negative_controller():
+    with pytest.raises(readout.BenchError):
+        power_post.figures(power_table(100e-6, 2e-6), VDD, start=50e-9, controller=-1e-6)
+
+
+def test_power_gate_level_done_must_match():
+    table = power_table(100e-6, 2e-6, done_at=1.8e-6, end=2.4e-6)
+    power_post.check_done(table, VDD, 1.8e-6 + 0.1e-9)
+    for gate_level in (1.8e-6 + 5e-9, 1.8e-6 - 5e-9):
+        with pytest.raises(readout.BenchError):
+            power_post.check_done(table, VDD, gate_level)
+    table["done"] = table["done"] * 0
+    with pytest.raises(readout.BenchError):
+        power_post.check_done(table, VDD, 1.8e-6)
 
 
 def search_table(found, fail_first, ceiling, done_at=8e-6):

@@ -1,0 +1,307 @@
+"""Gate-level estimate of the scan controller's supply current over one scan period."""
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell"
+LIBERTY = CELLS / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"
+CELL_MODELS = [CELLS / "verilog" / "sg13g2_stdcell.v", CELLS / "verilog" / "sg13g2_udp.v"]
+CLOCK_BUFFER = "sg13g2_buf_8"
+TOP = "scan_ctrl"
+SCOPE = "tb_controller_power/dut"
+
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+
+
+class EstimateError(Exception):
+    """A step of the estimate failed or left a report that can't be read."""
+
+
+# DECK SETTINGS
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?[a-z]*", text.strip().lower())
+    if not match:
+        raise EstimateError(f"{text!r} is not a SPICE number")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+
+
+def scan_settings(deck):
+    """HOLD, MODE, INVERT, reset and start times from the .param line of the power deck."""
+    values = {}
+    for line in deck.splitlines():
+        if line.lower().startswith(".param"):
+            for name, value in re.findall(r"(\w+)\s*=\s*(\S+)", line):
+                values[name.lower()] = value
+    settings = {}
+    for name in ("hold", "mode", "invert", "t_reset", "t_start"):
+        if name not in values:
+            raise EstimateError(f"the power deck sets no {name}")
+        settings[name] = spice_number(values[name])
+    for name in ("hold", "mode", "invert"):
+        if settings[name] != int(settings[name]) or settings[name] < 0:
+            raise EstimateError(f"{name} = {values[name]} is not a whole number")
+        settings[name] = int(settings[name])
+    if not 0 <= settings["t_reset"] < settings["t_start"]:
+        raise EstimateError("the deck starts the scan before reset ends")
+    return settings
+
+
+def clock_settings(rig):
+    """Period and first rising edge of the rig's d_osc clock."""
+    model = re.search(r"\.model\s+clock_source\s+d_osc(.*?)(?=\n[^+])", rig, re.S | re.I)
+    if not model:
+        raise EstimateError("the rig has no d_osc clock_source model")
+    body = model.group(1)
+    frequencies = re.search(r"freq_array\s*=\s*\[([^\]]*)\]", body)
+    phase = re.search(r"init_phase\s*=\s*(\S+)", body)
+    if not frequencies or not phase:
+        raise EstimateError("the rig's clock has no freq_array or init_phase")
+    rates = {spice_number(word) for word in frequencies.group(1).split()}
+    if len(rates) != 1:
+        raise EstimateError("the rig's clock frequency is not constant")
+    period = 1 / rates.pop()
+    # ngspice's d_osc starts high at an initial phase of 180 degrees and rises again one period later.
+    first_rise = period * ((180 - spice_number(phase.group(1))) % 360) / 360
+    return {"period": period, "first_rise": first_rise}
+
+
+# LIBERTY
+def groups(text):
+    """(keyword, start, end) of every Liberty group, end just past its closing brace."""
+    found, stack = [], []
+    for match in re.finditer(r"(\w+)\s*\([^()]*\)\s*\{|\}", text):
+        if match.group(0) == "}":
+            if not stack:
+                raise EstimateError("the Liberty closes a group it never opened")
+            keyword, start = stack.pop()
+            found.append((keyword, start, match.end(), len(stack)))
+        else:
+            stack.append((match.group(1), match.start()))
+    if stack:
+        raise EstimateError("the Liberty ends inside a group")
+    return found
+
+
+def drop_default_input_power(text):
+    """The Liberty without the when-less internal_power groups of input pins that also have conditional ones.
+
+    OpenSTA adds such a default group to the conditional groups at full weight, where Liberty means it
+    for the states that no condition covers, so a flip-flop's clock pin is counted about twice."""
+    found = groups(text)
+    cuts = []
+    for keyword, start, end, depth in found:
+        if keyword != "pin":
+            continue
+        inner = [(s, e) for k, s, e, d in found if k == "internal_power" and start < s and e < end and d == depth + 1]
+        body = text[start:end]
+        for s, e in inner:
+            body = body.replace(text[s:e], "")
+        if not re.search(r"direction\s*:\s*\"?input\"?\s*;", body):
+            continue
+        conditional = [(s, e) for s, e in inner if re.search(r"\bwhen\s*:", text[s:e])]
+        if conditional:
+            cuts += [(s, e) for s, e in inner if (s, e) not in conditional]
+    kept, last = [], 0
+    for start, end in sorted(cuts):
+        kept.append(text[last:start])
+        last = end
+    kept.append(text[last:])
+    return "".join(kept), len(cuts)
+
+
+def wire_load_for_area(text, area):
+    """The wire-load model that the Liberty's default selection gives a block of this area (um2)."""
+    name = re.search(r"default_wire_load_selection\s*:\s*\"?([\w.]+)\"?\s*;", text)
+    if not name:
+        raise EstimateError("the Liberty has no default wire-load selection")
+    table = re.search(r"wire_load_selection\s*\(\s*\"?" + re.escape(name.group(1)) + r"\"?\s*\)\s*\{([^}]*)\}", text)
+    if not table:
+        raise EstimateError(f"the Liberty has no wire-load selection {name.group(1)}")
+    rows = re.findall(r"wire_load_from_area\s*\(\s*([\d.e+-]+)\s*,\s*([\d.e+-]+)\s*,\s*\"?([\w.]+)\"?\s*\)", table.group(1))
+    for low, high, model in rows:
+        if float(low) <= area < float(high):
+            return model
+    raise EstimateError(f"no wire-load model covers an area of {area:.0f} um2")
+
+
+# REPORTS
+def synthesis_area(log):
+    matches = re.findall(r"Chip area for (?:top )?module '\\?(\w+)':\s*([\d.]+(?:[eE][-+]?\d+)?)", log)
+    areas = [float(area) for module, area in matches if module == TOP]
+    if not areas:
+        raise EstimateError("the synthesis log gives no area for the controller")
+    return areas[-1]
+
+
+def power_report(text):
+    """Internal, switching, leakage and total power (W) from the Total line of OpenSTA's report_power."""
+    lines = [line for line in text.splitlines() if line.split()[:1] == ["Total"]]
+    if len(lines) != 1:
+        raise EstimateError(f"the power report has {len(lines)} Total lines, not one")
+    words = lines[0].split()
+    try:
+        internal, switching, leakage, total = (float(word) for word in words[1:5])
+    except ValueError:
+        raise EstimateError(f"the power report's Total line can't be read: {lines[0]!r}") from None
+    if min(internal, switching, leakage, total) < 0 or abs(internal + switching + leakage - total) > 1e-3 * total:
+        raise EstimateError(f"the power report's Total line does not add up: {lines[0]!r}")
+    return {"internal": internal, "switching": switching, "leakage": leakage, "total": total}
+
+
+def vcd_span(text):
+    """First and last time of a VCD (s): the stamp before $dumpvars and the last stamp of the file."""
+    unit = re.search(r"\$timescale\s+(\d+)\s*(fs|ps|ns|us)\s+\$end", text)
+    if not unit:
+        raise EstimateError("the VCD has no timescale")
+    scale = int(unit.group(1)) * {"fs": 1e-15, "ps": 1e-12, "ns": 1e-9, "us": 1e-6}[unit.group(2)]
+    head = text.find("$dumpvars")
+    stamps = [int(stamp) for stamp in re.findall(r"^#(\d+)\s*$", text[:head], re.M)] if head >= 0 else []
+    last = re.findall(r"^#(\d+)\s*$", text[-200:], re.M)
+    if not stamps or not last:
+        raise EstimateError("the VCD has no time stamp before $dumpvars or at its end")
+    return stamps[-1] * scale, int(last[-1]) * scale
+
+
+def figure(text, name):
+    values = re.findall(rf"^{name} = ([-+\d.e]+)$", text, re.M)
+    if len(values) != 1:
+        raise EstimateError(f"the gate-level scan printed {name} {len(values)} times")
+    return float(values[0])
+
+
+def average_current(power, window, period, vdd):
+    """Average supply current (A) of one period: the window at its power, the rest of the period at leakage."""
+    if not 0 < window <= period:
+        raise EstimateError(f"a window of {window:.4g} s does not fit a period of {period:.4g} s")
+    if vdd <= 0:
+        raise EstimateError("the supply is not positive")
+    energy = power["total"] * window + power["leakage"] * (period - window)
+    return energy / (vdd * period)
+
+
+# STEPS
+def run(command, folder, log, environment=None):
+    try:
+        result = subprocess.run(command, cwd=folder, capture_output=True, text=True, env=environment)
+    except FileNotFoundError:
+        raise EstimateError(f"{command[0]} is not installed") from None
+    (folder / log).write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise EstimateError(f"{command[0]} failed, see {folder / log}")
+    return result.stdout
+
+
+def synthesise(folder, rtl):
+    script = f"""read_liberty -lib {LIBERTY}
+read_slang {rtl}
+hierarchy -check -top {TOP}
+synth -flatten -top {TOP}
+dfflibmap -liberty {LIBERTY}
+abc -liberty {LIBERTY}
+opt_clean -purge
+setattr -set clkbuf_sink 1 =*/w:CLK
+clkbufmap -buf {CLOCK_BUFFER} X:A w:clk
+hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
+opt_clean
+stat -liberty {LIBERTY}
+write_verilog -noattr -noexpr netlist.v
+"""
+    (folder / "synth.ys").write_text(script)
+    run(["yosys", "-q", "-l", "synth.log", "synth.ys"], folder, "synth.out")
+    if not (folder / "netlist.v").is_file():
+        raise EstimateError("synthesis wrote no netlist")
+    return (folder / "synth.log").read_text()
+
+
+def simulate(folder, settings, clock):
+    sources = [ROOT / "benches" / "tb_controller_power.sv", folder / "netlist.v", *CELL_MODELS,
+               ROOT / "rtl" / "macro_model.sv"]
+    run(["iverilog", "-g2012", "-o", "scan.vvp", "-s", "tb_controller_power", *map(str, sources)], folder,
+        "compile.log")
+    arguments = [f"+hold={settings['hold']}", f"+mode={settings['mode']}", f"+invert={settings['invert']}",
+                 f"+t_reset={settings['t_reset'] * 1e9:.6f}", f"+t_start={settings['t_start'] * 1e9:.6f}",
+                 f"+period={clock['period'] * 1e9:.6f}", f"+first_rise={clock['first_rise'] * 1e9:.6f}",
+                 "+vcd=scan.vcd"]
+    output = run(["vvp", "-n", "scan.vvp", *arguments], folder, "scan.log")
+    errors = [line for line in output.splitlines() if line.startswith(("ERROR", "MODEL"))]
+    if errors:
+        raise EstimateError("the gate-level scan failed: " + "; ".join(errors))
+    return output
+
+
+def report(folder, wire_load, period):
+    environment = dict(os.environ, CONTROLLER_LIBERTY="typical.lib", CONTROLLER_NETLIST="netlist.v",
+                       CONTROLLER_VCD="scan.vcd", CONTROLLER_SCOPE=SCOPE, CONTROLLER_WIRE_LOAD=wire_load,
+                       CONTROLLER_PERIOD_NS=f"{period * 1e9:.6f}")
+    command = ["sta", "-no_init", "-no_splash", "-exit", str(ROOT / "benches" / "controller_power.tcl")]
+    output = run(command, folder, "power.log", environment)
+    if re.search(r"^(Error|ERROR)", (folder / "power.log").read_text(), re.M):
+        raise EstimateError(f"sta failed, see {folder / 'power.log'}")
+    if not re.search(r"^unannotated\s+0$", output, re.M):
+        raise EstimateError(f"some pins have no activity from the VCD, see {folder / 'power.log'}")
+    return output
+
+
+def estimate(folder, vdd, period, rtl=ROOT / "rtl" / "scan_ctrl.sv", deck=ROOT / "benches" / "power.sp",
+             rig=ROOT / "benches" / "rig.spice"):
+    """Figures of the controller for one scan every `period` seconds."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    for path in (rtl, deck, rig, LIBERTY, *CELL_MODELS):
+        if not Path(path).is_file():
+            raise EstimateError(f"{path} is missing")
+    settings = scan_settings(Path(deck).read_text())
+    clock = clock_settings(Path(rig).read_text())
+
+    liberty = LIBERTY.read_text()
+    nominal = re.search(r"nom_voltage\s*:\s*([\d.]+)\s*;", liberty)
+    if not nominal or abs(float(nominal.group(1)) - vdd) > 1e-3 * vdd:
+        raise EstimateError(f"the typical Liberty is not characterised at {vdd} V")
+    filtered, dropped = drop_default_input_power(liberty)
+    if dropped == 0:
+        raise EstimateError("the Liberty has no default input power groups to drop; recheck the filter")
+    (folder / "typical.lib").write_text(filtered)
+
+    area = synthesis_area(synthesise(folder, Path(rtl).resolve()))
+    scan = simulate(folder, settings, clock)
+    wire_load = wire_load_for_area(liberty, area)
+    power = power_report(report(folder, wire_load, clock["period"]))
+
+    start, end = vcd_span((folder / "scan.vcd").read_text())
+    window = figure(scan, "t_window_ns") * 1e-9
+    if abs(start - settings["t_start"]) > 1e-12 or abs(end - start - window) > 1e-12:
+        raise EstimateError(f"the VCD spans {start:.4g} to {end:.4g} s, not the scan window")
+    flops = len(re.findall(r"^\s*sg13g2_(?:s?df\w+|dl\w+)\s", (folder / "netlist.v").read_text(), re.M))
+    return {"t_done": figure(scan, "t_done_ns") * 1e-9, "window": window, "area_um2": area, "flops": flops,
+            "wire_load": wire_load, "power": power, "current": average_current(power, window, period, vdd)}
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("folder")
+    parser.add_argument("--rtl", default=str(ROOT / "rtl" / "scan_ctrl.sv"))
+    parser.add_argument("--vdd", type=float, default=1.2)
+    parser.add_argument("--period", type=float, default=100e-6)
+    arguments = parser.parse_args()
+    try:
+        values = estimate(arguments.folder, arguments.vdd, arguments.period, rtl=Path(arguments.rtl))
+    except EstimateError as error:
+        print(f"ERROR controller power: {error}")
+        return 1
+    power = values["power"]
+    print(f"controller_flops = {values['flops']}")
+    print(f"controller_area_um2 = {values['area_um2']:.1f}")
+    print(f"t_controller_done_ns = {values['t_done'] * 1e9:.2f}")
+    print(f"p_controller_scan_uw = {power['total'] * 1e6:.4g}")
+    print(f"p_controller_leakage_nw = {power['leakage'] * 1e9:.4g}")
+    print(f"e_controller_scan_pj = {power['total'] * values['window'] * 1e12:.4g}")
+    print(f"i_controller_ua = {values['current'] * 1e6:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
