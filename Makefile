@@ -52,7 +52,7 @@ signoff: all
 	exit $$status
 
 # WHAT CI RUNS
-check: test signoff
+check: tables test signoff
 	@echo "== signoff/pending"
 	@cat signoff/pending
 	$(PYTHON) scripts/cpu_time.py build/signoff/ketrad

@@ -58,6 +58,9 @@ ac dec 40 1 1g
 let loop = -v(vout) / v(fb)
 let loop_db = db(loop)
 let loop_deg = 180 / pi * cph(loop)
+set wr_singlescale
+set wr_vecnames
+wrdata vref_loop.txt loop_db loop_deg
 let dc_gain = loop_db[0]
 let low_deg = loop_deg[0]
 let ugf_hz = -1

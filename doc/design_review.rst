@@ -30,7 +30,7 @@ Two changes came after the review and have not been reviewed yet: the MIM on eve
      - The couplings of the write end and of the RSL fall onto the floating node were left out of the trip point, and C_SN was overstated.
      - serious
      - Every critical charge comes from a real write, hold and read of a floating node. The RSL fall moves a '0' by about 0.5 V, not 0.1 to 0.2 V (doc/notes/rsl-coupling.md).
-     - ``qcrit`` on the floating node at every corner and ``ratio`` at tt and sf_cold: run. The model's forced against floating trip is not yet run, because the model is not built.
+     - ``qcrit`` on the floating node at every corner and ``ratio`` at tt and sf_cold: run. ``model`` prints the floating and the forced trip at tt and fs_hot (schematic cell, build/model_wip/corners4 on cf1d156): 727 against 488 mV at tt and 646 against 388 mV at fs_hot. A model on the forced trip would give 0.05 fC at tt against 0.90 fC on transistors, and at fs_hot it would call a '0' upset with no strike. The model on the floating trip, with both couplings inside V_trip and V_0, is within 0.7% of the transistors at every corner (doc/model.md).
    * - R4
      - A floating '1' falls to about 0.78 V at ss_cold as MR's channel forms, leaving little overdrive.
      - serious
@@ -45,12 +45,12 @@ Two changes came after the review and have not been reviewed yet: the MIM on eve
      - A free-running controller clock and an always-on buffer put the supply at 13.1 uA.
      - serious
      - CLK runs only from before START until BUSY falls, the buffer is enabled only while BUSY, and register groups are clock-gated.
-     - ``power`` bench at tt: run for the analog part. The controller's share is a budget figure until the gate-level estimate exists (listed in signoff/pending).
+     - ``power`` bench at tt with the controller's gate-level estimate: run. 8.07 uA in all, 4.06 uA analog (extracted array) and 4.02 uA for the gated controller (build/power_wip/power_tt, doc/power.md).
    * - R7
      - A hold search at ss_cold need never end, and a first hold that fails leaves nothing to bisect.
      - serious
      - HOLD is the ceiling, counters saturate, CEILING and FAIL_FIRST report the two ends.
-     - ``logic`` bench cases never-fails and first-fails: run.
+     - ``logic`` bench cases never-fails, first-fails, START while BUSY, a stopped clock and a cell failing in one polarity, with a monitor of every strobe against HOLD + 3r: run, 0 failures over 2736 strobes (doc/controller.md).
    * - R8
      - The hold search at ff_hot takes 60 to 98 CPU-minutes.
      - serious
@@ -85,7 +85,7 @@ Two changes came after the review and have not been reviewed yet: the MIM on eve
      - The controller's current was budgeted six times too low. 121 flip-flops clocked for a whole scan cost about 0.74 nJ, 6.2 uA at one scan every 100 us, and the power row passed on a 1.0 uA placeholder.
      - serious
      - Clock gating of the register groups that hold still, and a gate-level estimate of the controller's share inside the power bench.
-     - Not yet run. The controller's current stands in signoff/pending.
+     - ``power`` bench at tt: run. The gated controller (four groups on sg13g2_lgcp_1) sees 5,026 flip-flop clock edges in a scan of HOLD = 100 against 20,825 ungated, and the gate-level estimate gives 4.02 uA against 8.18 uA ungated (doc/power.md). The total is 8.07 uA against 10 uA. The aim of 5 uA is not met.
    * - R15
      - The '1' read was a race. Once RSL rose, the seven unselected '1' cells of a column pulled the bitline back above VREF, and a release 1 ns ahead of the strobe read '0' at fs_hot.
      - serious

@@ -1,0 +1,203 @@
+#!/usr/bin/env python3
+"""Draws the datasheet's plots from the run folder of one `signoff run signoff/ketrad.toml` (build/signoff/ketrad)."""
+import argparse
+import csv
+import re
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+CORNERS = ["tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot"]
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$", re.M)
+SIZE = (5.2, 3.4)
+
+
+class PlotError(Exception):
+    pass
+
+
+# READING THE RUN
+def figures(path):
+    """Every `name = number` line of a bench log."""
+    path = Path(path)
+    if not path.is_file():
+        raise PlotError(f"{path} is missing")
+    found = {}
+    for name, value in FIGURE.findall(path.read_text()):
+        try:
+            found[name] = float(value)
+        except ValueError:
+            continue
+    if not found:
+        raise PlotError(f"{path} holds no figures")
+    return found
+
+
+def row_values(run, row):
+    """The figure of a row at each corner from spec/values.csv."""
+    path = Path(run) / "spec" / "values.csv"
+    if not path.is_file():
+        raise PlotError(f"{path} is missing")
+    values = {}
+    with path.open() as handle:
+        for line in csv.DictReader(handle):
+            if line["row"] == row and line["where"] in CORNERS:
+                values[line["where"]] = float(line["value"])
+    if not values:
+        raise PlotError(f"{path} has no values of row {row}")
+    return values
+
+
+def levels(post):
+    """The lowest '1' and the highest '0' over all rows at the strobes of one scan run."""
+    found = figures(post)
+    ones = [value for name, value in found.items() if name.endswith("_lowest_one_v")]
+    zeros = [value for name, value in found.items() if name.endswith("_highest_zero_v")]
+    if len(ones) != 16 or len(zeros) != 16:
+        raise PlotError(f"{post} lacks the levels of some rows")
+    return min(ones), max(zeros)
+
+
+def table(path):
+    """Columns of a whitespace table with a header line (ngspice wrdata with wr_vecnames, or a CSV)."""
+    path = Path(path)
+    if not path.is_file():
+        raise PlotError(f"{path} is missing")
+    text = path.read_text().strip().split("\n")
+    split = (lambda line: line.split(",")) if "," in text[0] else str.split
+    names = [name.strip() for name in split(text[0])]
+    rows = [[float(word) for word in split(line)] for line in text[1:] if line.strip()]
+    if len(rows) < 2 or any(len(row) != len(names) for row in rows):
+        raise PlotError(f"{path} has too few rows or rows of the wrong width")
+    return {name: [row[index] for row in rows] for index, name in enumerate(names)}
+
+
+def offset_samples(run):
+    folders = sorted((Path(run) / "spec" / "offset").glob("tt_sample_*"))
+    trips = [figures(folder / "command.log")["trip_mv"] for folder in folders]
+    if len(trips) != 30:
+        raise PlotError(f"{len(trips)} offset samples found, 30 expected")
+    return trips
+
+
+# PLOTS
+def plot_corners(run, out):
+    qcrit = row_values(run, "qcrit")
+    scan = {corner: levels(Path(run) / "spec" / "scan" / corner / "post.log") for corner in CORNERS}
+    figure, (left, right) = plt.subplots(1, 2, figsize=(8, 3.2))
+    positions = range(len(CORNERS))
+    left.bar(positions, [qcrit[corner] for corner in CORNERS], color="#4c72b0")
+    left.axhline(2.0, color="#c44e52", linestyle="--", label="limit 2 fC")
+    left.set_xticks(list(positions), CORNERS, fontsize=8)
+    left.set_ylabel("critical charge (fC)")
+    left.set_title("qcrit, 100 ns after write", fontsize=9)
+    left.legend(fontsize=8)
+    right.plot(positions, [scan[corner][0] for corner in CORNERS], "o-", label="lowest '1'")
+    right.plot(positions, [scan[corner][1] for corner in CORNERS], "s-", label="highest '0'")
+    right.set_xticks(list(positions), CORNERS, fontsize=8)
+    right.set_ylabel("storage node at strobe (V)")
+    right.set_title("levels over 256 cells in scan", fontsize=9)
+    right.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(out, dpi=110)
+    plt.close(figure)
+
+
+def plot_offset(run, out):
+    trips = offset_samples(run)
+    figure, axes = plt.subplots(figsize=SIZE)
+    axes.hist(trips, bins=12, color="#4c72b0", edgecolor="white")
+    axes.axvline(-50, color="#c44e52", linestyle="--")
+    axes.axvline(50, color="#c44e52", linestyle="--", label="3 sigma limit")
+    axes.set_xlabel("storage-node trip less nominal (mV)")
+    axes.set_ylabel("samples")
+    axes.set_title("read-path offset, 30 samples, tt", fontsize=9)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(out, dpi=110)
+    plt.close(figure)
+
+
+def plot_vref_loop(run, out):
+    figure, (gain, phase) = plt.subplots(2, 1, figsize=(5.2, 4.6), sharex=True)
+    for corner in CORNERS:
+        loop = table(Path(run) / "spec" / "vref_loop" / corner / "vref_loop.txt")
+        gain.semilogx(loop["frequency"], loop["loop_db"], label=corner)
+        phase.semilogx(loop["frequency"], loop["loop_deg"], label=corner)
+    gain.axhline(0, color="grey", linewidth=0.6)
+    gain.set_ylabel("loop gain (dB)")
+    phase.set_ylabel("loop phase (deg)")
+    phase.set_xlabel("frequency (Hz)")
+    gain.set_title("VREF buffer loop, 16 comparator loads", fontsize=9)
+    gain.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(out, dpi=110)
+    plt.close(figure)
+
+
+def plot_current(run, out):
+    found = figures(Path(run) / "spec" / "power" / "tt" / "post.log")
+    parts = {name[2:-3]: value for name, value in found.items()
+             if name.startswith("i_") and name.endswith("_ua") and name not in ("i_avg_ua", "i_analog_ua", "i_idle_ua")}
+    if not parts:
+        raise PlotError("the power run printed no current by block")
+    figure, axes = plt.subplots(figsize=SIZE)
+    names = sorted(parts, key=parts.get)
+    axes.barh(names, [parts[name] for name in names], color="#4c72b0")
+    axes.set_xlabel("average current at one scan per 100 us (uA)")
+    axes.set_title(f"supply current by block, tt, total {found['i_avg_ua']:.2f} uA", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(out, dpi=110)
+    plt.close(figure)
+
+
+def plot_model(run, out):
+    curves = table(Path(run) / "spec" / "model" / "tt" / "model_curves.csv")
+    figure, (hold, let) = plt.subplots(1, 2, figsize=(8, 3.2))
+    hold.plot(curves["hold_ns"], curves["qcrit_model_fc"], label="model")
+    points = table(Path(run) / "spec" / "model" / "tt" / "model_points.csv")
+    hold.plot(points["hold_ns"], points["qcrit_transistor_fc"], "o", label="transistors")
+    hold.set_xlabel("hold time (ns)")
+    hold.set_ylabel("critical charge (fC)")
+    hold.set_title("tt, one cell", fontsize=9)
+    hold.legend(fontsize=8)
+    let.plot(curves["d_s_um"], curves["let_crit_model"], label="model")
+    if "let_crit_transistor" in points:
+        let.plot(points["d_s_um"], points["let_crit_transistor"], "o", label="transistors")
+    let.set_xlabel("collection depth d_s (um)")
+    let.set_ylabel("LET_crit (MeV cm2/mg)")
+    let.set_title("critical LET, 100 ns hold, tt", fontsize=9)
+    let.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(out, dpi=110)
+    plt.close(figure)
+
+
+PLOTS = {"corners": plot_corners, "offset": plot_offset, "vref_loop": plot_vref_loop, "current": plot_current,
+         "model": plot_model}
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("run", help="run folder of signoff/ketrad.toml, for example build/signoff/ketrad")
+    parser.add_argument("--out", default="doc/plots")
+    parser.add_argument("--only", nargs="*", choices=sorted(PLOTS))
+    options = parser.parse_args()
+    Path(options.out).mkdir(parents=True, exist_ok=True)
+    status = 0
+    for name in options.only or PLOTS:
+        try:
+            PLOTS[name](options.run, Path(options.out) / f"{name}.png")
+            print(f"{name}.png drawn")
+        except (PlotError, KeyError, ValueError) as error:
+            print(f"ERROR {name}: {error}")
+            status = 1
+    return status
+
+
+if __name__ == "__main__":
+    sys.exit(main())

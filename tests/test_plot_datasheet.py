@@ -1,0 +1,50 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+import plot_datasheet  # noqa: E402
+
+
+def scan_log(path, ones, zeros):
+    lines = ["misreads = 0"]
+    for row, (one, zero) in enumerate(zip(ones, zeros)):
+        lines += [f"row{row}_lowest_one_v = {one}", f"row{row}_highest_zero_v = {zero}"]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_levels_take_the_lowest_one_and_the_highest_zero(tmp_path):
+    ones = [1.0] * 16
+    zeros = [0.4] * 16
+    ones[3], zeros[9] = 0.9, 0.5
+    assert plot_datasheet.levels(scan_log(tmp_path / "a.log", ones, zeros)) == (0.9, 0.5)
+    ones[3], ones[12] = 1.0, 0.85
+    zeros[9], zeros[0] = 0.4, 0.45
+    assert plot_datasheet.levels(scan_log(tmp_path / "b.log", ones, zeros)) == (0.85, 0.45)
+
+
+def test_levels_refuse_a_missing_row(tmp_path):
+    path = scan_log(tmp_path / "post.log", [1.0] * 15, [0.4] * 15)
+    with pytest.raises(plot_datasheet.PlotError):
+        plot_datasheet.levels(path)
+
+
+def test_figures_refuse_a_missing_or_empty_log(tmp_path):
+    with pytest.raises(plot_datasheet.PlotError):
+        plot_datasheet.figures(tmp_path / "none.log")
+    (tmp_path / "empty.log").write_text("ERROR power: DONE never rose\n")
+    with pytest.raises(plot_datasheet.PlotError):
+        plot_datasheet.figures(tmp_path / "empty.log")
+
+
+def test_table_reads_wrdata_and_refuses_a_short_row(tmp_path):
+    good = tmp_path / "loop.txt"
+    good.write_text(" frequency loop_db loop_deg\n 1 57.8 -0.01\n 10 57.7 -0.2\n")
+    loop = plot_datasheet.table(good)
+    assert loop["loop_db"] == [57.8, 57.7] and loop["frequency"] == [1.0, 10.0]
+    bad = tmp_path / "bad.txt"
+    bad.write_text(" frequency loop_db loop_deg\n 1 57.8\n 10 57.7 -0.2\n")
+    with pytest.raises(plot_datasheet.PlotError):
+        plot_datasheet.table(bad)
