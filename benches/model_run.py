@@ -47,6 +47,13 @@ CHARGE_CHECK = 0.02
 # The bitline integrates for the 10 ns from RSL falling to the strobe.
 NOISE_BAND = (1e3, 1 / (2 * 10e-9))
 
+# COMPARATOR NOISE
+# The latch nodes' noise is integrated to 100 GHz, where the regeneration pole has taken it 20 dB down.
+LATCH_BAND = (1e3, 100e9)
+STEP_INPUT = 1e-3                # vstep of model_noise.sp
+GROWTH_FIT = (5e-3, 100e-3)      # latch imbalance over which the regeneration is fitted
+LATCHED = 1e-3                   # imbalance at the balance point that means the latch has tipped
+
 # CURVES AND TRANSISTOR POINTS
 # The transistor points and the forced trip run only at the corners named here.
 HOLD_CURVE = np.arange(0, 1.0001e-6, 25e-9)
@@ -220,11 +227,65 @@ def capacitance(runner):
     return levels, caps, coupling
 
 
-def noise_sigma(runner, vtrip):
-    """RMS noise of the read path referred to SN, over the band that the 10 ns read integrates."""
-    runner.run("noise", "model_noise.sp", {"vtrip": vtrip})
+def noise_sigma(runner, vtrip, vdd):
+    """RMS noise of the read path referred to SN, and the comparator's estimate referred to its input."""
+    log = runner.run("noise", "model_noise.sp", {"vtrip": vtrip, "vstep": STEP_INPUT})
     table = read_table(runner.folder / "noise_read.txt")
-    return integrated_noise(table["frequency"], table["inoise_spectrum"], *NOISE_BAND)
+    read = integrated_noise(table["frequency"], table["inoise_spectrum"], *NOISE_BAND)
+    balance = balance_level(log)
+    table = read_table(runner.folder / "noise_comparator.txt")
+    latch = integrated_noise(table["frequency"], table["onoise_spectrum"], *LATCH_BAND)
+    table = read_table(runner.folder / "noise_strobe.txt")
+    if "v(xcs.xn)" not in table or "v(xcs.xp)" not in table:
+        raise BenchError("the strobe run wrote no latch nodes")
+    tau, imbalance = regeneration(table["time"], table["v(xcs.xp)"] - table["v(xcs.xn)"],
+                                  (table["v(xcs.xp)"] + table["v(xcs.xn)"]) / 2, vdd, balance)
+    return read, latch * STEP_INPUT / imbalance, tau
+
+
+def balance_level(log):
+    """Latch level of the comparator held at its balance point; a latched or missing point fails."""
+    found = {}
+    for name in ("xn", "xp"):
+        match = re.search(rf"(?m)^v\(xcb\.{name}\)\s*=\s*(\S+)\s*$", log)
+        if not match:
+            raise BenchError(f"the noise run printed no balance level of {name}")
+        found[name] = float(match.group(1))
+    print(f"# comparator balance point |v(xn)-v(xp)| = {abs(found['xn'] - found['xp']):.3g} V")
+    if abs(found["xn"] - found["xp"]) > LATCHED:
+        raise BenchError(f"the comparator's noise point is latched, xn {found['xn']:.4g} V against xp "
+                         f"{found['xp']:.4g} V")
+    return (found["xn"] + found["xp"]) / 2
+
+
+def regeneration(times, imbalance, common, vdd, balance, fit=GROWTH_FIT):
+    """Regeneration time constant and the latch imbalance where regeneration starts, from one strobe.
+
+    The growth of the imbalance is fitted as an exponential over the fit range and taken back to the instant
+    at which the latch's common level has fallen halfway from VDD to the balance point.
+    """
+    times, imbalance, common = (np.asarray(x, dtype=float) for x in (times, imbalance, common))
+    if times.size < 3 or times.shape != imbalance.shape or times.shape != common.shape:
+        raise BenchError("the strobe run is empty or broken")
+    size = np.abs(imbalance)
+    grown = np.flatnonzero(size > fit[1])
+    if grown.size == 0:
+        raise BenchError(f"the latch imbalance never reached {fit[1] * 1e3:g} mV")
+    below = np.flatnonzero(size[:grown[0]] < fit[0])
+    inside = np.arange(below[-1] + 1 if below.size else 0, grown[0])
+    if inside.size < 3:
+        raise BenchError("the latch grew through its fit range in fewer than three points")
+    slope, intercept = np.polyfit(times[inside], np.log(size[inside]), 1)
+    if slope <= 0:
+        raise BenchError("the latch imbalance does not grow")
+    halfway = np.flatnonzero(common[:grown[0]] <= (vdd + balance) / 2)
+    if halfway.size == 0:
+        raise BenchError("the latch's common level never fell halfway to its balance point")
+    level, index = (vdd + balance) / 2, halfway[0]
+    start = times[index]
+    if index > 0:
+        start -= (times[index] - times[index - 1]) * (level - common[index]) / (common[index - 1] - common[index])
+    return 1 / slope, math.exp(intercept + slope * start)
 
 
 def integrated_noise(frequency, density, low, high):
@@ -346,7 +407,8 @@ def main():
         floating = trip(runner, vdd)
         forced = trip(runner, vdd, forced=True) if corner in FORCED_CORNERS else None
         levels, caps, coupling = capacitance(runner)
-        sigma_noise = noise_sigma(runner, floating["trip"])
+        read_noise, comparator_noise, tau = noise_sigma(runner, floating["trip"], vdd)
+        sigma_noise = model.qcrit.storage_node_noise(read_noise, comparator_noise, floating["gain"])
         sigma_offset = offset_sigma(runner, vdd, floating["written"])
 
         # MODEL
@@ -411,13 +473,19 @@ def main():
         **({"vtrip_forced_mv": forced["trip"] * 1e3} if forced else {}),
         "let_crit_mev_cm2_mg": model.let_crit(qcrit_model * 1e15, DEPTH_UM),
         "offset_sigma_mv": sigma_offset * 1e3,
+        "read_noise_mv": read_noise * 1e3,
+        "comparator_noise_mv": comparator_noise * 1e3,
+        "regeneration_ps": tau * 1e12,
+        "bitline_gain": floating["gain"],
         "noise_sigma_mv": sigma_noise * 1e3,
         "p_false_read": p_read,
         "p_false_scan": p_scan,
         "strike_runs": runs,
         "cpu_s": used.ru_utime + used.ru_stime,
     }
-    print("# noise_sigma_mv is an estimate from .noise of the read path over 1 kHz to 50 MHz")
+    print("# read_noise_mv is from .noise of the read path over 1 kHz to 50 MHz, referred to SN")
+    print("# comparator_noise_mv is an estimate from .noise at the latch's balance point, referred to its input")
+    print("# noise_sigma_mv adds both at SN, the comparator's through bitline_gain")
     for name, value in figures.items():
         print(f"{name} = {value:.5g}")
     return 0

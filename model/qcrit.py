@@ -113,3 +113,14 @@ def array_false_upset(zero_margin, one_margin, sigma, cells=256):
     # log1p keeps probabilities far below 1e-16 from rounding to zero.
     log_clean = cells // 2 * (math.log1p(-p_zero) + math.log1p(-p_one))
     return -math.expm1(log_clean)
+
+
+def storage_node_noise(read_sigma, comparator_sigma, bitline_gain):
+    """Noise at SN: the read path's, already at SN, and the comparator's input noise over dV_RBL/dV_SN."""
+    read, comparator = _finite("read noise", read_sigma), _finite("comparator noise", comparator_sigma)
+    gain = _finite("bitline gain", bitline_gain)
+    if read < 0 or comparator < 0:
+        raise ModelError("a noise sigma can't be negative")
+    if gain <= 0:
+        raise ModelError(f"the bitline gain must be positive, got {gain}")
+    return math.hypot(read, comparator / gain)

@@ -136,3 +136,17 @@ def test_array_keeps_tiny_probabilities():
 def test_array_refuses_an_odd_checkerboard():
     with pytest.raises(model.ModelError):
         model.array_false_upset(0.2, 0.2, 0.01, cells=255)
+
+
+def test_storage_node_noise_refers_the_comparator_through_the_bitline_gain():
+    assert model.qcrit.storage_node_noise(0.3e-3, 0.8e-3, 2.0) == pytest.approx(0.5e-3, rel=1e-9)
+    assert model.qcrit.storage_node_noise(0.0, 0.8e-3, 0.5) == pytest.approx(1.6e-3, rel=1e-9)
+    assert model.qcrit.storage_node_noise(0.2e-3, 0.0, 2.0) == pytest.approx(0.2e-3, rel=1e-9)
+
+
+@pytest.mark.parametrize("read, comparator, gain", [(0.2e-3, 0.8e-3, 0), (0.2e-3, 0.8e-3, -2.0),
+                                                    (-0.2e-3, 0.8e-3, 2.0), (0.2e-3, -0.8e-3, 2.0),
+                                                    (None, 0.8e-3, 2.0), (0.2e-3, float("nan"), 2.0)])
+def test_storage_node_noise_refuses_a_garbled_input(read, comparator, gain):
+    with pytest.raises(model.ModelError):
+        model.qcrit.storage_node_noise(read, comparator, gain)

@@ -198,3 +198,48 @@ def test_missing_environment_fails(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     assert model_run.main() == 1
     assert capsys.readouterr().out.startswith("ERROR")
+
+
+def strobe(tau=40e-12, start_imbalance=1.5e-3, vdd=VDD, balance=0.6, sign=1):
+    """A latch whose common level falls linearly from VDD to balance over 0.1 to 0.3 ns and whose imbalance
+    grows from start_imbalance at the halfway point, 0.2 ns, with time constant tau."""
+    time = np.arange(0, 0.8e-9, 1e-12)
+    common = np.interp(time, [0.1e-9, 0.3e-9], [vdd, balance])
+    imbalance = np.where(time >= 0.1e-9, start_imbalance * np.exp((time - 0.2e-9) / tau), 0.0)
+    return time, sign * np.minimum(imbalance, vdd), common
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_regeneration_finds_tau_and_the_starting_imbalance(sign):
+    time, imbalance, common = strobe(sign=sign)
+    tau, start = model_run.regeneration(time, imbalance, common, VDD, 0.6)
+    assert tau == pytest.approx(40e-12, rel=1e-3)
+    assert start == pytest.approx(1.5e-3, rel=1e-3)
+
+
+def test_regeneration_starts_at_the_halfway_level():
+    time, imbalance, common = strobe(start_imbalance=3e-3)
+    assert model_run.regeneration(time, imbalance, common, VDD, 0.6)[1] == pytest.approx(3e-3, rel=1e-3)
+    # A balance point at 0.4 V puts halfway at 0.8 V, reached 33.3 ps later on the 3 V/ns fall.
+    later = model_run.regeneration(time, imbalance, common, VDD, 0.4)[1]
+    assert later == pytest.approx(3e-3 * np.exp(100 / 3 / 40), rel=2e-3)
+
+
+def test_regeneration_refuses_a_latch_that_never_grows():
+    time, imbalance, common = strobe()
+    with pytest.raises(model_run.BenchError, match="never reached"):
+        model_run.regeneration(time, np.full_like(time, 2e-3), common, VDD, 0.6)
+    with pytest.raises(model_run.BenchError, match="never fell"):
+        model_run.regeneration(time, imbalance, np.full_like(time, VDD), VDD, 0.6)
+    with pytest.raises(model_run.BenchError):
+        model_run.regeneration(time[:2], imbalance[:2], common[:2], VDD, 0.6)
+
+
+def test_balance_level_refuses_a_latched_or_missing_point(capsys):
+    assert model_run.balance_level("v(xcb.xn) = 5.968e-01\nv(xcb.xp) = 5.970e-01\n") == pytest.approx(0.5969)
+    with pytest.raises(model_run.BenchError, match="latched"):
+        model_run.balance_level("v(xcb.xn) = 2.0e-02\nv(xcb.xp) = 1.19e+00\n")
+    with pytest.raises(model_run.BenchError, match="latched"):
+        model_run.balance_level("v(xcb.xn) = 1.19e+00\nv(xcb.xp) = 2.0e-02\n")
+    with pytest.raises(model_run.BenchError, match="no balance level"):
+        model_run.balance_level("v(xcb.xn) = 5.968e-01\n")

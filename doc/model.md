@@ -33,9 +33,23 @@ Every parameter comes from a deck that benches/model_run.py writes into the run 
 | V_trip (forced) | model_trip.sp | the same staircase with SN held through 100 ohm, at tt and fs_hot only (design review R3) |
 | C(V), k_RBL | model_cv.sp | .ac at 1 MHz with SN held at levels from 0 V to VDD in 50 mV steps, every line at its hold level; a second source on the bitline gives k_RBL as the ratio of the two capacitances |
 | sigma_offset | model_offset.sp | eight columns on one row, each with its own cell, bias, read path and comparator, from the corner's mismatch libraries at the header's fixed seed; one 8 mV staircase; the sample sigma less the 8 mV step's variance (Sheppard) |
-| sigma_noise | model_noise.sp | .noise of the read path at the read's operating point with SN at V_trip, referred to SN and integrated from 1 kHz to 50 MHz, the band of the 10 ns from RSL falling to the strobe |
+| sigma_read | model_noise.sp | .noise of the read path at the read's operating point with SN at V_trip, referred to SN and integrated from 1 kHz to 50 MHz, the band of the 10 ns from RSL falling to the strobe |
+| sigma_comparator, G_BL | model_noise.sp, model_trip.sp | .noise of a StrongARM at its balance point and one strobe of a second copy with a 1 mV input (below); G_BL = dV_RBL/dV_SN just before the strobe, from the two steps of the fine staircase either side of the trip |
 
-The sign-off header carries KLU (`method=gear reltol=1e-4 klu`), which gives wrong .noise results, so the noise deck sets `.options sparse`. Its log shows "Using SPARSE 1.3 as Direct Linear Solver". The noise figure is an estimate of the read path alone. The StrongARM's own noise is not in it, because the comparator's operating point with its clock high is a latched state, and .noise there gave an input-referred 29 mV (1 kHz to 1.5 GHz at tt), which means nothing. The false-upset figures are set by the offset, which is 14 to 70 times the noise.
+The sign-off header carries KLU (`method=gear reltol=1e-4 klu`), which gives wrong .noise results, so the noise deck sets `.options sparse`. Its log shows "Using SPARSE 1.3 as Direct Linear Solver".
+
+ngspice has no periodic noise analysis, so the comparator's noise is an estimate from .noise. We hold a copy of the StrongARM with its clock high and both inputs on one node at VREF's level (VDD - 0.3 V). Without mismatch its operating point is the balance point of the latch (xn = xp, 0.60 V at tt, with dn and dp at 23 mV). This is the state a marginal decision passes through, because with a 1 mV input the latch nodes fall to it within 0.1 ns of the strobe and regenerate from there. The bench prints |v(xn) - v(xp)| at that point and refuses it above 1 mV, since a latched point gives meaningless noise. The small-signal gain from the input to xn - xp at this point is only 0.017 at tt, because the input pair is then deep in triode. Referred through it, the noise from 1 kHz to 1.5 GHz comes to 29.7 mV at the input, the meaningless figure of the earlier clock-high run, and 37 times the estimate below. The gain that matters is the one of the integration phase, before the pair collapses.
+
+The estimate therefore has two parts:
+
+- The differential noise on xn and xp at the balance point is integrated from 1 kHz to 100 GHz. The latch's own pole limits it, and at 100 GHz it is 20 dB below its plateau. Noise that enters a regenerating latch with time constant tau grows with the weight exp(-t/tau), so its variance, referred to the start of regeneration, equals that of the same circuit settling with the same tau.
+- A second copy is strobed once with its inputs 1 mV apart. The growth of xp - xn from 5 to 100 mV is fitted as an exponential, which gives tau, and is taken back to the instant at which the latch's common level has fallen halfway from VDD to its balance level, where the PMOS pair is on and regeneration starts. The imbalance there over the 1 mV input is the integration gain G_int (1.46 at tt, 1.17 at fs_hot).
+
+The comparator's input-referred noise is the latch noise over G_int. Taking the start of regeneration earlier gives a smaller G_int and more noise, and the halfway point errs on that side. The input noise is referred to SN through G_BL and added to the read path's noise in quadrature:
+
+    sigma_noise = sqrt(sigma_read² + (sigma_comparator / G_BL)²)
+
+The noise deck now takes 2.3 s (fs_hot) to 3.6 s (tt) of analysis, against 0.1 s for the read path alone.
 
 The transistor critical charge comes from model_strike.sp: the real write, a 100 ns hold, the strike on SN at its end and the read 20 ns later. Each strike pulse is a PWL of Q/(tau - 0.5 tau)(exp(-t/tau) - exp(-2t/tau)) that holds exactly its charge (doc/notes/strike-pulse-steps.md). The bench bisects the total charge on the latched read, after checking that no strike reads '0' and a strike of 2.5 fC reads '1', down to a bracket of 0.5% of its top, and reports the bracket's midpoint. This search takes no guess from the model. The extra points at tt start from the 100 ns transistor figure, straddled by ±0.17%. The bench also checks that the strike current integrates to the asked charge within 2%. Any failed simulation, broken staircase or broken bracket prints a line starting with ERROR and exits with 1.
 
@@ -53,13 +67,15 @@ Schematic blocks (cell, row_driver, column_driver, read_path, strongarm, bias) w
 
 The model lands within 0.7% of the transistors at every corner, against the 15% row. A model built on the forced trip would miss by far more, as design review R3 found. At tt it would give 0.05 fC against 0.90 fC, and at fs_hot the forced trip lies below the '0' level, so such a model would call the cell upset with no strike at all. The transistor figure is resolved to a 0.5% bracket, so errors under about 0.3% are at the bench's resolution.
 
-| corner | sigma_offset (mV) | sigma_noise (mV) | V_1 at read (mV) | p, one read | p, one scan |
-|---|---|---|---|---|---|
-| tt | 14.0 | 0.20 | 1232 | 6e-74 | 8e-72 |
-| ss_cold | 13.2 | 0.26 | 1107 | 2e-60 | 2e-58 |
-| ff_hot | 11.3 | 0.81 | 1280 | 2e-157 | 3e-155 |
-| sf_cold | 12.7 | 0.19 | 1110 | 4e-145 | 6e-143 |
-| fs_hot | 11.3 | 0.68 | 1350 | 9e-64 | 1e-61 |
+| corner | sigma_offset (mV) | sigma_read (mV) | sigma_comparator at its input (mV) | G_BL | tau (ps) | sigma_noise (mV) | V_1 at read (mV) | p, one read | p, one scan |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 14.0 | 0.20 | 0.81 | 4.64 | 40 | 0.27 | 1232 | 7e-74 | 8e-72 |
+| ss_cold | 13.2 | 0.26 | not run | | | 0.26 | 1107 | 2e-60 | 2e-58 |
+| ff_hot | 11.3 | 0.81 | not run | | | 0.81 | 1280 | 2e-157 | 3e-155 |
+| sf_cold | 12.7 | 0.19 | not run | | | 0.19 | 1110 | 4e-145 | 6e-143 |
+| fs_hot | 11.3 | 0.68 | 1.38 | 3.87 | 30 | 0.77 | 1350 | 1e-63 | 1e-61 |
+
+The rows of tt and fs_hot were rerun with the comparator's estimate by `signoff sim signoff/ketrad.toml model --corner tt,fs_hot -j 2 --out build/noise_wip/run` (schematic, as above). Their other figures, qcrit_error_pct included, repeat the first run exactly. At ss_cold, ff_hot and sf_cold sigma_noise is still the read path alone. The comparator adds 0.17 mV at SN at tt and 0.36 mV at fs_hot, and the noise stays 15 to 50 times below the offset.
 
 Eight samples give sigma to about ±25%, and the offset row's 30 samples remain the reference for the read path's offset. The '0' margin binds at every corner (190 to 325 mV, 16 to 27 sigma), so a false upset from offset and noise is not a concern at 100 ns. The leakage that ends the hold search acts on the '1' over hundreds of nanoseconds at ff_hot, which these figures do not cover.
 
