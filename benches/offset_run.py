@@ -12,9 +12,10 @@ from pathlib import Path
 DECK = Path(__file__).resolve().parent / "offset.sp"
 FIGURE = re.compile(r"^\s*(trip_mv|wbl_trip_mv|t_strobe_q_ns|i_load_ua)\s*=\s*(\S+)\s*$", re.M)
 
-# Written levels in volts: the coarse staircase covers every corner's trip (0.74 V at tt, 0.80 V at ss_cold),
-# the fine one 40 mV around the coarse trip.
-COARSE = {"v0": 0.45, "dv": 0.02, "nstep": 44}
+# Written levels in volts. The coarse staircase runs from 0.49 to 1.05 V, over every trip seen at the corners and
+# crossings (written 0.6 to 0.85 V) with 0.2 V to spare, on the same 20 mV grid as the earlier 0.45 to 1.31 V one,
+# so the fine staircase reads the same levels. The fine one spans 40 mV around the coarse trip.
+COARSE = {"v0": 0.49, "dv": 0.02, "nstep": 28}
 FINE_DV = 0.002
 FINE_STEPS = 20
 

@@ -10,6 +10,7 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+import matplotlib.ticker  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot"]
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$", re.M)
@@ -155,23 +156,44 @@ def plot_current(run, out):
     plt.close(figure)
 
 
+def model_curves(path):
+    """The model bench's curves: {(axis, source): [(x, value), ...]} in the order written."""
+    path = Path(path)
+    if not path.is_file():
+        raise PlotError(f"{path} is missing")
+    curves = {}
+    with path.open() as handle:
+        for line in csv.DictReader(handle):
+            curves.setdefault((line["axis"], line["source"]), []).append((float(line["x"]), float(line["value"])))
+    if not curves:
+        raise PlotError(f"{path} holds no curves")
+    return curves
+
+
 def plot_model(run, out):
-    curves = table(Path(run) / "spec" / "model" / "tt" / "model_curves.csv")
+    folder = Path(run) / "spec" / "model"
     figure, (hold, let) = plt.subplots(1, 2, figsize=(8, 3.2))
-    hold.plot(curves["hold_ns"], curves["qcrit_model_fc"], label="model")
-    points = table(Path(run) / "spec" / "model" / "tt" / "model_points.csv")
-    hold.plot(points["hold_ns"], points["qcrit_transistor_fc"], "o", label="transistors")
+    for corner in CORNERS:
+        curve = sorted(model_curves(folder / corner / "model_curves.csv")[("hold_ns", "model")])
+        hold.plot([x for x, _ in curve], [value for _, value in curve], label=f"model {corner}")
+    typical = model_curves(folder / "tt" / "model_curves.csv")
+    points = sorted(typical[("hold_ns", "transistor")])
+    hold.plot([x for x, _ in points], [value for _, value in points], "ko", label="transistors tt")
     hold.set_xlabel("hold time (ns)")
     hold.set_ylabel("critical charge (fC)")
-    hold.set_title("tt, one cell", fontsize=9)
-    hold.legend(fontsize=8)
-    let.plot(curves["d_s_um"], curves["let_crit_model"], label="model")
-    if "let_crit_transistor" in points:
-        let.plot(points["d_s_um"], points["let_crit_transistor"], "o", label="transistors")
+    hold.set_title("one cell, schematic", fontsize=9)
+    hold.legend(fontsize=7)
+    model = sorted(typical[("depth_um", "model_let")])
+    points = sorted(typical[("depth_um", "transistor_let")])
+    let.loglog([x for x, _ in model], [value for _, value in model], label="model tt")
+    let.loglog([x for x, _ in points], [value for _, value in points], "ko", label="transistors tt")
+    for axis in (let.xaxis, let.yaxis):
+        axis.set_minor_formatter(matplotlib.ticker.NullFormatter())
+        axis.set_major_formatter(matplotlib.ticker.ScalarFormatter())
     let.set_xlabel("collection depth d_s (um)")
     let.set_ylabel("LET_crit (MeV cm2/mg)")
-    let.set_title("critical LET, 100 ns hold, tt", fontsize=9)
-    let.legend(fontsize=8)
+    let.set_title("critical LET, 100 ns hold, schematic", fontsize=9)
+    let.legend(fontsize=7)
     figure.tight_layout()
     figure.savefig(out, dpi=110)
     plt.close(figure)

@@ -28,7 +28,7 @@ Each cell holds one storage node SN. A PMOS write device MW passes the column's 
 
 ## Results
 
-The array is drawn (doc/layout.md), and every bench that places it simulates the netlist that Magic extracts from build/layout/array.gds, beside the periphery's schematics. The offset and VREF benches use schematic blocks only. The table is that of `signoff run signoff/ketrad.toml` in `.ci/run` on a clean clone with the circuits of this commit (CI run, build/signoff/ketrad/spec/table.md). The model is not built yet.
+The array is drawn (doc/layout.md), and every bench that places it simulates the netlist that Magic extracts from build/layout/array.gds, beside the periphery's schematics. The offset, VREF and model benches use schematic blocks only. The table is that of `signoff run signoff/ketrad.toml` in `.ci/run` on a clean clone of commit 4fa36bb (build/signoff/ketrad/spec/table.md), which ended in SIGNOFF PASS. Later commits changed the model's noise estimate, the offset bench's coarse range (same trips) and the documents. doc/datasheet.md gives the figures with their plots.
 
 | row | limit | figure | corners | source |
 |---|---|---|---|---|
@@ -38,11 +38,12 @@ The array is drawn (doc/layout.md), and every bench that places it simulates the
 | offset | 3 sigma at most 50 mV | sigma 10.7 mV, band -29.3 to +35.0 mV | tt, 30 samples | schematic, `offset` |
 | read_time | at most 50 ns | 10.26 ns tt, 10.45 ss_cold, 10.34 sf_cold, 10.19 ff_hot, 10.23 fs_hot | all five | extracted array, `read` |
 | vref_pm | at least 60 deg | 100 tt, 75 ss_cold, 91 sf_cold, 81 ff_hot, 91 fs_hot | all five | schematic, `vref_loop` |
-| avg_current | at most 10 uA | 5.06 uA: 4.06 uA measured on the analog macro, 1.0 uA budgeted for the controller | tt | extracted array, `power`; the controller's share is a budget figure, not a measurement |
-| model_qcrit | within 15% | not built | | |
+| avg_current | at most 10 uA | 8.07 uA: 4.06 uA on the analog macro, 4.01 uA for the clock-gated controller | tt | extracted array, `power`; the controller's share is a gate-level estimate (doc/power.md) |
+| model_qcrit | within 15% | 0.26% tt, 0.51 ss_cold, 0.04 ff_hot, 0.67 sf_cold, 0.57 fs_hot | all five | model against one struck cell on the schematic, `model` (doc/model.md) |
 | hold_found (stretch) | at least 300 ns | 360 ns (36 cycles), CEILING set at 64 cycles | ff_hot | extracted array, `make holdsearch` outside CI (sweeps/holdsearch_ff_hot.txt) |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | RTL | Icarus, `logic` |
-| flow_* | | not built | | |
+| flow_violations | 0 | 0 DRC and antenna violations | slow and fast | stock ORFS flow on rtl/scan_ctrl.sv, `flow` (doc/controller.md) |
+| flow_setup_slack, flow_hold_slack | at least 0 ns | 0.71 ns setup at the slow corner, 0.18 ns hold at the fast corner, 5% derate | slow and fast | OpenSTA on the routed controller, `flow` |
 
 The schematic figures before the array was drawn, from the CI run of the first circuit, were qcrit 1.10 to 1.45 fC and read_time 0.27 to 0.65 ns. That read_time left out the cycle between the bitline crossing and the strobe, and the present figure runs from RSL at 50% to the last q at 50% with the controller's timing.
 
@@ -69,7 +70,7 @@ bash .ci/run     # installs the Python packages, runs the tests and the whole si
 
 `make scan` prints `upsets = 1`, `upset_row = 9` and `upset_column = 5` for the strike that the scan bench injects, and `misreads = 0` when every other cell reads its written value.
 
-The project needs `signoff`, the sign-off tool installed on this machine, and ngspice 45 with d_cosim, Icarus Verilog 13 and the IHP SG13G2 kit at $PDK_ROOT. Only a last line of `SIGNOFF PASS` from `signoff run signoff/ketrad.toml` is signed off. Until then every open item stands in signoff/pending with its reason, and CI prints that list.
+The project needs `signoff`, the sign-off tool installed on this machine, and ngspice 45 with d_cosim, Icarus Verilog 13, Yosys, OpenROAD with OpenSTA (`sta`), OpenROAD-flow-scripts at $FLOW_HOME (/opt/orfs/flow unless set) and the IHP SG13G2 kit at $PDK_ROOT. Only a last line of `SIGNOFF PASS` from `signoff run signoff/ketrad.toml` is signed off. An item not met stands in signoff/pending with its reason, and CI prints that list, which holds no item now.
 
 ## Ports
 
@@ -106,11 +107,13 @@ A host that gates CLK with BUSY can never start a scan, because the controller n
 | circuits/ | one ngspice subcircuit per block; array.spice (the array's schematic) and periphery.spice (every block but the array, with the array's 64 lines as ports) are written by scripts/gen_array.py and scripts/gen_top.py |
 | layout/ | array.py, the gdstk script that draws the array (`make layout`), and rules.py, the project's own LU.b and wide-line spacing check |
 | rtl/ | scan_ctrl.sv, its d_cosim wrapper, and the logic testbench with its model of the macro |
+| flow/ | run.sh, the `flow` bench that takes scan_ctrl.sv through the kit's stock OpenROAD flow, with its configuration, constraints and slack scripts |
+| model/ | the critical-charge model (doc/model.md), fed by the `model` bench, benches/model_run.py |
 | benches/ | ngspice decks and their measurement scripts; rig*.spice are written by scripts/gen_rig.py |
-| scripts/ | netlist generators, sizing tables (scripts/sizing_tables.py), CPU-time report |
+| scripts/ | netlist generators, sizing tables (scripts/sizing_tables.py, `make tables`), CPU-time report, the datasheet's plots (scripts/plot_datasheet.py) |
 | signoff/ | the sign-off configurations (ketrad.toml for the macro, array.toml for the drawn array alone), the locked limits and the pending list |
 | sweeps/ | runs outside CI: the hold search at ff_hot (`make holdsearch`), the row reads (`make read_row`) and the crossings of the ranges (`make crossings`) |
-| doc/ | design review table and design notes |
+| doc/ | datasheet, design review table, notes on the model, the controller and the supply current, and design notes |
 | tests/ | tests of the measurement scripts, and the planted faults |
 
 ## Design notes

@@ -62,4 +62,4 @@ Synthesis gives 122 flip-flops, 4 clock gates and 2,215 cells in all.
 | flow.hold_slack_ns (fast, 5% derate) | 0.176 |
 | wall time on 2 cores | 8 min 56 s, 6 min 41 s of it detailed routing |
 
-The run was `signoff sim signoff/wip_ctrl.toml flow --out build/ctrl_wip/flow`, with wip_ctrl.toml including signoff/ketrad.toml and adding the `flow` bench. A second run, `bash flow/run.sh` with HOME set to an empty folder (build/ctrl_wip/flow), gave the same three figures in 8 min 3 s. The worst setup path runs from the falling-edge flop `released` to an rsel output, which has half a cycle less the output delay.
+The figures are those of the `flow` bench in the CI run of commit 4fa36bb (8 min 6 s of flow), and a `signoff sim` run of the same bench before it was added to signoff/ketrad.toml gave the same three. A second run, `bash flow/run.sh` with HOME set to an empty folder (build/ctrl_wip/flow), gave the same three figures in 8 min 3 s. The worst setup path runs from the falling-edge flop `released` to an rsel output, which has half a cycle less the output delay.

@@ -55,7 +55,7 @@ The transistor critical charge comes from model_strike.sp: the real write, a 100
 
 ## Results
 
-Schematic blocks (cell, row_driver, column_driver, read_path, strongarm, bias) with estimated wire loads. Run: `signoff sim signoff/wip_model.toml model --corner tt,ss_cold,ff_hot,sf_cold,fs_hot -j 3 --out build/model_wip/corners4`, on commit 2f3d211 with the model files of the work tree.
+Schematic blocks (cell, row_driver, column_driver, read_path, strongarm, bias) with estimated wire loads. Run: the `model` bench in the CI run of commit 4fa36bb, which gave the same figures as the run that the bench was designed with.
 
 | corner | model (fC) | transistors (fC) | error (%) | C_SN (fF) | V_0 at 100 ns (mV) | V_0 at read (mV) | V_trip floating (mV) | V_trip forced (mV) | LET_crit at 1 um (MeV cm²/mg) |
 |---|---|---|---|---|---|---|---|---|---|

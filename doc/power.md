@@ -39,7 +39,7 @@ What is left out:
 
 ## Results at tt
 
-Run: `signoff sim signoff/ketrad.toml power --corner tt --out build/power_wip/power_tt`, on the work tree of commit 2f3d211 with the clock-gated rtl/scan_ctrl.sv (four sg13g2_lgcp_1 groups). The analog figures are from the transistor-level run with the extracted array and the periphery's schematics. The controller is a gate-level estimate.
+Run: the `power` bench in the CI run of commit 4fa36bb, with the clock-gated rtl/scan_ctrl.sv (four sg13g2_lgcp_1 groups). A `signoff sim signoff/ketrad.toml power --corner tt` run before that commit gave the same figures. The analog figures are from the transistor-level run with the extracted array and the periphery's schematics. The controller is a gate-level estimate.
 
 | part | average current (uA) | source |
 |---|---|---|

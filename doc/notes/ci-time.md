@@ -23,3 +23,13 @@ The next clean-clone run, of commit 3f9638a with that bench mended, passed (SIGN
 The offset bench ran two 200-step staircases for each of its 30 samples, a sample and the nominal corner, at about 44 s each. It now places each trip with a coarse staircase of 20 mV steps (44 steps) and reads it with a fine one of 2 mV steps (20 steps) around it, which reads the trip twice as finely for a third of the time. `signoff sim signoff/ketrad.toml offset --corner tt -j 8` took 14.8 CPU-minutes against 44.4 in CI, and gave sigma 10.7 mV and a band of -29.3 to +35.0 mV (10.6 mV and -30.2 to +33.3 mV with the 4 mV staircase). The clean-clone `.ci/run` of commit 310b2cf, with this bench, passed (SIGNOFF OPEN, exit 0) in 32.7 minutes of wall time and 209.0 CPU-minutes of analysis (read 43.4, ratio 38.5, the fault's qcrit 36.2, qcrit 35.1, scan 33.8, offset 14.8, power 7.1), and every other figure was the same as in the run before.
 
 We also tried a maximum time step of 2 ns in place of the 0.5 ns that the whole-macro transients take by default (their print step). qcrit and scan at tt then diverged: storage nodes reached hundreds of volts and scan read 129 cells wrong. The step stays as it was.
+
+## Model, flow and two more faults
+
+The model bench, the flow bench, the offset fault and the logic fault came in together with the sizing tables in `make check`. The clean-clone `.ci/run` of commit 4fa36bb ended in SIGNOFF PASS, exit 0, but took 56.1 minutes of wall time. For its first 25 minutes two other single-threaded ngspice jobs shared the machine, so the wall time is an upper bound. Its benches took 257.2 CPU-minutes of ngspice analysis (read 45.3, ratio 43.8, qcrit 40.6, scan 39.6, the capacitor fault's qcrit 38.5, offset 16.0, the comparator fault's offset 15.6, model 9.7, power 8.0). The flow adds about 6 CPU-minutes of OpenROAD on two threads (486 s of wall time), and the sizing tables about 2.
+
+The faults start while the last spec benches still run, and the capacitor fault's five qcrit runs took 23 minutes there, against about 9 minutes alone.
+
+## Third fix
+
+The offset bench's coarse staircase climbed from 0.45 to 1.31 V, far past every written trip seen (0.6 to 0.85 V at the corners and crossings). It now stops at 1.05 V, 28 steps in place of 44, on the same 20 mV grid, so the fine staircase reads the same levels. `signoff sim signoff/ketrad.toml offset --corner tt --samples 30 -j 8` gave the same band, -29.271 to +35.025 mV, in 10.8 CPU-minutes against 16.0. The offset row and the comparator fault's rerun of it together save about 10 CPU-minutes, which leaves the analysis at about 247 CPU-minutes and the whole check, with the flow and tables, at about 255. That is over the plan's 240 CPU-minutes. The largest parts are now the four whole-macro benches on the extracted array (read, ratio, qcrit and scan, 40 to 45 CPU-minutes each) and the capacitor fault's rerun of qcrit.
