@@ -34,7 +34,7 @@ Cqb_b qb_b 0 5f
 * COMPARATOR STROBED
 * The same inputs apart by vstep, strobed once, to measure the imbalance that the input leaves on the latch.
 Vstep step_p cm dc {vstep}
-Vclk_s clk_s_src 0 pulse(0 {vdd} 0.2n 50p 50p 2n 4n)
+Vclk_s clk_s_src 0 pulse(0 {vdd} 0.2n 50p 50p 2n 4n)            ; the cold corners need over 1 ns to regenerate
 Rclk_s clk_s_src clk_s 200
 XCS step_p cm clk_s q_s qb_s vdd 0 strongarm
 Cq_s q_s 0 5f
@@ -55,7 +55,7 @@ wrdata noise_read.txt inoise_spectrum onoise_spectrum
 noise v(xcb.xn,xcb.xp) vcmp dec 20 1k 100g
 setplot noise3
 wrdata noise_comparator.txt onoise_spectrum inoise_spectrum
-tran 1p 0.8n
+tran 1p 2n
 wrdata noise_strobe.txt v(xcs.xn) v(xcs.xp)
 rusage time
 .endc

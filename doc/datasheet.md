@@ -72,7 +72,7 @@ The model states the critical charge as Q_crit(t) = C_SN (V_trip - V_0(t)), with
 
 The forced trip, with SN held by a source, sits 240 to 260 mV below the floating one, because the fall of RSL pulls a floating node down through MR's gate. A model on the forced trip would give 0.05 fC at tt, and at fs_hot it would call a '0' upset with no strike. The offset sigma here is the model bench's own eight-sample estimate, and the row's figure is the offset bench's 30 samples.
 
-The false-upset probability of one scan follows from the margins to V_trip and the read path's offset and noise. It is below 1e-57 at every corner (8e-72 at tt, 1e-61 at fs_hot), so a clean array never reports an upset that no particle made. The noise at the storage node, an estimate from .noise that includes the comparator referred through its regeneration and the bitline's gain, is 0.27 mV at tt and 0.77 mV at fs_hot (`signoff sim signoff/ketrad.toml model --corner tt,fs_hot` on commit bca115d), 15 to 50 times below the offset.
+The false-upset probability of one scan follows from the margins to V_trip and the read path's offset and noise. It is below 1e-57 at every corner (8e-72 at tt, 1e-61 at fs_hot), so a made array is not expected to hold a cell that reads wrong with no strike. The offset is fixed for each cell, and only the noise draws again at every read. The noise at the storage node, an estimate from .noise that includes the comparator referred through its regeneration and the bitline's gain, is 0.22 mV (sf_cold) to 0.91 mV (ff_hot), 0.27 mV at tt (`signoff sim signoff/ketrad.toml model` at all five corners, with the noise deck of this sheet's commit), 12 to 60 times below the offset.
 
 The model's column is the schematic cell with estimated wire loads, whose C_SN is about 3.5 fF. The qcrit row takes the drawn array, whose extracted C_SN is 5.2 fF at tt with the plates' wiring, so the row's figure is larger than the model bench's.
 

@@ -75,7 +75,7 @@ The model lands within 0.7% of the transistors at every corner, against the 15% 
 | sf_cold | 12.7 | 0.19 | not run | | | 0.19 | 1110 | 4e-145 | 6e-143 |
 | fs_hot | 11.3 | 0.68 | 1.38 | 3.87 | 30 | 0.77 | 1350 | 1e-63 | 1e-61 |
 
-The rows of tt and fs_hot were rerun with the comparator's estimate by `signoff sim signoff/ketrad.toml model --corner tt,fs_hot -j 2 --out build/noise_wip/run` (schematic, as above). Their other figures, qcrit_error_pct included, repeat the first run exactly. At ss_cold, ff_hot and sf_cold sigma_noise is still the read path alone. The comparator adds 0.17 mV at SN at tt and 0.36 mV at fs_hot, and the noise stays 15 to 50 times below the offset.
+All five corners were later run with the comparator's estimate (`signoff sim signoff/ketrad.toml model`, doc/notes/model-noise-strobe-window.md), which gave a total noise at SN of 0.27 mV at ss_cold, 0.91 mV at ff_hot and 0.22 mV at sf_cold, and left tt and fs_hot as below. The rows of tt and fs_hot were first rerun with the comparator's estimate by `signoff sim signoff/ketrad.toml model --corner tt,fs_hot -j 2 --out build/noise_wip/run` (schematic, as above). Their other figures, qcrit_error_pct included, repeat the first run exactly. At ss_cold, ff_hot and sf_cold sigma_noise is still the read path alone. The comparator adds 0.17 mV at SN at tt and 0.36 mV at fs_hot, and the noise stays 15 to 50 times below the offset.
 
 Eight samples give sigma to about ±25%, and the offset row's 30 samples remain the reference for the read path's offset. The '0' margin binds at every corner (190 to 325 mV, 16 to 27 sigma), so a false upset from offset and noise is not a concern at 100 ns. The leakage that ends the hold search acts on the '1' over hundreds of nanoseconds at ff_hot, which these figures do not cover.
 

@@ -33,3 +33,7 @@ The faults start while the last spec benches still run, and the capacitor fault'
 ## Third fix
 
 The offset bench's coarse staircase climbed from 0.45 to 1.31 V, far past every written trip seen (0.6 to 0.85 V at the corners and crossings). It now stops at 1.05 V, 28 steps in place of 44, on the same 20 mV grid, so the fine staircase reads the same levels. `signoff sim signoff/ketrad.toml offset --corner tt --samples 30 -j 8` gave the same band, -29.271 to +35.025 mV, in 10.8 CPU-minutes against 16.0. The offset row and the comparator fault's rerun of it together save about 10 CPU-minutes, which leaves the analysis at about 247 CPU-minutes and the whole check, with the flow and tables, at about 255. That is over the plan's 240 CPU-minutes. The largest parts are now the four whole-macro benches on the extracted array (read, ratio, qcrit and scan, 40 to 45 CPU-minutes each) and the capacitor fault's rerun of qcrit.
+
+## Bench order
+
+The clean-clone `.ci/run` of commit 6c1c3c1 failed on the model bench at ss_cold (doc/notes/model-noise-strobe-window.md). Its spec benches took 29 minutes, and the flow, started last because benches start in the order of signoff/ketrad.toml, ran alone for its final 8 minutes. The capacitor fault's qcrit reruns then ran two corners at a time, about 15 minutes. signoff/ketrad.toml now lists the flow and power first, so the longest single runs start at once and the short benches fill the end.
