@@ -70,7 +70,7 @@ bash .ci/run     # installs the Python packages, runs the tests and the whole si
 
 `make scan` prints `upsets = 1`, `upset_row = 9` and `upset_column = 5` for the strike that the scan bench injects, and `misreads = 0` when every other cell reads its written value.
 
-The project needs `signoff`, the sign-off tool installed on this machine, and ngspice 45 with d_cosim, Icarus Verilog 13, Yosys, OpenROAD with OpenSTA (`sta`), OpenROAD-flow-scripts at $FLOW_HOME (/opt/orfs/flow unless set) and the IHP SG13G2 kit at $PDK_ROOT. Only a last line of `SIGNOFF PASS` from `signoff run signoff/ketrad.toml` is signed off. An item not met stands in signoff/pending with its reason, and CI prints that list, which holds no item now.
+The project needs `signoff`, the sign-off tool installed on this machine, and ngspice 45 with d_cosim, Icarus Verilog 13, Yosys, OpenROAD with OpenSTA (`sta`), OpenROAD-flow-scripts at $FLOW_HOME (/opt/orfs/flow unless set) and the IHP SG13G2 kit at $PDK_ROOT. Only a last line of `SIGNOFF PASS` from `signoff run signoff/ketrad.toml` is signed off. An item not met stands in signoff/pending with its reason, and CI prints that list. It now holds one row, ci_time: a clean-clone run takes longer than its 45 minutes of wall time (doc/notes/ci-time.md).
 
 ## Ports
 

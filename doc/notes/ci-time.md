@@ -36,4 +36,6 @@ The offset bench's coarse staircase climbed from 0.45 to 1.31 V, far past every 
 
 ## Bench order
 
-The clean-clone `.ci/run` of commit 6c1c3c1 failed on the model bench at ss_cold (doc/notes/model-noise-strobe-window.md). Its spec benches took 29 minutes, and the flow, started last because benches start in the order of signoff/ketrad.toml, ran alone for its final 8 minutes. The capacitor fault's qcrit reruns then ran two corners at a time, about 15 minutes. signoff/ketrad.toml now lists the flow and power first, so the longest single runs start at once and the short benches fill the end.
+The clean-clone `.ci/run` of commit 6c1c3c1 failed on the model bench at ss_cold (doc/notes/model-noise-strobe-window.md). Its spec benches took 29 minutes, and the flow ran alone for its final 8 minutes. The capacitor fault's qcrit reruns then ran two corners at a time, about 15 minutes.
+
+We moved the flow and power benches to the top of signoff/ketrad.toml to start them first, but the clean-clone run of commit bdf6d7b showed that benches start in the order of the rows in the locked limits file (scan, qcrit, ratio, read, vref_loop, power, model, logic, flow), whatever the order of the [[bench]] entries. The flow again started last, at 25 minutes. The order of the entries is left as it is, and the wall time stays over 45 minutes (signoff/pending).
