@@ -1,12 +1,29 @@
-PYTHON ?= python3
-BUILD  := build
+BUILD := build
 
-.PHONY: all rtl netlists tables scan test signoff check holdsearch read_row clean
+# PYTHON ENVIRONMENT
+# Every script, and every post script that signoff starts as python3, runs in the project's own virtual
+# environment, so its bin folder leads the PATH of every recipe.
+BASE_PYTHON ?= python3
+VENV        := $(BUILD)/venv
+PYTHON      := $(VENV)/bin/python
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+export PDK_ROOT ?= /opt/pdk
+
+.PHONY: all venv rtl netlists tables scan test signoff check holdsearch read_row qcrit_checks clean
 
 all: netlists rtl
 
+venv: $(VENV)/installed
+
+# pip gets no cache, because HOME may be empty or unwritable.
+$(VENV)/installed: requirements.txt
+	rm -rf $(VENV)
+	$(BASE_PYTHON) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir -r requirements.txt
+	touch $@
+
 # GENERATED NETLISTS
-netlists:
+netlists: venv
 	$(PYTHON) scripts/gen_array.py
 	$(PYTHON) scripts/gen_top.py
 	$(PYTHON) scripts/gen_rig.py
@@ -30,11 +47,11 @@ $(BUILD)/rtl/scan_ctrl_cosim.vvp: rtl/scan_ctrl.sv rtl/scan_ctrl_cosim.sv $(BUIL
 # DRAWN ARRAY
 .PHONY: layout
 all: layout
-layout:
+layout: venv
 	$(PYTHON) layout/array.py --out $(BUILD)/layout/array.gds
 
 # SIZING TABLES
-tables:
+tables: venv
 	$(PYTHON) scripts/sizing_tables.py --out $(BUILD)/tables
 
 # ONE WHOLE-MACRO SCAN AT TT
@@ -66,6 +83,17 @@ holdsearch: all
 # ROW READS: PATTERN, CHARGE AND FLOATING '1', OUTSIDE CI
 read_row: all
 	signoff sim sweeps/read_row.toml read_row --corner tt,ss_cold,sf_cold,fs_hot -j 4
+
+# QCRIT CHECKS, OUTSIDE CI
+# A 0.25 ns maximum step at tt, and RSL's resistance at ff_hot. Each RSL line is 0.2 um of Metal3 over
+# 54.4 um, 272 squares at the extraction deck's highest 103 mohm a square, so 28 ohm, lumped at the driver,
+# which gives every column the far column's drop and more.
+qcrit_checks: all
+	$(PYTHON) scripts/gen_rig.py --rsl-ohms 28 --out $(BUILD)/sweeps
+	@status=0; \
+	signoff sim sweeps/qcrit_checks.toml qcrit_step --corner tt --out $(BUILD)/qcrit_step || status=1; \
+	signoff sim sweeps/qcrit_checks.toml qcrit_rsl --corner ff_hot --out $(BUILD)/qcrit_rsl || status=1; \
+	exit $$status
 
 clean:
 	rm -rf $(BUILD)
