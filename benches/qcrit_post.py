@@ -1,4 +1,4 @@
-"""Critical charge from a ladder run: the 2T figure, and with --ratio the minimum 6T cell's over it."""
+"""Critical charge of the 2T cell and of the minimum 6T cell from one ladder run, and their ratio."""
 import argparse
 import os
 import sys
@@ -30,25 +30,28 @@ def six_transistor(table, vdd):
     return readout.critical_charge(ladder, lambda index: final[index] > vdd / 2, 0)
 
 
+def figures(table, vdd):
+    found = two_transistor(table, vdd)
+    reference, _ = six_transistor(table, vdd)
+
+    # Every cell must meet the row, so the figure is the larger of the two parities' critical charges.
+    qcrit = max(charge for charge, _ in found.values())
+    return {"qcrit_fc": qcrit * 1e15, "qcrit_even_fc": found["even"][0] * 1e15,
+            "qcrit_odd_fc": found["odd"][0] * 1e15,
+            "ladder_disorder": sum(disorder for _, disorder in found.values()),
+            "qcrit_6t_fc": reference * 1e15, "qcrit_ratio": reference / qcrit}
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("raw")
-    parser.add_argument("--ratio", action="store_true")
     options = parser.parse_args()
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         table = readout.load(folder / options.raw)
         vdd = float(os.environ["SIGNOFF_VDD"])
-        found = two_transistor(table, vdd)
-        # Every cell must meet the row, so the figure is the larger of the two rows' critical charges.
-        qcrit = max(charge for charge, _ in found.values())
-        lines = {"qcrit_fc": qcrit * 1e15, "qcrit_even_fc": found["even"][0] * 1e15,
-                 "qcrit_odd_fc": found["odd"][0] * 1e15,
-                 "ladder_disorder": sum(disorder for _, disorder in found.values())}
-        if options.ratio:
-            reference, _ = six_transistor(table, vdd)
-            lines = {"qcrit_2t_fc": qcrit * 1e15, "qcrit_6t_fc": reference * 1e15, "qcrit_ratio": reference / qcrit}
-    except (readout.BenchError, KeyError) as error:
+        lines = figures(table, vdd)
+    except (readout.BenchError, KeyError, ValueError) as error:
         print(f"ERROR critical charge: {error}")
         return 1
     for name, value in lines.items():

@@ -136,25 +136,27 @@ def mismatches(read, expected):
 
 # CRITICAL CHARGE
 def critical_charge(ladder, flipped, clean_errors):
-    """Smallest charge of a ladder that flips its cell, once the bracket is shown.
+    """Least charge of a ladder above which every struck cell flipped, once the bracket is shown.
 
     ladder maps a cell to its strike charge; flipped tells whether that cell read upset. clean_errors counts the
-    cells with no strike that read wrong. Returns the critical charge and the number of cells out of order
-    (flipped below a charge that did not flip).
+    cells with no strike that read wrong. Returns the critical charge and the number of cells that flipped below
+    a charge that held (the ladder's disorder). A cell that flips below one that holds can't lower the figure,
+    because the figure is the first step above the highest charge that held.
     """
     if clean_errors:
         raise BenchError(f"{clean_errors} cells with no strike read wrong")
     if not ladder:
         raise BenchError("the ladder is empty")
-    order = sorted(ladder, key=ladder.get)
-    if not flipped(order[-1]):
-        raise BenchError(f"the largest strike, {ladder[order[-1]]:.4g}, does not flip its cell")
-    if flipped(order[0]):
-        raise BenchError(f"the smallest strike, {ladder[order[0]]:.4g}, already flips its cell")
-    first = next(cell for cell in order if flipped(cell))
-    highest_kept = max(ladder[cell] for cell in order if not flipped(cell))
-    disorder = sum(1 for cell in order if flipped(cell) and ladder[cell] < highest_kept)
-    return ladder[first], disorder
+    charges = sorted(set(ladder.values()))
+    kept = [ladder[cell] for cell in ladder if not flipped(cell)]
+    upset = [ladder[cell] for cell in ladder if flipped(cell)]
+    if any(charge == charges[-1] for charge in kept):
+        raise BenchError(f"the largest strike, {charges[-1]:.4g}, does not flip its cell")
+    if any(charge == charges[0] for charge in upset):
+        raise BenchError(f"the smallest strike, {charges[0]:.4g}, already flips its cell")
+    highest_kept = max(kept)
+    disorder = sum(1 for charge in upset if charge < highest_kept)
+    return min(charge for charge in upset if charge > highest_kept), disorder
 
 
 def geometric_ladder(low, high, steps):
@@ -174,8 +176,10 @@ LADDER_ROWS = 8          # the '0' cells of rows 0 to 7 take the fine ladder, on
 LADDER_FC = (0.5, 3.0)   # total charge 1.5 Q of the smallest and largest fine strike
 UPPER_ROWS = 3           # rows 8 to 10 take a coarse ladder above it, and the rest stay unstruck
 UPPER_FC = 15.0
-REFERENCE_FC = (2.0, 40.0)
-REFERENCE_STEPS = 16
+# The 6T cell needed 27 to over 40 fC in the first release, so its ladder runs to 100 fC and the flip lies several
+# steps below the top at every corner. Its steps are 15% apart, which bounds the ratio to one step.
+REFERENCE_FC = (4.0, 100.0)
+REFERENCE_STEPS = 24
 
 
 def spread(cells, charges):

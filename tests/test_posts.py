@@ -1,11 +1,13 @@
+import sys
+
 import numpy as np
 import pytest
 
 import holdsearch_post
-import power_post
 import qcrit_post
 import readout
 import scan_post
+from rawfile import write_raw
 from test_readout import VDD, strobed_table
 
 
@@ -117,70 +119,90 @@ def test_reference_ladder_and_ratio_direction():
         qcrit_post.six_transistor(table, VDD)
 
 
-# Shares of the supply current by meter: the master current, then the blocks in the order of power_post.BLOCKS
-SHARES = {"i(vmeter_master)": 0.1, "i(v.xtop.vmeter_bias)": 0.05, "i(v.xtop.vmeter_vref)": 0.05,
-          "i(vmeter_array)": 0.3, "i(v.xtop.vmeter_read)": 0.2, "i(v.xtop.vmeter_drivers)": 0.1,
-          "i(v.xtop.vmeter_comparators)": 0.2}
-
-
-def power_table(scan_current, idle_current, done_at=1e-6, end=2e-6):
-    time = np.linspace(0, end, 20001)
-    current = np.where((time >= 50e-9) & (time <= done_at), scan_current, idle_current)
-    table = {"time": time, "i(vmeter)": current, "done": np.where(time >= done_at, VDD, 0.0)}
-    for meter, share in SHARES.items():
-        table[meter] = share * current
+def with_reference(table, flipped):
+    """6T columns that end high where flipped(step) holds."""
+    for index in range(readout.REFERENCE_STEPS):
+        final = VDD if flipped(index) else 0.0
+        table[f"xref{index}.q"] = np.where(table["time"] >= table["time"][-1] - 1e-9, final, 0.0)
     return table
 
 
-def test_power_average_known_answer():
-    values = power_post.figures(power_table(100e-6, 2e-6), VDD, start=50e-9, controller=2e-6)
-    scan_time = 1e-6 + 50e-9 - 50e-9
-    expected = (100e-6 * (1e-6 - 50e-9) + 2e-6 * (50e-9 + 100e-6 - scan_time)) / 100e-6
-    assert values["i_analog_ua"] == pytest.approx(expected * 1e6, rel=0.01)
-    assert values["i_idle_ua"] == pytest.approx(2.0, rel=0.01)
-    assert values["i_controller_ua"] == pytest.approx(2.0)
-    assert values["i_avg_ua"] == pytest.approx(values["i_analog_ua"] + 2.0)
-    assert values["i_read_ua"] == pytest.approx(0.5 * expected * 1e6, rel=0.01)
-    assert values["i_bias_ua"] == pytest.approx(0.15 * expected * 1e6, rel=0.01)
-    assert values["i_comparators_ua"] == pytest.approx(0.2 * expected * 1e6, rel=0.01)
+def disordered_rows(disordered_parity):
+    """One parity flips from fine step 10 up, except step 14, and also at step 6; the other from step 12 up."""
+    steps = fine_steps()
+    rows = readout.checkerboard()
+    for (row, col), charge in readout.ladder_cells().items():
+        if row % 2 == disordered_parity:
+            index = steps.index(charge) if row < readout.LADDER_ROWS else len(steps)
+            rows[row][col] = int((index >= 10 and index != 14) or index == 6)
+        else:
+            rows[row][col] = int(charge >= steps[12])
+    return rows
 
 
-def test_power_refuses_unsettled_idle_and_missing_done():
-    table = power_table(100e-6, 2e-6)
-    table["i(vmeter)"] = table["i(vmeter)"] * np.where(table["time"] > 1.9e-6, 1.5, 1.0)
-    with pytest.raises(readout.BenchError):
-        power_post.figures(table, VDD, start=50e-9, controller=1e-6)
-    table = power_table(100e-6, 2e-6)
-    table["done"] = table["done"] * 0
-    with pytest.raises(readout.BenchError):
-        power_post.figures(table, VDD, start=50e-9, controller=1e-6)
+@pytest.mark.parametrize("disordered_parity", [0, 1])
+def test_qcrit_takes_the_step_above_the_highest_hold(disordered_parity):
+    steps = fine_steps()
+    charges = readout.reference_charges()
+    table = with_reference(strobed_table(disordered_rows(disordered_parity)), lambda index: index >= 15 and index != 19)
+    values = qcrit_post.figures(table, VDD)
+    names = ("qcrit_even_fc", "qcrit_odd_fc") if disordered_parity == 0 else ("qcrit_odd_fc", "qcrit_even_fc")
+    assert values[names[0]] == pytest.approx(steps[15] * 1e15, rel=1e-9)
+    assert values[names[1]] == pytest.approx(steps[12] * 1e15, rel=1e-9)
+    assert values["qcrit_fc"] == pytest.approx(steps[15] * 1e15, rel=1e-9)
+    assert values["ladder_disorder"] == 5
+    assert values["qcrit_6t_fc"] == pytest.approx(charges[20] * 1e15, rel=1e-9)
+    assert values["qcrit_ratio"] == pytest.approx(charges[20] / steps[15], rel=1e-9)
 
 
-@pytest.mark.parametrize("meter", ["i(vmeter_array)", "i(v.xtop.vmeter_drivers)"])
-def test_power_refuses_meters_that_miss_current(meter):
-    table = power_table(100e-6, 2e-6)
-    table[meter] = table[meter] * 0.5
-    with pytest.raises(readout.BenchError):
-        power_post.figures(table, VDD, start=50e-9, controller=1e-6)
-    del table[meter]
-    with pytest.raises(readout.BenchError):
-        power_post.figures(table, VDD, start=50e-9, controller=1e-6)
+def test_qcrit_figures_in_femtocoulombs():
+    table = with_reference(strobed_table(ladder_rows(fine_steps()[20])), lambda index: index >= 12)
+    values = qcrit_post.figures(table, VDD)
+    assert 1.5 < values["qcrit_fc"] < 2.0
+    assert 20 < values["qcrit_6t_fc"] < 30
+    assert values["qcrit_ratio"] == pytest.approx(values["qcrit_6t_fc"] / values["qcrit_fc"])
 
 
-def test_power_refuses_negative_controller():
-    with pytest.raises(readout.BenchError):
-        power_post.figures(power_table(100e-6, 2e-6), VDD, start=50e-9, controller=-1e-6)
+def test_reference_ladder_refuses_a_top_that_holds():
+    table = with_reference(strobed_table(ladder_rows(fine_steps()[20])), lambda index: 5 <= index < 23)
+    with pytest.raises(readout.BenchError, match="largest"):
+        qcrit_post.figures(table, VDD)
 
 
-def test_power_gate_level_done_must_match():
-    table = power_table(100e-6, 2e-6, done_at=1.8e-6, end=2.4e-6)
-    power_post.check_done(table, VDD, 1.8e-6 + 0.1e-9)
-    for gate_level in (1.8e-6 + 5e-9, 1.8e-6 - 5e-9):
-        with pytest.raises(readout.BenchError):
-            power_post.check_done(table, VDD, gate_level)
-    table["done"] = table["done"] * 0
-    with pytest.raises(readout.BenchError):
-        power_post.check_done(table, VDD, 1.8e-6)
+def run_qcrit_post(monkeypatch, folder, vdd=str(VDD)):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    if vdd is None:
+        monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_VDD", vdd)
+    monkeypatch.setattr(sys, "argv", ["qcrit_post.py", "qcrit.raw"])
+    return qcrit_post.main()
+
+
+def test_qcrit_post_prints_every_figure(tmp_path, monkeypatch, capsys):
+    table = with_reference(strobed_table(disordered_rows(1)), lambda index: index >= 15 and index != 19)
+    write_raw(tmp_path / "qcrit.raw", table)
+    assert run_qcrit_post(monkeypatch, tmp_path) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+    assert list(printed) == ["qcrit_fc", "qcrit_even_fc", "qcrit_odd_fc", "ladder_disorder", "qcrit_6t_fc",
+                             "qcrit_ratio"]
+    assert float(printed["qcrit_fc"]) == pytest.approx(fine_steps()[15] * 1e15, rel=1e-4)
+    assert float(printed["qcrit_6t_fc"]) == pytest.approx(readout.reference_charges()[20] * 1e15, rel=1e-4)
+
+
+@pytest.mark.parametrize("damage", ["missing", "truncated", "no_reference", "no_vdd", "bad_vdd"])
+def test_qcrit_post_fails_on_missing_or_garbled_input(tmp_path, monkeypatch, capsys, damage):
+    table = with_reference(strobed_table(ladder_rows(fine_steps()[12])), lambda index: index >= 15)
+    if damage == "no_reference":
+        del table["xref7.q"]
+    if damage != "missing":
+        path = write_raw(tmp_path / "qcrit.raw", table)
+    if damage == "truncated":
+        path.write_bytes(path.read_bytes()[:-800])
+    vdd = {"no_vdd": None, "bad_vdd": "x"}.get(damage, str(VDD))
+    assert run_qcrit_post(monkeypatch, tmp_path, vdd) == 1
+    out = capsys.readouterr().out
+    assert out.startswith("ERROR") and " = " not in out
 
 
 def search_table(found, fail_first, ceiling, done_at=8e-6):

@@ -113,19 +113,48 @@ def test_critical_charge_in_either_order(reverse):
     assert disorder == 0
 
 
-def test_critical_charge_counts_disorder():
-    ladder = {index: 1e-15 * (index + 1) for index in range(6)}
-    flipped = {0: False, 1: False, 2: True, 3: False, 4: True, 5: True}
+@pytest.mark.parametrize("reverse", [False, True])
+def test_critical_charge_is_the_step_above_the_highest_hold(reverse):
+    ladder = {index: 1e-15 * (index + 1) for index in range(8)}
+    flipped = {0: False, 1: True, 2: False, 3: True, 4: False, 5: True, 6: True, 7: True}
+    if reverse:
+        ladder = dict(reversed(list(ladder.items())))
     qcrit, disorder = readout.critical_charge(ladder, flipped.get, 0)
-    assert qcrit == pytest.approx(3e-15)
+    assert qcrit == pytest.approx(6e-15, rel=1e-9)
+    assert disorder == 2
+
+
+def test_critical_charge_of_unequal_steps():
+    ladder = {"a": 0.7e-15, "b": 1.3e-15, "c": 1.1e-15, "d": 2.9e-15, "e": 0.9e-15, "f": 1.7e-15}
+    held = {"a", "c"}
+    qcrit, disorder = readout.critical_charge(ladder, lambda cell: cell not in held, 0)
+    assert qcrit == pytest.approx(1.3e-15, rel=1e-9)
     assert disorder == 1
+    held = {"a", "e", "b"}
+    assert readout.critical_charge(ladder, lambda cell: cell not in held, 0) == (pytest.approx(1.7e-15), 1)
 
 
-@pytest.mark.parametrize("flips, clean", [(lambda q: True, 0), (lambda q: False, 0), (lambda q: q > 2e-15, 3)])
+def test_critical_charge_ignores_a_flip_beside_a_hold_at_the_same_charge():
+    ladder = {"a": 1e-15, "b": 2e-15, "c": 2e-15, "d": 3e-15}
+    qcrit, disorder = readout.critical_charge(ladder, lambda cell: cell in ("c", "d"), 0)
+    assert qcrit == pytest.approx(3e-15)
+    assert disorder == 0
+
+
+@pytest.mark.parametrize("flips, clean", [(lambda q: True, 0), (lambda q: False, 0), (lambda q: q > 2e-15, 3),
+                                         (lambda q: q < 2.5e-15, 0), (lambda q: q < 1.5e-15, 0)])
 def test_critical_charge_refuses_a_broken_bracket(flips, clean):
     ladder = {index: 1e-15 * (index + 1) for index in range(4)}
     with pytest.raises(readout.BenchError):
         readout.critical_charge(ladder, lambda cell: flips(ladder[cell]), clean)
+
+
+def test_critical_charge_refuses_an_empty_ladder_and_a_split_top_step():
+    with pytest.raises(readout.BenchError):
+        readout.critical_charge({}, lambda cell: True, 0)
+    ladder = {"a": 1e-15, "b": 2e-15, "c": 2e-15}
+    with pytest.raises(readout.BenchError, match="largest"):
+        readout.critical_charge(ladder, lambda cell: cell == "b", 0)
 
 
 def test_ladder_covers_zero_cells_once():
@@ -139,6 +168,14 @@ def test_ladder_covers_zero_cells_once():
     coarse = sorted(charge for (row, _), charge in ladder.items() if row >= 8)
     assert len(coarse) == 24 and coarse[0] > 3.0e-15 and coarse[-1] == pytest.approx(15e-15)
     assert all(row < 11 for row, _ in ladder)
+
+
+def test_reference_ladder_reaches_100_fc_in_fine_steps():
+    charges = readout.reference_charges()
+    assert len(charges) == readout.REFERENCE_STEPS
+    assert charges[-1] == pytest.approx(100e-15)
+    assert charges[0] < 10e-15
+    assert max(high / low for low, high in zip(charges, charges[1:])) < 1.2
 
 
 def test_strike_current_integrates_to_its_charge():
