@@ -1,4 +1,4 @@
-"""Gate-level estimate of the scan controller's supply current over one scan period."""
+"""Gate-level estimate of the scan controller's supply current over one scan period, for each scan of the power deck."""
 import argparse
 import os
 import re
@@ -29,25 +29,39 @@ def spice_number(text):
     return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
 
 
+TIMES = ("t_reset", "t_scan", "t_hosted", "t_mode", "t_clk_stop", "t_clk_run", "t_wake")
+
+
 def scan_settings(deck):
-    """HOLD, MODE, INVERT, reset and start times from the .param line of the power deck."""
+    """HOLD and the host's times from the .param lines of the power deck, which must run in this order."""
     values = {}
     for line in deck.splitlines():
         if line.lower().startswith(".param"):
             for name, value in re.findall(r"(\w+)\s*=\s*(\S+)", line):
                 values[name.lower()] = value
     settings = {}
-    for name in ("hold", "mode", "invert", "t_reset", "t_start"):
+    for name in ("hold",) + TIMES:
         if name not in values:
             raise EstimateError(f"the power deck sets no {name}")
         settings[name] = spice_number(values[name])
-    for name in ("hold", "mode", "invert"):
-        if settings[name] != int(settings[name]) or settings[name] < 0:
-            raise EstimateError(f"{name} = {values[name]} is not a whole number")
-        settings[name] = int(settings[name])
-    if not 0 <= settings["t_reset"] < settings["t_start"]:
-        raise EstimateError("the deck starts the scan before reset ends")
+    if settings["hold"] != int(settings["hold"]) or settings["hold"] < 0:
+        raise EstimateError(f"hold = {values['hold']} is not a whole number")
+    settings["hold"] = int(settings["hold"])
+    times = [settings[name] for name in TIMES]
+    if times[0] < 0 or any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise EstimateError("the power deck's host times are not in the order " + ", ".join(TIMES))
     return settings
+
+
+def scan_runs(settings):
+    """Plusargs of the two gate-level runs, in the deck's order: the plain scan of the inverse checkerboard and the
+    host-timed scan."""
+    hosted = {"mode": 2, "invert": 0, "hold": settings["hold"], "t_reset": settings["t_reset"],
+              "t_start": settings["t_hosted"], "mode_next": 0, "invert_next": 1, "t_mode": settings["t_mode"],
+              "t_clk_stop": settings["t_clk_stop"], "t_clk_run": settings["t_clk_run"], "t_wake": settings["t_wake"]}
+    plain = {"mode": 0, "invert": 1, "hold": settings["hold"], "t_reset": settings["t_reset"],
+             "t_start": settings["t_scan"]}
+    return {"scan": plain, "hosted": hosted}
 
 
 def clock_settings(rig):
@@ -217,44 +231,53 @@ write_verilog -noattr -noexpr netlist.v
     return (folder / "synth.log").read_text()
 
 
-def simulate(folder, settings, clock):
+def compile_bench(folder):
     sources = [ROOT / "benches" / "tb_controller_power.sv", folder / "netlist.v", *CELL_MODELS,
                ROOT / "rtl" / "macro_model.sv"]
     run(["iverilog", "-g2012", "-o", "scan.vvp", "-s", "tb_controller_power", *map(str, sources)], folder,
         "compile.log")
-    arguments = [f"+hold={settings['hold']}", f"+mode={settings['mode']}", f"+invert={settings['invert']}",
-                 f"+t_reset={settings['t_reset'] * 1e9:.6f}", f"+t_start={settings['t_start'] * 1e9:.6f}",
-                 f"+period={clock['period'] * 1e9:.6f}", f"+first_rise={clock['first_rise'] * 1e9:.6f}",
-                 "+vcd=scan.vcd"]
-    output = run(["vvp", "-n", "scan.vvp", *arguments], folder, "scan.log")
+
+
+def simulate(folder, settings, clock, name):
+    """One gate-level run, its VCD written to NAME.vcd from its START to 50 ns after DONE."""
+    arguments = []
+    for key, value in settings.items():
+        arguments.append(f"+{key}={value * 1e9:.6f}" if key.startswith("t_") else f"+{key}={value}")
+    arguments += [f"+period={clock['period'] * 1e9:.6f}", f"+first_rise={clock['first_rise'] * 1e9:.6f}",
+                  f"+vcd={name}.vcd"]
+    output = run(["vvp", "-n", "scan.vvp", *arguments], folder, f"{name}.log")
     errors = [line for line in output.splitlines() if line.startswith(("ERROR", "MODEL"))]
     if errors:
-        raise EstimateError("the gate-level scan failed: " + "; ".join(errors))
+        raise EstimateError(f"the gate-level {name} run failed: " + "; ".join(errors))
     return output
 
 
-def report(folder, wire_load, period):
+def report(folder, wire_load, period, name):
     environment = dict(os.environ, CONTROLLER_LIBERTY="typical.lib", CONTROLLER_NETLIST="netlist.v",
-                       CONTROLLER_VCD="scan.vcd", CONTROLLER_SCOPE=SCOPE, CONTROLLER_WIRE_LOAD=wire_load,
+                       CONTROLLER_VCD=f"{name}.vcd", CONTROLLER_SCOPE=SCOPE, CONTROLLER_WIRE_LOAD=wire_load,
                        CONTROLLER_PERIOD_NS=f"{period * 1e9:.6f}")
     command = ["sta", "-no_init", "-no_splash", "-exit", str(ROOT / "benches" / "controller_power.tcl")]
-    output = run(command, folder, "power.log", environment)
-    if re.search(r"^(Error|ERROR)", (folder / "power.log").read_text(), re.M):
-        raise EstimateError(f"sta failed, see {folder / 'power.log'}")
+    output = run(command, folder, f"{name}_power.log", environment)
+    if re.search(r"^(Error|ERROR)", (folder / f"{name}_power.log").read_text(), re.M):
+        raise EstimateError(f"sta failed, see {folder / f'{name}_power.log'}")
     if not re.search(r"^unannotated\s+0$", output, re.M):
-        raise EstimateError(f"some pins have no activity from the VCD, see {folder / 'power.log'}")
+        raise EstimateError(f"some pins have no activity from the VCD, see {folder / f'{name}_power.log'}")
     return output
 
 
 def estimate(folder, vdd, period, rtl=ROOT / "rtl" / "scan_ctrl.sv", deck=ROOT / "benches" / "power.sp",
-             rig=ROOT / "benches" / "rig.spice"):
-    """Figures of the controller for one scan every `period` seconds."""
+             rig=ROOT / "benches" / "rig_macro.spice", hold=None):
+    """Figures of the controller for each scan of the power deck, repeated every `period` seconds.
+
+    hold, where given, replaces the deck's HOLD, for estimates of longer internal holds."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     for path in (rtl, deck, rig, LIBERTY, *CELL_MODELS):
         if not Path(path).is_file():
             raise EstimateError(f"{path} is missing")
     settings = scan_settings(Path(deck).read_text())
+    if hold is not None:
+        settings["hold"] = hold
     clock = clock_settings(Path(rig).read_text())
 
     liberty = LIBERTY.read_text()
@@ -267,17 +290,21 @@ def estimate(folder, vdd, period, rtl=ROOT / "rtl" / "scan_ctrl.sv", deck=ROOT /
     (folder / "typical.lib").write_text(filtered)
 
     area = synthesis_area(synthesise(folder, Path(rtl).resolve()))
-    scan = simulate(folder, settings, clock)
     wire_load = wire_load_for_area(liberty, area)
-    power = power_report(report(folder, wire_load, clock["period"]))
-
-    start, end = vcd_span((folder / "scan.vcd").read_text())
-    window = figure(scan, "t_window_ns") * 1e-9
-    if abs(start - settings["t_start"]) > 1e-12 or abs(end - start - window) > 1e-12:
-        raise EstimateError(f"the VCD spans {start:.4g} to {end:.4g} s, not the scan window")
+    compile_bench(folder)
     flops = len(re.findall(r"^\s*sg13g2_(?:s?df\w+|dl\w+)\s", (folder / "netlist.v").read_text(), re.M))
-    return {"t_done": figure(scan, "t_done_ns") * 1e-9, "window": window, "area_um2": area, "flops": flops,
-            "wire_load": wire_load, "power": power, "current": average_current(power, window, period, vdd)}
+    found = {"area_um2": area, "flops": flops, "wire_load": wire_load}
+
+    for name, run_settings in scan_runs(settings).items():
+        output = simulate(folder, run_settings, clock, name)
+        power = power_report(report(folder, wire_load, clock["period"], name))
+        start, end = vcd_span((folder / f"{name}.vcd").read_text())
+        window = figure(output, "t_window_ns") * 1e-9
+        if abs(start - run_settings["t_start"]) > 1e-12 or abs(end - start - window) > 1e-12:
+            raise EstimateError(f"the {name} VCD spans {start:.4g} to {end:.4g} s, not the scan window")
+        found[name] = {"t_done": figure(output, "t_done_ns") * 1e-9, "window": window, "power": power,
+                       "current": average_current(power, window, period, vdd)}
+    return found
 
 
 def main():
@@ -286,20 +313,24 @@ def main():
     parser.add_argument("--rtl", default=str(ROOT / "rtl" / "scan_ctrl.sv"))
     parser.add_argument("--vdd", type=float, default=1.2)
     parser.add_argument("--period", type=float, default=100e-6)
+    parser.add_argument("--hold", type=int, help="HOLD of the plain scan in place of the power deck's")
     arguments = parser.parse_args()
     try:
-        values = estimate(arguments.folder, arguments.vdd, arguments.period, rtl=Path(arguments.rtl))
+        values = estimate(arguments.folder, arguments.vdd, arguments.period, rtl=Path(arguments.rtl),
+                          hold=arguments.hold)
     except EstimateError as error:
         print(f"ERROR controller power: {error}")
         return 1
-    power = values["power"]
     print(f"controller_flops = {values['flops']}")
     print(f"controller_area_um2 = {values['area_um2']:.1f}")
-    print(f"t_controller_done_ns = {values['t_done'] * 1e9:.2f}")
-    print(f"p_controller_scan_uw = {power['total'] * 1e6:.4g}")
-    print(f"p_controller_leakage_nw = {power['leakage'] * 1e9:.4g}")
-    print(f"e_controller_scan_pj = {power['total'] * values['window'] * 1e12:.4g}")
-    print(f"i_controller_ua = {values['current'] * 1e6:.4g}")
+    for name in ("scan", "hosted"):
+        run_values = values[name]
+        power = run_values["power"]
+        print(f"t_controller_done_{name}_ns = {run_values['t_done'] * 1e9:.2f}")
+        print(f"p_controller_{name}_uw = {power['total'] * 1e6:.4g}")
+        print(f"p_controller_leakage_{name}_nw = {power['leakage'] * 1e9:.4g}")
+        print(f"e_controller_{name}_pj = {power['total'] * run_values['window'] * 1e12:.4g}")
+        print(f"i_controller_{name}_ua = {run_values['current'] * 1e6:.4g}")
     return 0
 
 

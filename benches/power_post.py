@@ -1,4 +1,4 @@
-"""Average supply current of one scan every 100 us, by block, with the controller's share from a gate-level estimate."""
+"""Average supply current of one scan every 100 us, host-timed and plain, by block, with the controller's share from a gate-level estimate."""
 import os
 import sys
 from pathlib import Path
@@ -11,7 +11,9 @@ import readout  # noqa: E402
 
 PERIOD = 100e-6
 IDLE_WINDOW = 300e-9
+TAIL = 50e-9          # a scan's window closes this long after DONE rises
 DONE_MATCH = 1e-9     # gate-level DONE against the transistor-level one
+SETTLED = 0.1         # the two halves of an idle window agree within this share
 BLOCKS = {
     "bias": ["i(vmeter_master)", "i(v.xtop.vmeter_bias)"],
     "vref": ["i(v.xtop.vmeter_vref)"],
@@ -19,6 +21,8 @@ BLOCKS = {
     "drivers": ["i(v.xtop.vmeter_drivers)"],
     "comparators": ["i(v.xtop.vmeter_comparators)"],
 }
+# SCANS OF THE DECK, IN ORDER: PLAIN WITH INVERT = 1, THEN HOST-TIMED
+CHECKERBOARDS = {"scan": 1, "hosted": 0}
 
 
 def charge(time, current, start, stop):
@@ -28,45 +32,69 @@ def charge(time, current, start, stop):
     return float(np.trapezoid(current[inside], time[inside]))
 
 
-def scan_window(table, vdd, start):
-    """From the scan's start to 50 ns after DONE rises."""
-    time = readout.column(table, "time")
-    done = readout.rising_edges(time, readout.column(table, "done"), vdd / 2)
-    if not done:
-        raise readout.BenchError("DONE never rose")
-    stop = done[0] + 50e-9
-    if time[-1] - IDLE_WINDOW < stop:
-        raise readout.BenchError("the run ends before an idle window after the scan")
-    return start, stop
+def settled_current(time, current, window, check=True):
+    """Mean current over the later half of an idle window, once both halves agree.
+
+    Only the whole macro's current is checked: a block's idle current of a few nA may still drift by more than
+    its share while the total has settled."""
+    start, stop = window
+    half = (stop - start) / 2
+    early = charge(time, current, start, start + half) / half
+    late = charge(time, current, start + half, stop) / half
+    if check and abs(early - late) > SETTLED * abs(late) + 1e-9:
+        raise readout.BenchError(f"idle current has not settled ({early:.4g} A then {late:.4g} A)")
+    return late
 
 
-def average(time, current, start, stop, period=PERIOD):
-    """Scan charge plus the settled idle current over the rest of the period, and that idle current."""
-    end = time[-1]
-    half = IDLE_WINDOW / 2
-    idle = charge(time, current, end - half, end) / half
+def average(time, current, start, stop, idle, period=PERIOD):
+    """Charge of the scan window, plus the idle current over the rest of the period, over the period."""
     scan = charge(time, current, start, stop)
-    return (scan + idle * (period - (stop - start))) / period, idle, scan
+    return (scan + idle * (period - (stop - start))) / period, scan
 
 
-def figures(table, vdd, start, controller, period=PERIOD):
-    """Analog figures from the run, each block's share, and the total with the controller's current (A)."""
+def done_edges(table, vdd, count=len(CHECKERBOARDS)):
+    done = readout.rising_edges(readout.column(table, "time"), readout.column(table, "done"), vdd / 2)
+    if len(done) != count:
+        raise readout.BenchError(f"DONE rose {len(done)} times, not {count}")
+    return done
+
+
+def windows(table, vdd, settings):
+    """Scan windows and idle windows of the two scans.
+
+    The plain scan's rest of the period is the idle macro, read before the host-timed scan starts. The host-timed
+    scan's is its hold, whose current is read where CLK is stopped.
+    """
+    time = readout.column(table, "time")
+    done = done_edges(table, vdd)
+    if done[0] + TAIL > settings["t_hosted"] - IDLE_WINDOW or time[-1] < done[1] + TAIL:
+        raise readout.BenchError("a scan runs into the idle window after it or past the end of the run")
+    if settings["t_clk_run"] - settings["t_clk_stop"] < IDLE_WINDOW:
+        raise readout.BenchError("the stopped clock leaves no idle window in the hold")
+    return {"scan": {"start": settings["t_scan"], "stop": done[0] + TAIL,
+                     "idle": (settings["t_hosted"] - IDLE_WINDOW, settings["t_hosted"])},
+            "hosted": {"start": settings["t_hosted"], "stop": done[1] + TAIL,
+                       "idle": (settings["t_clk_run"] - IDLE_WINDOW, settings["t_clk_run"])}}
+
+
+def scan_figures(table, window, controller, period=PERIOD):
+    """Analog average of one scan, each block's share, and the total with the controller's current (A)."""
     time = readout.column(table, "time")
     current = readout.column(table, "i(vmeter)")
-    start, stop = scan_window(table, vdd, start)
-    end = time[-1]
-    half = IDLE_WINDOW / 2
-    early = charge(time, current, end - IDLE_WINDOW, end - half) / half
-    analog, late, scan = average(time, current, start, stop, period)
-    if abs(early - late) > 0.1 * abs(late) + 1e-9:
-        raise readout.BenchError(f"idle current has not settled ({early:.4g} A then {late:.4g} A)")
+    start, stop = window["start"], window["stop"]
+    idle = settled_current(time, current, window["idle"])
+    analog, scan = average(time, current, start, stop, idle, period)
     if controller < 0:
         raise readout.BenchError("the controller's current is negative")
 
-    values = {"t_scan_ns": (stop - start) * 1e9, "q_scan_pc": scan * 1e12, "i_idle_ua": late * 1e6}
+    values = {"t_scan_ns": (stop - start) * 1e9, "q_scan_pc": scan * 1e12, "i_idle_ua": idle * 1e6}
     blocks = 0.0
     for block, meters in BLOCKS.items():
-        share = sum(average(time, readout.column(table, meter), start, stop, period)[0] for meter in meters)
+        share = 0.0
+        for meter in meters:
+            meter_current = readout.column(table, meter)
+            idle_share = settled_current(time, meter_current, window["idle"], check=False)
+            share += average(time, meter_current, start, stop, idle_share, period)[0]
         values[f"i_{block}_ua"] = share * 1e6
         blocks += share
     if abs(blocks - analog) > 0.01 * abs(analog) + 1e-9:
@@ -77,12 +105,40 @@ def figures(table, vdd, start, controller, period=PERIOD):
     return values
 
 
+def readback(table, vdd):
+    """Cells read wrong in both scans, against their checkerboards, and the UPSETS they reported."""
+    done = done_edges(table, vdd)
+    wrong = 0
+    for index, (name, invert) in enumerate(CHECKERBOARDS.items()):
+        rows, _ = readout.latched_rows(table, vdd, strobe="xtop.strobe_b", first=readout.ROWS * index)
+        wrong += len(readout.mismatches(rows, readout.checkerboard(invert)))
+        wrong += readout.word(table, "upsets", 9, done[index] + 2e-9, vdd)
+    return wrong
+
+
+def figures(table, vdd, settings, controllers, period=PERIOD):
+    """Figures of both scans; the row's figure is the larger average."""
+    found = windows(table, vdd, settings)
+    values = {}
+    for name, window in found.items():
+        for key, value in scan_figures(table, window, controllers[name], period).items():
+            if name == "scan":
+                values[key] = value
+            else:
+                head, unit = key.rsplit("_", 1)
+                values[f"{head}_{name}_{unit}"] = value
+    values["i_avg_hold10_ua"] = values.pop("i_avg_ua")
+    values["i_avg_ua"] = max(values["i_avg_hold10_ua"], values["i_avg_hosted_ua"])
+    return values
+
+
 def check_done(table, vdd, gate_level_done):
-    time = readout.column(table, "time")
-    done = readout.rising_edges(time, readout.column(table, "done"), vdd / 2)
-    if not done or abs(done[0] - gate_level_done) > DONE_MATCH:
-        seen = f"{done[0] * 1e9:.2f} ns" if done else "never"
-        raise readout.BenchError(f"the gate-level scan ends at {gate_level_done * 1e9:.2f} ns, the deck's at {seen}")
+    """DONE of each gate-level run against the deck's, in the order of the deck's scans."""
+    done = done_edges(table, vdd)
+    for name, deck_done in zip(CHECKERBOARDS, done):
+        if abs(deck_done - gate_level_done[name]) > DONE_MATCH:
+            raise readout.BenchError(f"the gate-level {name} run ends at {gate_level_done[name] * 1e9:.2f} ns, "
+                                     f"the deck's at {deck_done * 1e9:.2f} ns")
 
 
 def main():
@@ -92,17 +148,21 @@ def main():
             raise readout.BenchError("the controller's estimate has only the typical Liberty, so it runs at tt alone")
         vdd = float(os.environ["SIGNOFF_VDD"])
         deck = controller_power.ROOT / "benches" / "power.sp"
-        start = controller_power.scan_settings(deck.read_text())["t_start"]
+        settings = controller_power.scan_settings(deck.read_text())
         table = readout.load(folder / "power.raw")
         controller = controller_power.estimate(folder / "controller", vdd, PERIOD, deck=deck)
-        check_done(table, vdd, controller["t_done"])
-        values = figures(table, vdd, start, controller["current"])
+        check_done(table, vdd, {name: controller[name]["t_done"] for name in CHECKERBOARDS})
+        misreads = readback(table, vdd)
+        if misreads:
+            raise readout.BenchError(f"{misreads} cells read wrong or counted as upsets in the two scans")
+        values = figures(table, vdd, settings, {name: controller[name]["current"] for name in CHECKERBOARDS})
     except (readout.BenchError, controller_power.EstimateError, KeyError, ValueError, OSError) as error:
         print(f"ERROR power: {error}")
         return 1
     values["controller_flops"] = controller["flops"]
-    values["e_controller_scan_pj"] = controller["power"]["total"] * controller["window"] * 1e12
-    values["p_controller_leakage_nw"] = controller["power"]["leakage"] * 1e9
+    for name in CHECKERBOARDS:
+        values[f"e_controller_{name}_pj"] = controller[name]["power"]["total"] * controller[name]["window"] * 1e12
+    values["p_controller_leakage_nw"] = controller["scan"]["power"]["leakage"] * 1e9
     for name, value in values.items():
         print(f"{name} = {value:.5g}")
     return 0

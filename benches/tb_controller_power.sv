@@ -5,12 +5,22 @@ module tb_controller_power;
 
   localparam int WATCHDOG_CYCLES = 100_000;
 
+  localparam realtime NEVER = 1.0e15;
+
   // SCAN SETTINGS
+  // A host-timed scan sets t_mode, when MODE and INVERT move to mode_next and invert_next, the
+  // clock stop and restart, and t_wake, the START that ends the hold.
   int      hold_value = 10;
   int      mode_value = 0;
   int      invert_value = 0;
+  int      mode_next = 0;
+  int      invert_next = 0;
   realtime t_reset = 20.0;
   realtime t_start = 50.0;
+  realtime t_mode = NEVER;
+  realtime t_clk_stop = NEVER;
+  realtime t_clk_run = NEVER;
+  realtime t_wake = NEVER;
   realtime start_width = 30.0;
   realtime period = 10.0;
   realtime first_rise = 5.0;
@@ -20,12 +30,12 @@ module tb_controller_power;
   logic        clk = 1'b0;
   logic        rst_n = 1'b0;
   logic        start = 1'b0;
-  logic        mode = 1'b0;
+  logic [1:0]  mode = 2'd0;
   logic [15:0] hold = '0;
   logic        invert = 1'b0;
   logic [15:0] q;
 
-  logic        busy, done, fail_first, ceiling;
+  logic        busy, done, fail_first, ceiling, holding;
   logic [8:0]  upsets;
   logic [7:0]  upset_addr;
   logic [15:0] hold_found;
@@ -37,7 +47,7 @@ module tb_controller_power;
 
   scan_ctrl dut (
     .clk, .rst_n, .start, .mode, .hold, .invert, .q,
-    .busy, .done, .upsets, .upset_addr, .hold_found, .fail_first, .ceiling,
+    .busy, .done, .upsets, .upset_addr, .hold_found, .fail_first, .ceiling, .holding,
     .wsel, .wdata, .wen, .rsel, .pre_b, .ren, .strobe, .en
   );
 
@@ -46,13 +56,18 @@ module tb_controller_power;
   );
 
   // CLOCK
+  // The host stops the clock while it is low and restarts it on its own grid of edges.
   task automatic run_clock();
+    realtime edge_time;
+    edge_time = first_rise;
     #(first_rise);
     while (clock_on) begin
-      clk = 1'b1;
+      if (edge_time < t_clk_stop || edge_time > t_clk_run)
+        clk = 1'b1;
       #(period / 2);
       clk = 1'b0;
       #(period / 2);
+      edge_time += period;
     end
   endtask
 
@@ -63,10 +78,16 @@ module tb_controller_power;
     void'($value$plusargs("invert=%d", invert_value));
     void'($value$plusargs("t_reset=%f", t_reset));
     void'($value$plusargs("t_start=%f", t_start));
+    void'($value$plusargs("mode_next=%d", mode_next));
+    void'($value$plusargs("invert_next=%d", invert_next));
+    void'($value$plusargs("t_mode=%f", t_mode));
+    void'($value$plusargs("t_clk_stop=%f", t_clk_stop));
+    void'($value$plusargs("t_clk_run=%f", t_clk_run));
+    void'($value$plusargs("t_wake=%f", t_wake));
     void'($value$plusargs("period=%f", period));
     void'($value$plusargs("first_rise=%f", first_rise));
     void'($value$plusargs("vcd=%s", vcd));
-    mode   = mode_value[0];
+    mode   = mode_value[1:0];
     hold   = hold_value[15:0];
     invert = invert_value[0];
 
@@ -84,6 +105,19 @@ module tb_controller_power;
     start = 1'b0;
   end
 
+  initial begin
+    #(t_mode);
+    mode   = mode_next[1:0];
+    invert = invert_next[0];
+  end
+
+  initial begin
+    #(t_wake);
+    start = 1'b1;
+    #(start_width);
+    start = 1'b0;
+  end
+
   always @(posedge done) begin
     if (done_at < 0) begin
       done_at = $realtime;
@@ -94,12 +128,12 @@ module tb_controller_power;
       $display("t_window_ns = %.3f", $realtime - t_start);
       $display("upsets = %0d", upsets);
       $display("strobes = %0d", model.strobe_count);
-      if (mode_value == 0 && model.strobe_count != 16)
+      if (mode_value != 1 && model.strobe_count != 16)
         $display("ERROR the gate-level scan strobed %0d rows, not 16", model.strobe_count);
       if (model.order_errors != 0 || model.read_errors != 0)
         $display("ERROR the gate-level scan broke the macro's protocol (%0d write, %0d read errors)",
                  model.order_errors, model.read_errors);
-      if ($isunknown({upsets, busy, wsel, wdata, rsel, wen, pre_b, ren, strobe, en}))
+      if ($isunknown({upsets, busy, holding, wsel, wdata, rsel, wen, pre_b, ren, strobe, en}))
         $display("ERROR the gate-level controller drives unknown outputs");
       $finish;
     end

@@ -5,7 +5,7 @@ module scan_ctrl (
   input  logic        clk,
   input  logic        rst_n,
   input  logic        start,
-  input  logic        mode,          // 0 scan, 1 hold search
+  input  logic [1:0]  mode,          // 0 scan, 1 hold search, 2 host-timed scan
   input  logic [15:0] hold,          // hold in cycles, or the search ceiling
   input  logic        invert,
   input  logic [15:0] q,             // comparators of the row being read
@@ -17,6 +17,7 @@ module scan_ctrl (
   output logic [15:0] hold_found,
   output logic        fail_first,
   output logic        ceiling,
+  output logic        holding,       // host-timed hold under way
 
   output logic [15:0] wsel,
   output logic [15:0] wdata,
@@ -32,16 +33,21 @@ module scan_ctrl (
   localparam int SETTLE_CYCLES = 128;
   localparam int MIN_HOLD      = 3;
   localparam int LAST_ROW_SPAN = 45;   // row 15 is strobed 3 * 15 cycles after row 0
+  localparam int WRITE_CYCLES  = 12;   // write start to write end
 
   typedef enum logic [2:0] {
-    IDLE, SETTLE, WRITE, HOLD, READ, DECIDE, FINISH
+    IDLE, SETTLE, WRITE, HOLD, PARK, READ, DECIDE, FINISH
   } state_t;
 
   state_t      state;
-  logic [15:0] count;          // settle, write step, hold wait, or {row, phase} while reading
+  logic [5:0]  count;          // write step, or {row, phase} while reading
+  logic [11:0] blocks;         // settle or hold wait in blocks of 16 cycles
+  logic [3:0]  tick;           // wait prescaler
+  logic        armed;          // START seen low since the host-timed hold began
   logic [15:0] lower;          // last clean hold, or the result before FINISH
   logic [15:0] upper;          // latched HOLD (scan, ceiling), then first failing hold
   logic        search;
+  logic        hosted;         // host-timed scan
   logic        pass;           // checkerboard polarity of the running scan
   logic        trial_failed;
   logic        bisect;
@@ -61,13 +67,6 @@ module scan_ctrl (
   assign rsel   = row_select & {16{!released}};
   assign ren    = load_on & !released;
   assign strobe = strobe_on & !released;
-
-  always_ff @(negedge clk or negedge rst_n) begin
-    if (!rst_n)
-      released <= 1'b0;
-    else
-      released <= strobe_on;
-  end
 
   // Row and column lines repeat in pairs, so one flop drives each half.
   logic wsel_even, wsel_odd;
@@ -92,15 +91,36 @@ module scan_ctrl (
                : !found  ? ((upper < 16'd8) ? upper : 16'd8)
                : (doubled > {1'b0, upper}) ? upper : doubled[15:0];
 
-  assign first_hold    = (mode && hold > 16'd8) ? 16'd8 : hold;
+  assign first_hold    = (mode == 2'd1 && hold > 16'd8) ? 16'd8 : hold;
   assign trial_clamped = (trial < MIN_HOLD) ? 16'(MIN_HOLD) : trial;
   assign first_clamped = (first_hold < MIN_HOLD) ? 16'(MIN_HOLD) : first_hold;
 
-  // The write starts later for a short hold, so that the hold itself is never stretched
-  // to cover the VREF settle.
+  // WAITS
+  // A wait of N cycles runs N mod 16 on the prescaler, then N / 16 blocks of 16, and leaves on
+  // the edge after, so only the prescaler sees every edge of a settle, a hold or a wake.
+  // The write starts later for a short hold, so that the hold itself is never stretched to
+  // cover the VREF settle. Row 0 is strobed trial cycles after the write end, two cycles after
+  // the hold wait ends, and SETTLE_CYCLES after a START that wakes a host-timed hold.
   logic [15:0] settle_wait;
-  assign settle_wait = (first_clamped >= 16'(SETTLE_CYCLES - 12)) ? 16'd0
-                                                                  : 16'(SETTLE_CYCLES - 12) - first_clamped;
+  logic [15:0] hold_wait;
+  logic [15:0] wake_wait;
+  logic        wait_over;
+
+  assign settle_wait = (first_clamped >= 16'(SETTLE_CYCLES - WRITE_CYCLES)) ? 16'd0
+                     : 16'(SETTLE_CYCLES - WRITE_CYCLES) - first_clamped;
+  assign hold_wait   = trial_clamped - 16'(MIN_HOLD);
+  assign wake_wait   = 16'(SETTLE_CYCLES - 3);
+  assign wait_over   = (tick == '0) && (blocks == '0);
+
+  // VREF ENABLE
+  // en rises exactly SETTLE_CYCLES before row 0's strobe and stays low through a longer hold.
+  // From a write step the strobe is 11 - step + trial cycles away, and from a hold edge that sees
+  // the prescaler at 14 in block 7 it is 14 + 16 * 7 + 2 cycles away.
+  logic write_wake, hold_wake, trial_short, trial_near;
+  assign write_wake  = !hosted && (16'(count[3:0]) + 16'(SETTLE_CYCLES - 11) >= trial_clamped);
+  assign hold_wake   = (tick == 4'd14) && (blocks == 12'd7);
+  assign trial_short = trial_clamped <= 16'(SETTLE_CYCLES - 11);
+  assign trial_near  = trial_clamped <= 16'(SETTLE_CYCLES);
 
   // ROW COMPARE
   logic [3:0]  row;
@@ -169,61 +189,118 @@ module scan_ctrl (
   logic result_enable, upset_enable, read_enable, write_enable;
   logic result_clk, upset_clk, read_clk, write_clk;
 
-  assign row_done = (state == READ) && (phase != 2'd1) && (phase != 2'd2);
+  logic sequence_enable, sequence_clk;
+  logic wake_start;
+
+  assign row_done   = (state == READ) && (phase != 2'd1) && (phase != 2'd2);
+  assign wake_start = (state == PARK) && start && armed;
+
+  // The sequencer sleeps in IDLE until START, through a wait except once a block, and in PARK
+  // once START has been seen low.
+  always_comb begin
+    case (state)
+      IDLE:    sequence_enable = start;
+      SETTLE:  sequence_enable = (tick == '0);
+      HOLD:    sequence_enable = (tick == '0) || hold_wake;
+      PARK:    sequence_enable = start || !armed;
+      default: sequence_enable = 1'b1;
+    endcase
+  end
 
   assign result_enable = (state == IDLE && start) || state == DECIDE || state == FINISH
-                       || (row_done && row == 4'd15);
-  assign upset_enable  = (state == IDLE && start) || (state == SETTLE && count == '0) || row_done;
+                       || (row_done && row == 4'd15) || (state == PARK && busy) || wake_start;
+  assign upset_enable  = (state == IDLE && start) || (state == SETTLE && wait_over) || row_done;
   assign read_enable   = (state == READ);
-  assign write_enable  = (state == SETTLE && count == '0) || state == WRITE || (state == HOLD && wen);
+  assign write_enable  = (state == SETTLE && wait_over) || state == WRITE
+                       || ((state == HOLD || state == PARK) && wen);
 
+  sg13g2_lgcp_1 sequence_gate (.CLK(clk), .GATE(sequence_enable), .GCLK(sequence_clk));
   sg13g2_lgcp_1 result_gate (.CLK(clk), .GATE(result_enable), .GCLK(result_clk));
   sg13g2_lgcp_1 upset_gate  (.CLK(clk), .GATE(upset_enable),  .GCLK(upset_clk));
   sg13g2_lgcp_1 read_gate   (.CLK(clk), .GATE(read_enable),   .GCLK(read_clk));
   sg13g2_lgcp_1 write_gate  (.CLK(clk), .GATE(write_enable),  .GCLK(write_clk));
 
-  // SEQUENCER
+  // WAIT PRESCALER
   always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      tick <= '0;
+    else if (state == IDLE && start)
+      tick <= (mode == 2'd2) ? 4'd0 : settle_wait[3:0];
+    else if (state == WRITE && count[3:0] == 4'd11)
+      tick <= hold_wait[3:0];
+    else if (wake_start)
+      tick <= wake_wait[3:0];
+    else if (state == DECIDE)
+      tick <= '0;
+    else if (state == SETTLE || state == HOLD)
+      tick <= tick - 4'd1;
+  end
+
+  // SEQUENCER
+  always_ff @(posedge sequence_clk or negedge rst_n) begin
     if (!rst_n) begin
-      state <= IDLE;
-      count <= '0;
-      pre_b <= 1'b1;
+      state  <= IDLE;
+      count  <= '0;
+      blocks <= '0;
+      armed  <= 1'b0;
+      pre_b  <= 1'b1;
+      en     <= 1'b0;
     end else begin
       case (state)
 
         IDLE: begin
           if (start) begin
-            count <= settle_wait;
-            state <= SETTLE;
+            blocks <= (mode == 2'd2) ? 12'd0 : settle_wait[15:4];
+            en     <= (mode != 2'd2) && (first_clamped <= 16'(SETTLE_CYCLES - WRITE_CYCLES));
+            state  <= SETTLE;
           end
         end
 
         SETTLE: begin
-          if (count == '0) begin
-            count <= 16'd1;
+          if (wait_over) begin
+            en    <= !hosted && (trial_short || (en && trial_near));
+            count <= 6'd1;
             state <= WRITE;
           end else begin
-            count <= count - 16'd1;
+            blocks <= blocks - 12'd1;
           end
         end
 
         WRITE: begin
+          en <= en || write_wake;
           if (count[3:0] == 4'd11) begin
             // Write end. Row 0's strobe follows after exactly the trial hold.
-            count <= trial_clamped - 16'(MIN_HOLD);
-            state <= HOLD;
+            blocks <= hold_wait[15:4];
+            armed  <= 1'b0;
+            if (hosted)
+              state <= PARK;
+            else
+              state <= HOLD;
           end else begin
-            count <= count + 16'd1;
+            count <= count + 6'd1;
           end
         end
 
         HOLD: begin
-          if (count == '0) begin
+          en <= en || hold_wake;
+          if (wait_over) begin
             pre_b <= 1'b0;
-            count <= 16'd1;
+            count <= 6'd1;
             state <= READ;
-          end else begin
-            count <= count - 16'd1;
+          end else if (tick == '0) begin
+            blocks <= blocks - 12'd1;
+          end
+        end
+
+        // The START that ends a host-timed hold counts only once START has been low, and its
+        // wake runs as a hold.
+        PARK: begin
+          if (!start) begin
+            armed <= 1'b1;
+          end else if (armed) begin
+            en     <= 1'b1;
+            blocks <= wake_wait[15:4];
+            state  <= HOLD;
           end
         end
 
@@ -239,18 +316,19 @@ module scan_ctrl (
               if (row == 4'd15 && search) begin
                 state <= DECIDE;
               end else if (row == 4'd15) begin
+                en    <= 1'b0;
                 state <= IDLE;
               end else begin
                 pre_b <= 1'b0;
-                count <= {10'd0, row + 4'd1, 2'd1};
+                count <= {row + 4'd1, 2'd1};
               end
             end
           endcase
         end
 
         DECIDE: begin
-          count <= '0;
-          state <= SETTLE;
+          blocks <= '0;
+          state  <= SETTLE;
           if (pass && !bisect) begin
             if ((trial_clean && trial >= upper) || (!trial_clean && !found))
               state <= FINISH;
@@ -261,7 +339,10 @@ module scan_ctrl (
           end
         end
 
-        FINISH: state <= IDLE;
+        FINISH: begin
+          en    <= 1'b0;
+          state <= IDLE;
+        end
 
         default: state <= IDLE;
 
@@ -279,9 +360,10 @@ module scan_ctrl (
       trial_failed <= 1'b0;
       bisect       <= 1'b0;
       found        <= 1'b0;
+      hosted       <= 1'b0;
       busy         <= 1'b0;
       done         <= 1'b0;
-      en           <= 1'b0;
+      holding      <= 1'b0;
       hold_found   <= '0;
       fail_first   <= 1'b0;
       ceiling      <= 1'b0;
@@ -292,12 +374,12 @@ module scan_ctrl (
           if (start) begin
             busy         <= 1'b1;
             done         <= 1'b0;
-            en           <= 1'b1;
             hold_found   <= '0;
             fail_first   <= 1'b0;
             ceiling      <= 1'b0;
-            search       <= mode;
-            pass         <= mode ? 1'b0 : invert;
+            search       <= (mode == 2'd1);
+            hosted       <= (mode == 2'd2);
+            pass         <= (mode == 2'd1) ? 1'b0 : invert;
             upper        <= hold;
             lower        <= '0;
             found        <= 1'b0;
@@ -306,11 +388,21 @@ module scan_ctrl (
           end
         end
 
+        // Every analog control is parked on the edge that clears BUSY.
+        PARK: begin
+          if (busy && !wake_start) begin
+            busy    <= 1'b0;
+            holding <= 1'b1;
+          end else if (wake_start) begin
+            busy <= 1'b1;
+          end
+        end
+
         READ: begin
           if (row_done && row == 4'd15 && !search) begin
-            busy <= 1'b0;
-            done <= 1'b1;
-            en   <= 1'b0;
+            busy    <= 1'b0;
+            done    <= 1'b1;
+            holding <= 1'b0;
           end
         end
 
@@ -351,7 +443,6 @@ module scan_ctrl (
           end
           busy <= 1'b0;
           done <= 1'b1;
-          en   <= 1'b0;
         end
 
         default: ;
@@ -399,6 +490,15 @@ module scan_ctrl (
     end
   end
 
+  // The release flop samples on the falling edge of the gated read clock, which still pulses on
+  // the edge that ends the read, so it clears before the clock gate closes.
+  always_ff @(negedge read_clk or negedge rst_n) begin
+    if (!rst_n)
+      released <= 1'b0;
+    else
+      released <= strobe_on;
+  end
+
   // WRITE DRIVERS
   // Every '0' must be reached from VDD, so the first step writes '1' everywhere.
   // wdata settles a cycle before wsel rises, and wsel drops a cycle before
@@ -414,7 +514,7 @@ module scan_ctrl (
       case (state)
 
         SETTLE: begin
-          if (count == '0) begin
+          if (wait_over) begin
             wen        <= 1'b1;
             wdata_even <= 1'b1;
             wdata_odd  <= 1'b1;
@@ -445,7 +545,7 @@ module scan_ctrl (
           endcase
         end
 
-        HOLD: begin
+        HOLD, PARK: begin
           wen        <= 1'b0;
           wdata_even <= 1'b0;
           wdata_odd  <= 1'b0;

@@ -6,42 +6,45 @@
 // or dout[k].
 module scan_ctrl_cosim (
   input  logic [0:31]  din_0,
-  input  logic [32:36] din_1,
+  input  logic [32:38] din_1,
   output logic [0:31]  dout_0,
   output logic [32:63] dout_1,
-  output logic [64:89] dout_2
+  output logic [64:90] dout_2
 );
 
-  logic [36:0] din;
-  logic [89:0] dout;
+  logic [38:0] din;
+  logic [90:0] dout;
 
   always_comb begin
     for (int k = 0; k < 32; k++)
       din[k] = din_0[k];
-    for (int k = 32; k < 37; k++)
+    for (int k = 32; k < 39; k++)
       din[k] = din_1[k];
     for (int k = 0; k < 32; k++)
       dout_0[k] = dout[k];
     for (int k = 32; k < 64; k++)
       dout_1[k] = dout[k];
-    for (int k = 64; k < 90; k++)
+    for (int k = 64; k < 91; k++)
       dout_2[k] = dout[k];
   end
 
   // INPUT VECTOR
-  logic        clk, rst_n, start, mode, invert;
+  // The host's clock stop, clk_run, gates the oscillator here rather than in an XSPICE gate, which
+  // delayed every controller output by about 0.7 ns behind its clock edge.
+  logic        clk, rst_n, start, invert;
+  logic [1:0]  mode;
   logic [15:0] hold, q;
 
-  assign clk    = din[0];
+  assign clk    = din[0] & din[38];
   assign rst_n  = din[1];
   assign start  = din[2];
-  assign mode   = din[3];
+  assign mode   = {din[37], din[3]};
   assign invert = din[4];
   assign hold   = din[20:5];
   assign q      = din[36:21];
 
   // OUTPUT VECTOR
-  logic        busy, done, fail_first, ceiling;
+  logic        busy, done, fail_first, ceiling, holding;
   logic [8:0]  upsets;
   logic [7:0]  upset_addr;
   logic [15:0] hold_found;
@@ -63,10 +66,11 @@ module scan_ctrl_cosim (
   assign dout[87]    = ren;
   assign dout[88]    = strobe;
   assign dout[89]    = en;
+  assign dout[90]    = holding;
 
   scan_ctrl controller (
     .clk, .rst_n, .start, .mode, .hold, .invert, .q,
-    .busy, .done, .upsets, .upset_addr, .hold_found, .fail_first, .ceiling,
+    .busy, .done, .upsets, .upset_addr, .hold_found, .fail_first, .ceiling, .holding,
     .wsel, .wdata, .wen, .rsel, .pre_b, .ren, .strobe, .en
   );
 

@@ -9,18 +9,20 @@ module tb_scan_ctrl;
   logic        clk = 1'b0;
   logic        rst_n;
   logic        start = 1'b0;
-  logic        mode = 1'b0;
+  logic [1:0]  mode = 2'd0;
   logic [15:0] hold = '0;
   logic        invert = 1'b0;
   logic [15:0] q;
 
-  logic        busy, done, fail_first, ceiling;
+  logic        busy, done, fail_first, ceiling, holding;
   logic [8:0]  upsets;
   logic [7:0]  upset_addr;
   logic [15:0] hold_found;
   logic [15:0] wsel, wdata, rsel;
   logic        wen, pre_b, ren, strobe, en;
 
+  // The clock keeps its phase while stopped. Restarts are made off its 5 ns grid, because a restart on
+  // the grid races the clock process and can shift the phase by half a cycle.
   bit clock_on = 1'b0;
   int cycle = 0;
   int failures = 0;
@@ -38,7 +40,7 @@ module tb_scan_ctrl;
 
   scan_ctrl dut (
     .clk, .rst_n, .start, .mode, .hold, .invert, .q,
-    .busy, .done, .upsets, .upset_addr, .hold_found, .fail_first, .ceiling,
+    .busy, .done, .upsets, .upset_addr, .hold_found, .fail_first, .ceiling, .holding,
     .wsel, .wdata, .wen, .rsel, .pre_b, .ren, .strobe, .en
   );
 
@@ -48,8 +50,9 @@ module tb_scan_ctrl;
 
   // WRITE TO STROBE
   // Row r of every scan is strobed exactly HOLD + 3r cycles after the write end, the last fall
-  // of wsel. A plain scan takes HOLD from the host at its start (3 at least). A search takes
-  // row 0's hold as measured, and run_search compares that with its reference trial.
+  // of wsel. A plain scan takes HOLD from the host at its start (3 at least). A search or a
+  // host-timed scan takes row 0's hold as measured, and run_search compares that with its
+  // reference trial. The START that ends a host-timed hold raises BUSY again and changes nothing.
   localparam real PERIOD_NS = 10.0;
 
   realtime write_end_time = 0.0;
@@ -59,7 +62,8 @@ module tb_scan_ctrl;
   int      strobes_checked = 0;
 
   always @(posedge busy)
-    scan_hold = (mode === 1'b1) ? -1 : ((hold < 3) ? 3 : int'(hold));
+    if (holding !== 1'b1)
+      scan_hold = (mode !== 2'd0) ? -1 : ((hold < 3) ? 3 : int'(hold));
 
   always @(negedge wsel[0] or negedge wsel[1])
     write_end_time = $realtime;
@@ -111,6 +115,7 @@ module tb_scan_ctrl;
     check(wsel === '0 && wdata === '0 && wen === 1'b0 && rsel === '0, {what, ": write or row lines not parked"});
     check(pre_b === 1'b1 && ren === 1'b0 && strobe === 1'b0 && en === 1'b0, {what, ": read controls not parked"});
     check(busy === 1'b0, {what, ": busy still high"});
+    check(holding === 1'b0, {what, ": holding still high"});
   endtask
 
   // Every row keeps RSL low and its loads on for exactly half a cycle after its strobe.
@@ -144,10 +149,10 @@ module tb_scan_ctrl;
     model.clear_retention();
   endtask
 
-  task automatic launch(input bit search_mode, input int hold_value, input bit invert_value, input string what);
+  task automatic launch(input int mode_value, input int hold_value, input bit invert_value, input string what);
     int waited;
     @(negedge clk);
-    mode   = search_mode;
+    mode   = mode_value[1:0];
     hold   = hold_value[15:0];
     invert = invert_value;
     start  = 1'b1;
@@ -172,7 +177,7 @@ module tb_scan_ctrl;
   endtask
 
   task automatic run_scan(input int hold_value, input bit invert_value, input string what);
-    launch(1'b0, hold_value, invert_value, what);
+    launch(0, hold_value, invert_value, what);
     await_done(hold_value + 400, what);
   endtask
 
@@ -180,6 +185,65 @@ module tb_scan_ctrl;
     wait (wen === 1'b1);
     @(negedge wen);
     #25 model.strike(row, column);
+  endtask
+
+  // HOST-TIMED SCAN
+  // The first START writes and parks. The host stops CLK for wait_ns, restarts it and gives the
+  // START that wakes the read, with MODE, INVERT and HOLD changed, which must latch nothing.
+  // held_start keeps the first START high until after HOLDING rises, which must not wake it.
+  task automatic host_timed_scan(input int hold_value, input bit invert_value, input realtime wait_ns,
+                                 input bit held_start, input string what);
+    int      waited;
+    realtime woken;
+    model.clear_logs();
+    launch(2, hold_value, invert_value, what);
+    start = held_start;
+    waited = 0;
+    while (holding !== 1'b1 && waited < 40) begin
+      @(negedge clk);
+      waited++;
+    end
+    check(holding === 1'b1 && busy === 1'b0 && done === 1'b0, {what, ": no hold with BUSY low"});
+    check(wsel === '0 && wdata === '0 && wen === 1'b0 && rsel === '0, {what, ": write or row lines not parked"});
+    check(pre_b === 1'b1 && ren === 1'b0 && strobe === 1'b0 && en === 1'b0, {what, ": read controls not parked"});
+    check(model.strobe_count == 0, {what, ": read before the host's START"});
+
+    repeat (20) @(negedge clk);
+    check(holding === 1'b1 && busy === 1'b0, {what, ": woke without a new START"});
+    clock_on = 1'b0;
+    #(wait_ns + 1.0);
+    mode   = 2'd1;
+    hold   = 16'd7;
+    invert = !invert_value;
+    clock_on = 1'b1;
+    if (held_start) begin
+      repeat (3) @(negedge clk);
+      check(busy === 1'b0, {what, ": a START held since the write woke the read"});
+      start = 1'b0;
+    end
+    repeat (2) @(negedge clk);
+
+    start = 1'b1;
+    waited = 0;
+    while (busy !== 1'b1 && waited < 4) begin
+      @(negedge clk);
+      waited++;
+    end
+    woken = $realtime;
+    check(busy === 1'b1 && holding === 1'b1, {what, ": START did not wake the read"});
+    start = 1'b0;
+    await_done(300, what);
+    check(holding === 1'b0, {what, ": holding still high at DONE"});
+
+    expect_value({what, ": scans"}, model.scan_count, 1);
+    expect_value({what, ": rows read"}, model.strobe_count, 16);
+    expect_value({what, ": settle"}, model.settle_cycles, 128);
+    expect_value({what, ": checkerboard"}, model.scan_inverts[0], invert_value);
+    check(model.hold_cycles[0] > 128 + $rtoi(wait_ns / PERIOD_NS), {what, ": row 0 held less than the wait and wake"});
+    check(model.hold_cycles[0] <= 128 + $rtoi((woken - write_end_time) / PERIOD_NS) + 1,
+          {what, ": row 0 held longer than the host's wait and the wake"});
+    expect_parked(what);
+    expect_model_clean(what);
   endtask
 
   // REFERENCE SEARCH
@@ -204,6 +268,7 @@ module tb_scan_ctrl;
   endfunction
 
   int reference_trials [$];
+  int long_holds [] = '{118, 128, 129, 130, 131, 144, 145, 300, 1000, 2047};
 
   task automatic reference_search(input int limit, output int found_hold, output bit first_failed,
                                   output bit at_ceiling, output int margin_hold);
@@ -265,7 +330,7 @@ module tb_scan_ctrl;
       expect_value({what, ": reference hold_found"}, margin_hold, want_hold_found);
 
     model.clear_logs();
-    launch(1'b1, limit, 1'b0, what);
+    launch(1, limit, 1'b0, what);
     await_done(2 * (reference_trials.size() + 2) * (limit + 200), what);
 
     expect_value({what, ": hold_found"}, hold_found, margin_hold);
@@ -287,10 +352,10 @@ module tb_scan_ctrl;
   // RESET TEST
   task automatic reset_test();
     int unknown;
-    logic [89:0] outputs;
+    logic [90:0] outputs;
     #1 rst_n = 1'b0;
     #1;
-    outputs = {busy, done, upsets, upset_addr, hold_found, fail_first, ceiling,
+    outputs = {busy, done, upsets, upset_addr, hold_found, fail_first, ceiling, holding,
                wsel, wdata, wen, rsel, pre_b, ren, strobe, en};
     unknown = 0;
     foreach (outputs[i])
@@ -309,7 +374,7 @@ module tb_scan_ctrl;
     // idle values before any clock edge
     #1 rst_n = 1'b0;
     #1;
-    check({busy, done, upsets, upset_addr, hold_found, fail_first, ceiling} === '0, "reset: status not cleared");
+    check({busy, done, upsets, upset_addr, hold_found, fail_first, ceiling, holding} === '0, "reset: status not cleared");
     check({wsel, wdata, wen, rsel, ren, strobe, en} === '0 && pre_b === 1'b1, "reset: controls not idle");
     #20;
     clock_on = 1'b1;
@@ -330,7 +395,7 @@ module tb_scan_ctrl;
 
     // one strike, both checkerboards
     model.clear_logs();
-    launch(1'b0, 100, 1'b0, "strike invert 0");
+    launch(0, 100, 1'b0, "strike invert 0");
     strike_after_write(5, 3);
     await_done(600, "strike invert 0");
     expect_value("strike invert 0: hits", model.strike_hits, 1);
@@ -340,7 +405,7 @@ module tb_scan_ctrl;
     expect_model_clean("strike invert 0");
 
     model.clear_logs();
-    launch(1'b0, 100, 1'b1, "strike invert 1");
+    launch(0, 100, 1'b1, "strike invert 1");
     strike_after_write(9, 6);
     await_done(600, "strike invert 1");
     expect_value("strike invert 1: hits", model.strike_hits, 1);
@@ -351,7 +416,7 @@ module tb_scan_ctrl;
 
     // first upset in row-major order
     model.clear_logs();
-    launch(1'b0, 100, 1'b0, "three strikes");
+    launch(0, 100, 1'b0, "three strikes");
     strike_after_write(3, 9);
     model.strike(2, 12);
     model.strike(2, 4);
@@ -369,8 +434,8 @@ module tb_scan_ctrl;
 
     // START while BUSY
     model.clear_logs();
-    launch(1'b0, 100, 1'b0, "start while busy");
-    mode   = 1'b1;
+    launch(0, 100, 1'b0, "start while busy");
+    mode   = 2'd1;
     hold   = 16'd20;
     invert = 1'b1;
     start  = 1'b1;
@@ -414,15 +479,19 @@ module tb_scan_ctrl;
 
     model.clear_logs();
     run_scan(117, 1'b0, "hold 117");
-    expect_value("hold 117: settle", model.settle_cycles, 129);
+    expect_value("hold 117: settle", model.settle_cycles, 128);
     expect_row_holds("hold 117", 117);
 
-    model.clear_logs();
-    run_scan(300, 1'b1, "hold 300");
-    expect_value("hold 300: settle", model.settle_cycles, 312);
-    expect_row_holds("hold 300", 300);
-    expect_value("hold 300: upsets", upsets, 0);
-    expect_model_clean("hold 300");
+    // VREF stays off through a hold longer than its settle, and the prescaled hold keeps
+    // one-cycle resolution on both sides of each block of 16.
+    foreach (long_holds[k]) begin
+      model.clear_logs();
+      run_scan(long_holds[k], k[0], $sformatf("hold %0d", long_holds[k]));
+      expect_value($sformatf("hold %0d: settle", long_holds[k]), model.settle_cycles, 128);
+      expect_row_holds($sformatf("hold %0d", long_holds[k]), long_holds[k]);
+      expect_value($sformatf("hold %0d: upsets", long_holds[k]), upsets, 0);
+      expect_model_clean($sformatf("hold %0d", long_holds[k]));
+    end
 
     // retention failure in a scan
     model.clear_logs();
@@ -438,12 +507,22 @@ module tb_scan_ctrl;
     run_search(5, "ceiling 5", 0, 5);
     check(ceiling === 1'b1 && fail_first === 1'b1, "ceiling 5: both flags expected");
     run_search(65535, "never fails 65535", 49140, 65535);
+    run_search(0, "search ceiling 0", 0, 0);
+    check(ceiling === 1'b1 && fail_first === 1'b1, "search ceiling 0: both flags expected");
 
     // first-fails search
     model.set_retention(0, 0, 5, NEVER);
     run_search(64, "first fails", 0);
     check(fail_first === 1'b1 && hold_found === '0, "first fails: flag or result wrong");
     model.clear_retention();
+
+    // HOLD_FOUND = 0 written back as HOLD is the shortest internal hold
+    model.clear_logs();
+    run_scan(int'(hold_found), 1'b0, "hold_found written back");
+    expect_value("hold_found written back: rows read", model.strobe_count, 16);
+    expect_row_holds("hold_found written back", 0);
+    expect_value("hold_found written back: upsets", upsets, 0);
+    expect_parked("hold_found written back");
 
     // margin formula on row 15, a '1' that fails in the first scan of a trial
     model.set_retention(15, 4, 100, NEVER);
@@ -484,11 +563,36 @@ module tb_scan_ctrl;
     expect_value("scan after search: hold_found", hold_found, 0);
     expect_value("scan after search: fail_first", fail_first, 0);
 
+    // host-timed scans, the host's hold with CLK stopped
+    host_timed_scan(40, 1'b1, 20000.0, 1'b0, "host-timed");
+    host_timed_scan(0, 1'b0, 300.0, 1'b1, "host-timed, START held");
+    model.set_retention(7, 2, NEVER, 2000);
+    host_timed_scan(10, 1'b1, 30000.0, 1'b0, "host-timed retention");
+    expect_value("host-timed retention: upsets", upsets, 1);
+    expect_value("host-timed retention: upset_addr", upset_addr, 8'h72);
+    model.clear_retention();
+
+    // second scan after an idle window with CLK stopped
+    model.clear_logs();
+    run_scan(20, 1'b0, "before idle");
+    @(negedge clk);
+    clock_on = 1'b0;
+    #5001;
+    clock_on = 1'b1;
+    repeat (2) @(negedge clk);
+    model.clear_logs();
+    run_scan(20, 1'b1, "after idle");
+    expect_value("after idle: settle", model.settle_cycles, 128);
+    expect_row_holds("after idle", 20);
+    expect_value("after idle: upsets", upsets, 0);
+    expect_parked("after idle");
+    expect_model_clean("after idle");
+
     // stopped clock
     model.clear_logs();
     @(negedge clk);
     clock_on = 1'b0;
-    mode   = 1'b0;
+    mode   = 2'd0;
     hold   = 16'd50;
     invert = 1'b1;
     start  = 1'b1;
@@ -513,11 +617,12 @@ module tb_scan_ctrl;
     expect_row_holds("stopped clock", 50);
 
     // reset in the middle of a read
-    launch(1'b0, 30, 1'b0, "reset in read");
+    launch(0, 30, 1'b0, "reset in read");
     wait (rsel !== '0);
     #2 rst_n = 1'b0;
     #1;
-    check({busy, done, upsets, upset_addr, hold_found, fail_first, ceiling} === '0, "reset in read: status not cleared");
+    check({busy, done, upsets, upset_addr, hold_found, fail_first, ceiling, holding} === '0,
+          "reset in read: status not cleared");
     check({wsel, wdata, wen, rsel, ren, strobe, en} === '0 && pre_b === 1'b1, "reset in read: controls not idle");
     @(negedge clk);
     rst_n = 1'b1;

@@ -140,17 +140,27 @@ def plot_vref_loop(run, out):
     plt.close(figure)
 
 
+CURRENT_PARTS = ("bias", "vref", "read", "drivers", "comparators", "controller")
+
+
 def plot_current(run, out):
+    """Current by block of the plain scan (HOLD = 10) and of the host-timed scan, side by side."""
     found = figures(Path(run) / "spec" / "power" / "tt" / "post.log")
-    parts = {name[2:-3]: value for name, value in found.items()
-             if name.startswith("i_") and name.endswith("_ua") and name not in ("i_avg_ua", "i_analog_ua", "i_idle_ua")}
-    if not parts:
-        raise PlotError("the power run printed no current by block")
+    scans = (("", "HOLD = 10", "i_avg_hold10_ua"), ("_hosted", "host-timed", "i_avg_hosted_ua"))
+    try:
+        bars = {label: [found[f"i_{part}{suffix}_ua"] for part in CURRENT_PARTS] for suffix, label, _ in scans}
+        totals = {label: found[total] for _, label, total in scans}
+    except KeyError as error:
+        raise PlotError(f"the power run printed no {error}") from None
     figure, axes = plt.subplots(figsize=SIZE)
-    names = sorted(parts, key=parts.get)
-    axes.barh(names, [parts[name] for name in names], color="#4c72b0")
+    height = 0.38
+    for index, (label, values) in enumerate(bars.items()):
+        places = [row + (index - 0.5) * height for row in range(len(CURRENT_PARTS))]
+        axes.barh(places, values, height=height, label=f"{label}, {totals[label]:.2f} uA")
+    axes.set_yticks(range(len(CURRENT_PARTS)), CURRENT_PARTS)
     axes.set_xlabel("average current at one scan per 100 us (uA)")
-    axes.set_title(f"supply current by block, tt, total {found['i_avg_ua']:.2f} uA", fontsize=9)
+    axes.set_title("supply current by block, tt", fontsize=9)
+    axes.legend(fontsize=7)
     figure.tight_layout()
     figure.savefig(out, dpi=110)
     plt.close(figure)

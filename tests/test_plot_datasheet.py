@@ -48,3 +48,29 @@ def test_table_reads_wrdata_and_refuses_a_short_row(tmp_path):
     bad.write_text(" frequency loop_db loop_deg\n 1 57.8\n 10 57.7 -0.2\n")
     with pytest.raises(plot_datasheet.PlotError):
         plot_datasheet.table(bad)
+
+
+def power_log(path, missing=None):
+    lines = []
+    for suffix in ("", "_hosted"):
+        for part in plot_datasheet.CURRENT_PARTS:
+            name = f"i_{part}{suffix}_ua"
+            if name != missing:
+                lines.append(f"{name} = 1.5")
+    lines += ["i_avg_hold10_ua = 7.08", "i_avg_hosted_ua = 7.0", "i_avg_ua = 7.08"]
+    folder = path / "spec" / "power" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "post.log").write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_current_plot_draws_both_scans(tmp_path):
+    out = tmp_path / "current.png"
+    plot_datasheet.plot_current(power_log(tmp_path / "run"), out)
+    assert out.stat().st_size > 1000
+
+
+@pytest.mark.parametrize("missing", ["i_drivers_ua", "i_controller_hosted_ua"])
+def test_current_plot_refuses_a_missing_block(tmp_path, missing):
+    with pytest.raises(plot_datasheet.PlotError):
+        plot_datasheet.plot_current(power_log(tmp_path / "run", missing), tmp_path / "current.png")
