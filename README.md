@@ -64,9 +64,11 @@ The figure shows storage nodes and bitlines of a `scan` run at tt on the schemat
 Two commands on a fresh machine of this kind do all the set-up and work:
 
 ```
-make scan        # builds the netlists and the controller, runs one whole-macro scan at tt, prints UPSETS and UPSET_ADDR
-bash .ci/run     # installs the Python packages, runs the tests and the whole sign-off
+make scan        # builds the Python environment, the netlists and the controller, runs one whole-macro scan at tt
+bash .ci/run     # installs what is missing, runs the tests and the whole sign-off
 ```
+
+The Makefile builds the project's own Python environment in build/venv from requirements.txt on its first run, and every script and post script runs in it, so `make scan` needs no set-up of its own and works with an empty HOME.
 
 `make scan` prints `upsets = 1`, `upset_row = 9` and `upset_column = 5` for the strike that the scan bench injects, and `misreads = 0` when every other cell reads its written value.
 
@@ -81,24 +83,26 @@ The project needs `signoff`, the sign-off tool installed on this machine, and ng
 | VREF_IN | in | read reference, VDD - 0.3 V, high impedance |
 | CLK | in | 100 MHz, must run from before START is asserted until BUSY falls |
 | RST_N | in | asynchronous reset, active low |
-| START | in | starts one scan, or one hold search when MODE = 1; must be held until BUSY rises and dropped before BUSY falls; ignored while BUSY |
-| MODE | in | 0 scan, 1 hold search |
+| START | in | starts one scan, or one hold search when MODE = 1; must be held until BUSY rises and dropped before BUSY falls; ignored while BUSY; in a host-timed hold, wakes the read |
+| MODE[1:0] | in | 0 scan, 1 hold search, 2 host-timed scan (3 is taken as 0) |
 | HOLD[15:0] | in | hold in cycles (scan), or the ceiling of the search, latched at START |
 | INVERT | in | writes the inverse checkerboard, latched at START |
 | BUSY, DONE | out | scan state |
 | UPSETS[8:0] | out | cells of the last scan that read other than written |
 | UPSET_ADDR[7:0] | out | row (high nibble) and column of the first upset |
 | HOLD_FOUND[15:0], FAIL_FIRST, CEILING | out | result of the hold search |
+| HOLDING | out | a host-timed hold is under way, from the edge that drops BUSY after the write until DONE rises |
 
 A host that gates CLK with BUSY can never start a scan, because the controller needs a clock edge to see START. Every analog control is parked by the edge that clears BUSY, so the clock may stop after that.
 
 ## Operation
 
-- Wake. START raises EN, which enables the VREF buffer and the read bias. The first strobe comes at least 128 cycles later. A short hold delays the write instead of stretching the hold.
+- Wake. EN enables the VREF buffer and the read bias. It rises exactly 128 cycles before row 0's strobe, so for a hold of 116 cycles or less it rises at START and the write waits, and for a longer hold the write starts at once and EN stays low through most of the hold. A short hold is never stretched to cover the wake.
 - Write. Every cell is first written '1', then every row takes the even-row pattern, then the odd rows take its inverse, so that every '0' is reached from VDD. Each step selects rows for two cycles. WWLB rises a full cycle before WDATA or WEN change, and WDATA settles a cycle before a row is selected.
-- Hold. WWLB and RSL stay at VDD and every WBL is parked at VSS. Row r is strobed HOLD + 3r cycles after the last write step ends.
+- Hold. WWLB and RSL stay at VDD and every WBL is parked at VSS. Row r is strobed HOLD + 3r cycles after the last write step ends. The hold, the settle and the wake are counted by a 4-bit prescaler, and the rest of the controller is clocked once every 16 cycles of a wait, so an internal hold costs about 0.7 pJ a cycle (doc/notes/controller-wait-energy.md).
+- Host-timed hold. With MODE = 2 the controller writes, parks every analog control and drops BUSY with HOLDING raised on the same edge. The host may then stop CLK for as long as it wants. Once START has been seen low, the next START (with CLK running) raises BUSY and EN, and row 0 is strobed 128 cycles later. That START latches nothing, so INVERT and MODE keep the values of the first one. HOLDING falls as DONE rises. Row 0's hold is the host's wait plus the wake, at least 128 cycles.
 - Read. Each row takes three cycles: RBL precharge, RSL low with the mirror loads on, and the strobe. RSL and the loads are released, and the strobe ends, on the falling edge half a cycle after the strobe rises, so the comparators have latched before the unselected '1' cells can pull a bitline back up (doc/notes/read-release.md). A cell that sinks more than the load pulls RBL under VREF and reads '1'.
-- Hold search. The hold doubles from 8 cycles to the ceiling on HOLD, and each trial scans both checkerboards. After the first failing trial the controller bisects to one cycle. HOLD_FOUND = floor(0.75 (H + 45)) - 45, where H is the longest clean hold, because row 15 floats H + 45 cycles. FAIL_FIRST is set when that is not positive, and CEILING when the ceiling itself was clean.
+- Hold search. The hold doubles from 8 cycles to the ceiling on HOLD, and each trial scans both checkerboards. After the first failing trial the controller bisects to one cycle. HOLD_FOUND = floor(0.75 (H + 45)) - 45, where H is the longest clean hold, because row 15 floats H + 45 cycles. FAIL_FIRST is set when that is not positive, and CEILING when the ceiling itself was clean. EN stays high from one trial into the next when the next hold is at most 128 cycles, and otherwise falls until 128 cycles before the next trial's first strobe. HOLD = 0 is the shortest hold, 3 cycles, in a scan and as a ceiling.
 
 ## Layout of the project
 

@@ -1,21 +1,29 @@
 # Scan controller
 
-The scan controller (rtl/scan_ctrl.sv) sequences the wake, write, hold and read of every scan and runs the hold search. A plain scan with a hold of 100 cycles takes 175 clock cycles from START to DONE. Most of its registers hold still for nearly all of them, so we clock them through the kit's integrated clock gate, sg13g2_lgcp_1, instantiated in the RTL so that synthesis keeps it. The cell's latch is open while CLK is low, so an enable computed from the state register is sampled before the next rising edge.
+The scan controller (rtl/scan_ctrl.sv) sequences the wake, write, hold and read of every scan and runs the hold search. A plain scan with a hold of 100 cycles takes 175 clock cycles from START to DONE, and a monitor holds for most of its period, so the controller must cost little while it waits. Most of its registers hold still for nearly all cycles, so we clock them through the kit's integrated clock gate, sg13g2_lgcp_1, instantiated in the RTL so that synthesis keeps it. The cell's latch is open while CLK is low, so an enable computed from the state register is sampled before the next rising edge.
+
+## Waits and the VREF enable
+
+Every wait runs on a 4-bit prescaler: the settle before a short hold's write, the hold itself and the 128-cycle wake of a host-timed scan. A wait of N cycles loads N mod 16 into the prescaler and N / 16 into a block count, and the sequencer group is clocked only on the edges where the prescaler reaches zero. A wait therefore keeps its one-cycle resolution, and only the prescaler's four flip-flops and the gate cells see every edge.
+
+EN rises exactly 128 cycles before row 0's strobe. For a hold of 116 cycles or less it rises at START and the write waits. For a longer hold the write starts at once and EN rises during the write (holds of 117 to 128 cycles) or on the hold edge that sees the prescaler at 14 in block 7. Between the trials of a hold search EN stays high when the next hold is at most 128 cycles, because VREF is then already settled.
+
+With MODE = 2 the write ends in PARK instead of HOLD. The edge after the write end parks the write drivers, drops BUSY and raises HOLDING, so the host may stop CLK from there. PARK wakes on a START that comes after START has been seen low, loads a 125-cycle wait and runs it as a hold, so row 0 is strobed 128 cycles after that edge. That START latches nothing.
 
 ## Register groups
 
-| group | registers | flip-flops | enable | edges in one scan |
-|---|---|---|---|---|
-| sequencer | state, count, pre_b | 20 | free-running | 175 |
-| read release | released (falling edge) | 1 | free-running | 175 |
-| search and status | lower, upper, hold_found, search, pass, trial_failed, bisect, found, busy, done, en, fail_first, ceiling | 58 | START in IDLE, DECIDE, FINISH, the last row's compare | 2 |
-| upset count | upsets, upset_addr | 17 | START in IDLE, the write's start, each row's compare | 18 |
-| row select | row_select, load_on, strobe_on | 18 | READ | 48 |
-| write drivers | wsel, wdata (one flop per half), wen | 5 | the write's start, WRITE, the first HOLD cycle | 13 |
+| group | registers | flip-flops | clock |
+|---|---|---|---|
+| prescaler | tick | 4 | free-running |
+| sequencer | state, count, blocks, pre_b, en, armed | 24 | START in IDLE, the prescaler at zero in a wait, START or START low in PARK, every edge otherwise |
+| search and status | lower, upper, hold_found, search, hosted, pass, trial_failed, bisect, found, busy, done, holding, fail_first, ceiling | 59 | START in IDLE, DECIDE, FINISH, the last row's compare, the first PARK edge and the waking START |
+| upset count | upsets, upset_addr | 17 | START in IDLE, the write's start, each row's compare |
+| row select and release | row_select, load_on, strobe_on, released (falling edge) | 19 | READ |
+| write drivers | wsel, wdata (one flop per half), wen | 5 | the write's start, WRITE, the first edge of HOLD or PARK |
 
-The edge counts come from a plain scan of HOLD = 100 in Icarus with the kit's cell model, counted on each gated clock between START and DONE by a scratch testbench (build/ctrl_wip/gates/gate_count.sv, not part of the project). Ungated, the 119 flip-flops of the RTL would see 20,825 edges in that scan. Gated, they see 5,026, and the four gate cells see 175 each. The controller's current itself comes from the gate-level estimate in the power bench.
+Each group's always_ff block assigns its registers only in the states that its enable covers. A new assignment in another state needs the enable widened too, or the register will not load there. The release flop samples on the falling edge of the gated read clock, which still pulses on the edge that ends the read.
 
-Each group's always_ff block assigns its registers only in the states that its enable covers. A new assignment in another state needs the enable widened too, or the register will not load there.
+The controller's current comes from the gate-level estimate in the power bench (doc/power.md). `python3 benches/controller_power.py FOLDER --hold N` runs the same estimate for another HOLD of the plain scan. It gave 338 pJ for the scan of HOLD = 10 and 382 pJ for the host-timed scan, 993 pJ at HOLD = 1010 and 1716 pJ at HOLD = 2010, so a long internal hold costs about 0.72 pJ a cycle (doc/notes/controller-wait-energy.md).
 
 ## Simulation models
 
@@ -25,14 +33,14 @@ The whole macro was run once with the gated controller in d_cosim, `signoff sim 
 
 ## Logic bench
 
-The bench runs the cases of the plan around rtl/macro_model.sv, among them never-fails, first-fails, START while BUSY, a stopped clock and a cell that fails in one polarity only. A monitor also checks every strobe of every scan. Row r must be the row after the last one strobed, and it must be strobed exactly HOLD + 3r cycles after the write end (the last fall of wsel). A plain scan takes HOLD from the host (at least 3), and a search takes row 0's own hold, which run_search compares with the reference trial. Each miss counts into `failures`.
+The bench runs its cases around rtl/macro_model.sv, among them never-fails, first-fails, START while BUSY, a stopped clock, a cell that fails in one polarity only, holds on both sides of each block of 16 up to 2047 cycles, MODE = 1 with HOLD = 0, HOLD_FOUND = 0 written back as HOLD, a second scan after an idle window with CLK stopped, and host-timed scans (CLK stopped for 20 and 30 us in the hold, START held high through the write, and a retention failure). Each case checks that DONE rises, and every scan's settle is checked at 128 cycles. A monitor also checks every strobe of every scan. Row r must be the row after the last one strobed, and it must be strobed exactly HOLD + 3r cycles after the write end (the last fall of wsel). A plain scan takes HOLD from the host (at least 3), and a search takes row 0's own hold, which run_search compares with the reference trial. Each miss counts into `failures`.
 
 | figure | value | run |
 |---|---|---|
-| logic.failures | 0 (2736 strobes checked) | `bash benches/logic.sh` |
+| logic.failures | 0 (3008 strobes checked) | `bash benches/logic.sh` |
 | logic.unknown_outputs | 0 | same run |
 
-The planted fault tests/faults/hold_count_one_late.patch loads the hold countdown with one cycle too many. Applied to a copy of the tree (build/ctrl_wip/fault/copy), the bench printed failures = 620.
+The planted fault tests/faults/hold_count_one_late.patch loads the hold wait with one cycle too many. Applied to a copy of the tree, the bench printed failures = 1168.
 
 ## Flow
 
@@ -53,13 +61,13 @@ flow/run.sh runs the kit's stock ORFS flow (platform ihp-sg13g2) from rtl/scan_c
 
 The kit's Liberty is a later revision than the platform's copy, so the flow and the slack runs both read the kit's. After the flow, OpenROAD checks antennas on 6_final.odb. OpenSTA then reads 6_final.v and 6_final.spef with one corner loaded at a time, with the project's SDC, propagated clocks and a 5% derate (early 0.95, late 1.05). The violations figure is the sum of the detailed router's DRC report and the antenna nets, and the report's count must match the router's last iteration. flow/figures.py reads the reports and refuses a missing or garbled one.
 
-Synthesis gives 122 flip-flops, 4 clock gates and 2,215 cells in all.
+Synthesis gives 133 flip-flops, 5 clock gates and 2,388 cells in all.
 
 | figure | value |
 |---|---|
 | flow.violations | 0 |
-| flow.setup_slack_ns (slow, 5% derate) | 0.712 |
+| flow.setup_slack_ns (slow, 5% derate) | 0.724 |
 | flow.hold_slack_ns (fast, 5% derate) | 0.176 |
-| wall time on 2 cores | 8 min 56 s, 6 min 41 s of it detailed routing |
+| wall time on 2 cores | 7 min 33 s |
 
-The figures are those of the `flow` bench in the CI run of commit 4fa36bb (8 min 6 s of flow), and a `signoff sim` run of the same bench before it was added to signoff/ketrad.toml gave the same three. A second run, `bash flow/run.sh` with HOME set to an empty folder (build/ctrl_wip/flow), gave the same three figures in 8 min 3 s. The worst setup path runs from the falling-edge flop `released` to an rsel output, which has half a cycle less the output delay.
+The figures are those of `bash flow/run.sh` with SIGNOFF_DIR=build/lead/flow on the controller with prescaled waits and the host-timed mode. The first release's controller gave 0.712 and 0.176 ns. The worst setup path runs from the falling-edge flop `released` to an rsel output, which has half a cycle less the output delay.
