@@ -29,39 +29,67 @@ def spice_number(text):
     return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
 
 
-TIMES = ("t_reset", "t_scan", "t_hosted", "t_mode", "t_clk_stop", "t_clk_run", "t_wake")
-
-
-def scan_settings(deck):
-    """HOLD and the host's times from the .param lines of the power deck, which must run in this order."""
+def deck_params(deck):
     values = {}
     for line in deck.splitlines():
         if line.lower().startswith(".param"):
             for name, value in re.findall(r"(\w+)\s*=\s*(\S+)", line):
                 values[name.lower()] = value
+    return values
+
+
+def read_settings(deck, whole, times):
+    """Whole-number settings and host times from a deck's .param lines; the times must run in the order given."""
+    values = deck_params(deck)
     settings = {}
-    for name in ("hold",) + TIMES:
+    for name in whole + times:
         if name not in values:
             raise EstimateError(f"the power deck sets no {name}")
         settings[name] = spice_number(values[name])
-    if settings["hold"] != int(settings["hold"]) or settings["hold"] < 0:
-        raise EstimateError(f"hold = {values['hold']} is not a whole number")
-    settings["hold"] = int(settings["hold"])
-    times = [settings[name] for name in TIMES]
-    if times[0] < 0 or any(later <= earlier for earlier, later in zip(times, times[1:])):
-        raise EstimateError("the power deck's host times are not in the order " + ", ".join(TIMES))
+    for name in whole:
+        if settings[name] != int(settings[name]) or settings[name] < 0:
+            raise EstimateError(f"{name} = {values[name]} is not a whole number")
+        settings[name] = int(settings[name])
+    order = [settings[name] for name in times]
+    if order[0] < 0 or any(later <= earlier for earlier, later in zip(order, order[1:])):
+        raise EstimateError("the power deck's host times are not in the order " + ", ".join(times))
     return settings
 
 
-def scan_runs(settings):
-    """Plusargs of the two gate-level runs, in the deck's order: the plain scan of the inverse checkerboard and the
-    host-timed scan."""
-    hosted = {"mode": 2, "invert": 0, "hold": settings["hold"], "t_reset": settings["t_reset"],
-              "t_start": settings["t_hosted"], "mode_next": 0, "invert_next": 1, "t_mode": settings["t_mode"],
-              "t_clk_stop": settings["t_clk_stop"], "t_clk_run": settings["t_clk_run"], "t_wake": settings["t_wake"]}
-    plain = {"mode": 0, "invert": 1, "hold": settings["hold"], "t_reset": settings["t_reset"],
-             "t_start": settings["t_scan"]}
-    return {"scan": plain, "hosted": hosted}
+def scan_settings(deck):
+    """HOLD, MODE, INVERT, reset and start times of the plain scan's deck."""
+    return read_settings(deck, ("hold", "mode", "invert"), ("t_reset", "t_start"))
+
+
+HOSTED_TIMES = ("t_reset", "t_hosted", "t_mode", "t_clk_stop", "t_clk_run", "t_wake")
+
+
+def hosted_settings(deck):
+    """HOLD and the host's times of the host-timed scan's deck."""
+    return read_settings(deck, ("hold",), HOSTED_TIMES)
+
+
+# OpenSTA charges the clock network at the clock's own frequency even where the VCD shows CLK stopped, so the
+# gate-level host-timed run stops CLK for two periods only, and the rest of its hold counts as leakage like the
+# rest of the period.
+GATE_LEVEL_STOP = 20e-9
+
+
+def scan_runs(plain, hosted):
+    """Plusargs of the two gate-level runs, and the shift of each run's times against its deck's.
+
+    The plain scan runs as its deck. The host-timed scan starts with MODE = 2 and INVERT = 0, moves them to 0 and
+    1 before the START that wakes it, and comes GATE_LEVEL_STOP after CLK stops, so it runs earlier than its deck
+    by the rest of the deck's stop."""
+    shift = hosted["t_clk_run"] - hosted["t_clk_stop"] - GATE_LEVEL_STOP
+    if shift < 0:
+        raise EstimateError("the host-timed deck stops CLK for less than the gate-level run")
+    runs = {"scan": (dict(plain), 0.0)}
+    runs["hosted"] = ({"mode": 2, "invert": 0, "hold": hosted["hold"], "t_reset": hosted["t_reset"],
+                       "t_start": hosted["t_hosted"], "mode_next": 0, "invert_next": 1, "t_mode": hosted["t_mode"],
+                       "t_clk_stop": hosted["t_clk_stop"], "t_clk_run": hosted["t_clk_run"] - shift,
+                       "t_wake": hosted["t_wake"] - shift}, shift)
+    return runs
 
 
 def clock_settings(rig):
@@ -265,19 +293,23 @@ def report(folder, wire_load, period, name):
     return output
 
 
-def estimate(folder, vdd, period, rtl=ROOT / "rtl" / "scan_ctrl.sv", deck=ROOT / "benches" / "power.sp",
-             rig=ROOT / "benches" / "rig_macro.spice", hold=None):
-    """Figures of the controller for each scan of the power deck, repeated every `period` seconds.
+DECKS = {"scan": ROOT / "benches" / "power_scan.sp", "hosted": ROOT / "benches" / "power_hosted.sp"}
 
-    hold, where given, replaces the deck's HOLD, for estimates of longer internal holds."""
+
+def estimate(folder, vdd, period, rtl=ROOT / "rtl" / "scan_ctrl.sv", decks=DECKS,
+             rig=ROOT / "benches" / "rig_macro.spice", hold=None):
+    """Figures of the controller for the scans of the power decks, each repeated every `period` seconds.
+
+    hold, where given, replaces the plain scan's HOLD, for estimates of longer internal holds."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    for path in (rtl, deck, rig, LIBERTY, *CELL_MODELS):
+    for path in (rtl, *decks.values(), rig, LIBERTY, *CELL_MODELS):
         if not Path(path).is_file():
             raise EstimateError(f"{path} is missing")
-    settings = scan_settings(Path(deck).read_text())
+    plain = scan_settings(Path(decks["scan"]).read_text())
     if hold is not None:
-        settings["hold"] = hold
+        plain["hold"] = hold
+    runs = scan_runs(plain, hosted_settings(Path(decks["hosted"]).read_text()))
     clock = clock_settings(Path(rig).read_text())
 
     liberty = LIBERTY.read_text()
@@ -295,14 +327,14 @@ def estimate(folder, vdd, period, rtl=ROOT / "rtl" / "scan_ctrl.sv", deck=ROOT /
     flops = len(re.findall(r"^\s*sg13g2_(?:s?df\w+|dl\w+)\s", (folder / "netlist.v").read_text(), re.M))
     found = {"area_um2": area, "flops": flops, "wire_load": wire_load}
 
-    for name, run_settings in scan_runs(settings).items():
+    for name, (run_settings, shift) in runs.items():
         output = simulate(folder, run_settings, clock, name)
         power = power_report(report(folder, wire_load, clock["period"], name))
         start, end = vcd_span((folder / f"{name}.vcd").read_text())
         window = figure(output, "t_window_ns") * 1e-9
         if abs(start - run_settings["t_start"]) > 1e-12 or abs(end - start - window) > 1e-12:
             raise EstimateError(f"the {name} VCD spans {start:.4g} to {end:.4g} s, not the scan window")
-        found[name] = {"t_done": figure(output, "t_done_ns") * 1e-9, "window": window, "power": power,
+        found[name] = {"t_done": figure(output, "t_done_ns") * 1e-9 + shift, "window": window, "power": power,
                        "current": average_current(power, window, period, vdd)}
     return found
 
@@ -313,7 +345,7 @@ def main():
     parser.add_argument("--rtl", default=str(ROOT / "rtl" / "scan_ctrl.sv"))
     parser.add_argument("--vdd", type=float, default=1.2)
     parser.add_argument("--period", type=float, default=100e-6)
-    parser.add_argument("--hold", type=int, help="HOLD of the plain scan in place of the power deck's")
+    parser.add_argument("--hold", type=int, help="HOLD of the plain scan in place of its power deck's")
     arguments = parser.parse_args()
     try:
         values = estimate(arguments.folder, arguments.vdd, arguments.period, rtl=Path(arguments.rtl),

@@ -1,4 +1,4 @@
-"""Average supply current of one scan every 100 us, host-timed and plain, by block, with the controller's share from a gate-level estimate."""
+"""Average supply current of one scan every 100 us, plain and host-timed, by block, with the controller's share from a gate-level estimate."""
 import os
 import sys
 from pathlib import Path
@@ -21,8 +21,9 @@ BLOCKS = {
     "drivers": ["i(v.xtop.vmeter_drivers)"],
     "comparators": ["i(v.xtop.vmeter_comparators)"],
 }
-# SCANS OF THE DECK, IN ORDER: PLAIN WITH INVERT = 1, THEN HOST-TIMED
+# SCANS, EACH IN ITS OWN RUN, WITH THE CHECKERBOARD IT WRITES
 CHECKERBOARDS = {"scan": 1, "hosted": 0}
+RAW = {"scan": "power_scan.raw", "hosted": "power_hosted.raw"}
 
 
 def charge(time, current, start, stop):
@@ -52,29 +53,31 @@ def average(time, current, start, stop, idle, period=PERIOD):
     return (scan + idle * (period - (stop - start))) / period, scan
 
 
-def done_edges(table, vdd, count=len(CHECKERBOARDS)):
+def done_edge(table, vdd):
     done = readout.rising_edges(readout.column(table, "time"), readout.column(table, "done"), vdd / 2)
-    if len(done) != count:
-        raise readout.BenchError(f"DONE rose {len(done)} times, not {count}")
-    return done
+    if len(done) != 1:
+        raise readout.BenchError(f"DONE rose {len(done)} times, not once")
+    return done[0]
 
 
-def windows(table, vdd, settings):
-    """Scan windows and idle windows of the two scans.
+def window(name, table, vdd, settings):
+    """Scan window and idle window of one run.
 
-    The plain scan's rest of the period is the idle macro, read before the host-timed scan starts. The host-timed
-    scan's is its hold, whose current is read where CLK is stopped.
+    The plain scan's rest of the period is the idle macro, read at the end of its run. The host-timed scan's is
+    its hold, whose current is read where CLK is stopped.
     """
-    time = readout.column(table, "time")
-    done = done_edges(table, vdd)
-    if done[0] + TAIL > settings["t_hosted"] - IDLE_WINDOW or time[-1] < done[1] + TAIL:
-        raise readout.BenchError("a scan runs into the idle window after it or past the end of the run")
+    end = readout.column(table, "time")[-1]
+    stop = done_edge(table, vdd) + TAIL
+    if name == "scan":
+        if end - IDLE_WINDOW < stop:
+            raise readout.BenchError("the plain scan runs into the idle window at the end of its run")
+        return {"start": settings["t_start"], "stop": stop, "idle": (end - IDLE_WINDOW, end)}
+    if end < stop:
+        raise readout.BenchError("the host-timed scan ends past its run")
     if settings["t_clk_run"] - settings["t_clk_stop"] < IDLE_WINDOW:
         raise readout.BenchError("the stopped clock leaves no idle window in the hold")
-    return {"scan": {"start": settings["t_scan"], "stop": done[0] + TAIL,
-                     "idle": (settings["t_hosted"] - IDLE_WINDOW, settings["t_hosted"])},
-            "hosted": {"start": settings["t_hosted"], "stop": done[1] + TAIL,
-                       "idle": (settings["t_clk_run"] - IDLE_WINDOW, settings["t_clk_run"])}}
+    return {"start": settings["t_hosted"], "stop": stop, "idle": (settings["t_clk_run"] - IDLE_WINDOW,
+                                                                   settings["t_clk_run"])}
 
 
 def scan_figures(table, window, controller, period=PERIOD):
@@ -105,23 +108,19 @@ def scan_figures(table, window, controller, period=PERIOD):
     return values
 
 
-def readback(table, vdd):
-    """Cells read wrong in both scans, against their checkerboards, and the UPSETS they reported."""
-    done = done_edges(table, vdd)
-    wrong = 0
-    for index, (name, invert) in enumerate(CHECKERBOARDS.items()):
-        rows, _ = readout.latched_rows(table, vdd, strobe="xtop.strobe_b", first=readout.ROWS * index)
-        wrong += len(readout.mismatches(rows, readout.checkerboard(invert)))
-        wrong += readout.word(table, "upsets", 9, done[index] + 2e-9, vdd)
-    return wrong
+def readback(table, vdd, invert):
+    """Cells of one run read other than its checkerboard, and the UPSETS it reported."""
+    rows, _ = readout.latched_rows(table, vdd, strobe="xtop.strobe_b")
+    wrong = len(readout.mismatches(rows, readout.checkerboard(invert)))
+    return wrong + readout.word(table, "upsets", 9, done_edge(table, vdd) + 2e-9, vdd)
 
 
-def figures(table, vdd, settings, controllers, period=PERIOD):
+def figures(tables, vdd, settings, controllers, period=PERIOD):
     """Figures of both scans; the row's figure is the larger average."""
-    found = windows(table, vdd, settings)
     values = {}
-    for name, window in found.items():
-        for key, value in scan_figures(table, window, controllers[name], period).items():
+    for name in CHECKERBOARDS:
+        found = window(name, tables[name], vdd, settings[name])
+        for key, value in scan_figures(tables[name], found, controllers[name], period).items():
             if name == "scan":
                 values[key] = value
             else:
@@ -132,13 +131,32 @@ def figures(table, vdd, settings, controllers, period=PERIOD):
     return values
 
 
-def check_done(table, vdd, gate_level_done):
-    """DONE of each gate-level run against the deck's, in the order of the deck's scans."""
-    done = done_edges(table, vdd)
-    for name, deck_done in zip(CHECKERBOARDS, done):
+def check_done(tables, vdd, gate_level_done):
+    """DONE of each gate-level run against its deck's."""
+    for name in CHECKERBOARDS:
+        deck_done = done_edge(tables[name], vdd)
         if abs(deck_done - gate_level_done[name]) > DONE_MATCH:
             raise readout.BenchError(f"the gate-level {name} run ends at {gate_level_done[name] * 1e9:.2f} ns, "
                                      f"the deck's at {deck_done * 1e9:.2f} ns")
+
+
+def evaluate(folder, vdd):
+    """Every figure of the bench from the two runs in folder, with the controller's estimate made there."""
+    decks = controller_power.DECKS
+    settings = {"scan": controller_power.scan_settings(decks["scan"].read_text()),
+                "hosted": controller_power.hosted_settings(decks["hosted"].read_text())}
+    tables = {name: readout.load(Path(folder) / raw) for name, raw in RAW.items()}
+    controller = controller_power.estimate(Path(folder) / "controller", vdd, PERIOD)
+    check_done(tables, vdd, {name: controller[name]["t_done"] for name in CHECKERBOARDS})
+    misreads = sum(readback(tables[name], vdd, invert) for name, invert in CHECKERBOARDS.items())
+    if misreads:
+        raise readout.BenchError(f"{misreads} cells read wrong or counted as upsets in the two scans")
+    values = figures(tables, vdd, settings, {name: controller[name]["current"] for name in CHECKERBOARDS})
+    values["controller_flops"] = controller["flops"]
+    for name in CHECKERBOARDS:
+        values[f"e_controller_{name}_pj"] = controller[name]["power"]["total"] * controller[name]["window"] * 1e12
+    values["p_controller_leakage_nw"] = controller["scan"]["power"]["leakage"] * 1e9
+    return values
 
 
 def main():
@@ -146,23 +164,10 @@ def main():
     try:
         if os.environ.get("SIGNOFF_PROCESS", "").lower() != "tt":
             raise readout.BenchError("the controller's estimate has only the typical Liberty, so it runs at tt alone")
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        deck = controller_power.ROOT / "benches" / "power.sp"
-        settings = controller_power.scan_settings(deck.read_text())
-        table = readout.load(folder / "power.raw")
-        controller = controller_power.estimate(folder / "controller", vdd, PERIOD, deck=deck)
-        check_done(table, vdd, {name: controller[name]["t_done"] for name in CHECKERBOARDS})
-        misreads = readback(table, vdd)
-        if misreads:
-            raise readout.BenchError(f"{misreads} cells read wrong or counted as upsets in the two scans")
-        values = figures(table, vdd, settings, {name: controller[name]["current"] for name in CHECKERBOARDS})
+        values = evaluate(folder, float(os.environ["SIGNOFF_VDD"]))
     except (readout.BenchError, controller_power.EstimateError, KeyError, ValueError, OSError) as error:
         print(f"ERROR power: {error}")
         return 1
-    values["controller_flops"] = controller["flops"]
-    for name in CHECKERBOARDS:
-        values[f"e_controller_{name}_pj"] = controller[name]["power"]["total"] * controller[name]["window"] * 1e12
-    values["p_controller_leakage_nw"] = controller["scan"]["power"]["leakage"] * 1e9
     for name, value in values.items():
         print(f"{name} = {value:.5g}")
     return 0

@@ -3,10 +3,16 @@ import pytest
 import controller_power
 from controller_power import EstimateError
 
-DECK = """ketrad average supply current
-.include $ROOT/benches/rig_power.spice
-.param hold=12 t_reset=20n t_scan=50n t_hosted=2.16u t_mode=2.22u
-.param t_clk_stop=2.3475u t_clk_run=2.8475u t_wake=2.86u
+DECK = """ketrad supply current: a plain scan
+.include $ROOT/benches/rig.spice
+.param mode=0 invert=1 hold=12 t_reset=20n t_start=50n
+.end
+"""
+
+HOSTED = """ketrad supply current: a host-timed scan
+.include $ROOT/benches/rig_hosted.spice
+.param hold=12 t_reset=20n t_hosted=50n t_mode=100n
+.param t_clk_stop=247.5n t_clk_run=1.2475u t_wake=1.26u
 .end
 """
 
@@ -102,31 +108,48 @@ def test_spice_number_refuses_garbage(text):
 
 def test_scan_settings_known_answer():
     settings = controller_power.scan_settings(DECK)
-    assert settings == {"hold": 12, "t_reset": pytest.approx(20e-9), "t_scan": pytest.approx(50e-9),
-                        "t_hosted": pytest.approx(2.16e-6), "t_mode": pytest.approx(2.22e-6),
-                        "t_clk_stop": pytest.approx(2.3475e-6), "t_clk_run": pytest.approx(2.8475e-6),
-                        "t_wake": pytest.approx(2.86e-6)}
+    assert settings == {"hold": 12, "mode": 0, "invert": 1, "t_reset": pytest.approx(20e-9),
+                        "t_start": pytest.approx(50e-9)}
 
 
 @pytest.mark.parametrize("broken", [DECK.replace("hold=12 ", ""), DECK.replace("hold=12", "hold=1.5"),
-                                    DECK.replace("t_scan=50n", "t_scan=10n"),
-                                    DECK.replace("t_wake=2.86u", "t_wake=2.8u"),
-                                    DECK.replace("t_hosted=2.16u", "t_hosted=20n"), "no parameters\n"])
-def test_scan_settings_refuse_missing_broken_or_out_of_order(broken):
+                                    DECK.replace("t_start=50n", "t_start=10n"), "no parameters\n"])
+def test_scan_settings_refuse_missing_or_broken(broken):
     with pytest.raises(EstimateError):
         controller_power.scan_settings(broken)
 
 
-def test_scan_runs_plain_then_host_timed():
-    runs = controller_power.scan_runs(controller_power.scan_settings(DECK))
+def test_hosted_settings_known_answer():
+    settings = controller_power.hosted_settings(HOSTED)
+    assert settings == {"hold": 12, "t_reset": pytest.approx(20e-9), "t_hosted": pytest.approx(50e-9),
+                        "t_mode": pytest.approx(100e-9), "t_clk_stop": pytest.approx(247.5e-9),
+                        "t_clk_run": pytest.approx(1.2475e-6), "t_wake": pytest.approx(1.26e-6)}
+
+
+@pytest.mark.parametrize("broken", [HOSTED.replace("t_mode=100n", ""), HOSTED.replace("t_wake=1.26u", "t_wake=1.2u"),
+                                    HOSTED.replace("t_hosted=50n", "t_hosted=10n"), DECK])
+def test_hosted_settings_refuse_missing_or_out_of_order(broken):
+    with pytest.raises(EstimateError):
+        controller_power.hosted_settings(broken)
+
+
+def test_scan_runs_shorten_the_stopped_clock_only():
+    runs = controller_power.scan_runs(controller_power.scan_settings(DECK), controller_power.hosted_settings(HOSTED))
     assert list(runs) == ["scan", "hosted"]
-    assert runs["scan"] == {"mode": 0, "invert": 1, "hold": 12, "t_reset": pytest.approx(20e-9),
-                            "t_start": pytest.approx(50e-9)}
-    assert runs["hosted"]["mode"] == 2 and runs["hosted"]["invert"] == 0
-    assert runs["hosted"]["mode_next"] == 0 and runs["hosted"]["invert_next"] == 1
-    assert runs["hosted"]["t_start"] == pytest.approx(2.16e-6)
-    assert runs["hosted"]["t_wake"] == pytest.approx(2.86e-6)
-    assert runs["hosted"]["t_clk_stop"] == pytest.approx(2.3475e-6)
+    plain, plain_shift = runs["scan"]
+    assert plain == controller_power.scan_settings(DECK) and plain_shift == 0
+    hosted, shift = runs["hosted"]
+    assert shift == pytest.approx(1e-6 - controller_power.GATE_LEVEL_STOP)
+    assert hosted["mode"] == 2 and hosted["invert"] == 0 and hosted["mode_next"] == 0 and hosted["invert_next"] == 1
+    assert hosted["t_start"] == pytest.approx(50e-9) and hosted["t_clk_stop"] == pytest.approx(247.5e-9)
+    assert hosted["t_clk_run"] - hosted["t_clk_stop"] == pytest.approx(controller_power.GATE_LEVEL_STOP)
+    assert hosted["t_wake"] + shift == pytest.approx(1.26e-6)
+
+
+def test_scan_runs_refuse_a_stop_shorter_than_the_gate_level_one():
+    short = HOSTED.replace("t_clk_run=1.2475u", "t_clk_run=257.5n").replace("t_wake=1.26u", "t_wake=270n")
+    with pytest.raises(EstimateError):
+        controller_power.scan_runs(controller_power.scan_settings(DECK), controller_power.hosted_settings(short))
 
 
 @pytest.mark.parametrize("phase, first_rise", [(180, 0.0), (0, 5e-9), (90, 2.5e-9), (270, 7.5e-9)])
