@@ -69,7 +69,13 @@ signoff: all
 	exit $$status
 
 # WHAT CI RUNS
-check: tables test signoff
+# The sizing tables run beside the tests and the sign-off, because they take over a minute on two threads.
+check: all
+	@$(MAKE) --no-print-directory tables > $(BUILD)/tables.log 2>&1 & tables=$$!; \
+	status=0; \
+	$(MAKE) --no-print-directory test signoff || status=1; \
+	wait $$tables || { cat $(BUILD)/tables.log; echo "ERROR the sizing tables failed"; status=1; }; \
+	exit $$status
 	@echo "== signoff/pending"
 	@cat signoff/pending
 	$(PYTHON) scripts/cpu_time.py build/signoff/ketrad
