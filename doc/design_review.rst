@@ -3,7 +3,7 @@ Design review findings
 
 The plan was reviewed before design work by reviewers who had no part in it, and a second reading of the plan added cases C1 to C6. This table keeps each finding with its failing case, the fix we carry and the run that covers it. A run marked *not yet run* is planned but has not produced a figure. Each figure says whether it comes from the schematic (with estimated wire loads, or with the drawn array extracted by Magic) and names its run. Runs under build/s2/ are ``signoff sim`` runs of one bench at one corner on the circuits of this commit.
 
-The review of the first circuit added R14 to R19.
+The review of the first circuit added R14 to R19, the review of the first release R20 to R25, and the review of the second-release plan R26 to R30. Rows whose status is *open* belong to parts of the second release that are not built yet.
 
 Two changes came after the review and have not been reviewed yet: the MIM on every storage node (doc/notes/rsl-coupling.md) and the controller's clock made in the event domain of the benches (doc/notes/cosim-clock.md).
 
@@ -141,3 +141,58 @@ Two changes came after the review and have not been reviewed yet: the MIM on eve
      - serious
      - CLK must run from before START until BUSY falls, and START is held until BUSY rises. Every analog control is parked by the edge that clears BUSY.
      - ``logic`` bench case with a stopped clock: run.
+   * - R20
+     - The critical-charge model is fitted on one schematic column (C_SN about 3.5 fF) while the qcrit row is taken on the extracted array (5.2 fF), so the model is 19 to 44% below the row's figures and has no term for the two row parities.
+     - serious
+     - The model takes its terms from a drawn and extracted window of the cell, and the write order or the model carries the parity.
+     - *open*: the model bench is still the schematic column.
+   * - R21
+     - The controller spent about 1.96 pJ a hold cycle and EN kept the VREF buffer on through the hold, so the supply-current row failed from a hold of about 230 cycles.
+     - serious
+     - EN rises exactly 128 cycles before row 0's strobe and stays low through a longer hold. Every wait runs on a 4-bit prescaler, so the sequencer sees one edge in 16 (doc/controller.md). Host-timed holds use MODE = 2 with CLK stopped. An internal hold still costs about 0.72 pJ a cycle, so the longest internal hold under 10 uA is 590 cycles (doc/notes/controller-wait-energy.md).
+     - ``power`` bench at tt: 7.08 uA for HOLD = 10 and 5.92 uA for a host-timed hold that fills the period (build/lead/power2), and in CI. ``logic`` bench cases for MODE = 2 with CLK stopped, HOLD_FOUND = 0 written back, MODE = 1 with HOLD = 0 and a second scan after an idle window: run, 0 failures.
+   * - R22
+     - CI could not finish on a 2-core machine: about 247 CPU-minutes of ngspice analysis.
+     - serious
+     - The ratio runs in the qcrit deck, the read bench steps at most 0.5 ns, and the locked rows start the flow and the whole-macro benches first. The capacitor fault could not move to a short bench (doc/notes/capacitor-fault-bench.md).
+     - CPU total printed by CI (doc/notes/ci-time.md). A clean clone held to two cores was not run.
+   * - R23
+     - The 6T reference ladder topped out at 40 fC, where the 6T cell flipped at ff_hot and fs_hot.
+     - moderate
+     - The ladder runs in 24 steps from 4 to 100 fC, 15% apart.
+     - ``qcrit`` in CI at every corner. At tt, ff_hot and fs_hot (build/h1) the 6T cell flipped 8 to 9 steps below the top.
+   * - R24
+     - The qcrit figure was the lowest flipping charge of each parity, so a disordered ladder could hide a harder cell.
+     - minor
+     - qcrit_fc is the least charge above which every cell of the parity flipped.
+     - Unit tests of readout.critical_charge with disordered ladders in both orders: run. At ff_hot the even rows now read 1.42 fC where the old figure was 1.19 fC (build/h1).
+   * - R25
+     - Extraction is capacitance only, so RSL's resistance is not simulated.
+     - moderate
+     - One run outside CI at ff_hot with each RSL line's resistance lumped at its driver (``make qcrit_checks``).
+     - Recorded in doc/crossings.md.
+   * - R26
+     - The delay-hardened 7T with an NMOS delay device has a floating delay node that flips at 0.04 to 0.33 fC.
+     - serious
+     - A delay element with no floating junction (poly resistor and capacitance on D).
+     - *open*: the reference row is not built.
+   * - R27
+     - A read through the 7T cell's access pair destroys a stored '1'.
+     - serious
+     - Separate write wordline and a read device on its own source line.
+     - *open*: the reference row is not built.
+   * - R28
+     - The second release's additions would take CI past its limit on 2 cores.
+     - serious
+     - A budget per bench, savings in simulated time and solver only.
+     - CPU total printed by CI (doc/notes/ci-time.md).
+   * - R29
+     - The model bench cannot take its terms from the whole extracted array within its budget.
+     - serious
+     - A small drawn window of the cell, extracted by signoff.
+     - *open*: the window is not drawn.
+   * - R30
+     - HOLD = 0 as the selector of host-timed holds collides with HOLD_FOUND = 0 written back.
+     - moderate
+     - Host-timed holds are MODE = 2, and HOLD = 0 stays the shortest internal hold (3 cycles).
+     - ``logic`` bench cases HOLD_FOUND = 0 written back as HOLD and MODE = 1 with HOLD = 0, each with DONE rising: run.

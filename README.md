@@ -116,7 +116,7 @@ A host that gates CLK with BUSY can never start a scan, because the controller n
 | benches/ | ngspice decks and their measurement scripts; rig*.spice are written by scripts/gen_rig.py |
 | scripts/ | netlist generators, sizing tables (scripts/sizing_tables.py, `make tables`), CPU-time report, the datasheet's plots (scripts/plot_datasheet.py) |
 | signoff/ | the sign-off configurations (ketrad.toml for the macro, array.toml for the drawn array alone), the locked limits and the pending list |
-| sweeps/ | runs outside CI: the hold search at ff_hot (`make holdsearch`), the row reads (`make read_row`) and the crossings of the ranges (`make crossings`) |
+| sweeps/ | runs outside CI: the hold search at ff_hot (`make holdsearch`), the row reads (`make read_row`), the crossings of the ranges (`make crossings`), and the qcrit deck with a finer step and with RSL's resistance (`make qcrit_checks`) |
 | doc/ | datasheet, design review table, notes on the model, the controller and the supply current, and design notes |
 | tests/ | tests of the measurement scripts, and the planted faults |
 

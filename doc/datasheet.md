@@ -15,14 +15,15 @@ Figures in this sheet come from the CI run of `signoff run signoff/ketrad.toml` 
 | VREF_IN | in | read reference, VDD - 0.3 V, high impedance |
 | CLK | in | 100 MHz, must run from before START until BUSY falls, and may stop after that |
 | RST_N | in | asynchronous reset, active low |
-| START | in | starts one scan, or one hold search when MODE = 1; held until BUSY rises; ignored while BUSY |
-| MODE | in | 0 scan, 1 hold search |
+| START | in | starts one scan, or one hold search when MODE = 1; held until BUSY rises; ignored while BUSY; in a host-timed hold, wakes the read once it has been low |
+| MODE[1:0] | in | 0 scan, 1 hold search, 2 host-timed scan (3 is taken as 0), latched at START |
 | HOLD[15:0] | in | hold in cycles (scan, at least 3), or the ceiling of the search, latched at START |
 | INVERT | in | writes the inverse checkerboard, latched at START |
 | BUSY, DONE | out | scan state |
 | UPSETS[8:0] | out | cells of the last scan that read other than written |
 | UPSET_ADDR[7:0] | out | row (high nibble) and column of the first upset |
 | HOLD_FOUND[15:0], FAIL_FIRST, CEILING | out | result of the hold search |
+| HOLDING | out | a host-timed hold is under way; rises on the edge that drops BUSY after the write, falls as DONE rises |
 
 ## Timing
 
@@ -30,12 +31,14 @@ All times are in cycles of CLK (10 ns).
 
 | phase | length | what happens |
 |---|---|---|
-| wake | 128 cycles from START to the first strobe | EN enables the VREF buffer and the read bias. Writing and holding run meanwhile, and a short hold delays the write. |
+| wake | 128 cycles from EN rising to row 0's strobe | EN enables the VREF buffer and the read bias. For a hold of 116 cycles or less EN rises at START and the write waits. For a longer hold the write starts at START and EN stays low until 128 cycles before the strobe. |
 | write | 3 steps of 2 cycles | every cell '1', then pattern A on every row, then its inverse on the odd rows, so every '0' is reached from VDD |
 | hold | HOLD cycles to row 0's strobe | WWLB and RSL at VDD, every WBL at VSS |
 | read | 3 cycles a row | precharge, RSL low with the loads on, strobe; RSL and the loads are released half a cycle after the strobe rises |
 
-Row r is strobed exactly HOLD + 3r cycles after the write ends, which the logic bench checks on every strobe. A scan with HOLD = 10 takes 1.80 us from START to DONE at tt (`power`). Read time, from the selected RSL at 50% to the last q at 50% with the controller's timing, is 10.19 to 10.45 ns over the corners against the specification's 50 ns (`read`, extracted array). The bitline crosses VREF within about 1 ns, so the clock cycle, not the cell, sets it.
+Row r is strobed exactly HOLD + 3r cycles after the write ends, which the logic bench checks on every strobe. HOLD = 0 is the shortest hold, 3 cycles.
+
+In a host-timed scan (MODE = 2) the controller writes, parks every analog control and drops BUSY with HOLDING raised on the same edge, 13 cycles after the edge that takes START. The host may then stop CLK. With CLK running again, the next START that follows a low START raises BUSY and EN, and row 0 is strobed 128 cycles later, so row 0's hold is the host's wait plus at least 128 cycles. That START latches nothing, and INVERT and MODE keep the values of the first. HOLDING falls as DONE rises. A scan with HOLD = 10 takes 1.80 us from START to DONE at tt (`power`). Read time, from the selected RSL at 50% to the last q at 50% with the controller's timing, is 10.19 to 10.45 ns over the corners against the specification's 50 ns (`read`, extracted array). The bitline crosses VREF within about 1 ns, so the clock cycle, not the cell, sets it.
 
 In a hold search the hold doubles from 8 cycles up to the ceiling on HOLD, each trial scanning both checkerboards, and then bisects to one cycle. HOLD_FOUND = floor(0.75 (H + 45)) - 45, where H is the longest clean hold, because row 15 floats H + 45 cycles. At ff_hot the search on transistors found 36 cycles (360 ns) with CEILING set at 64 cycles (`make holdsearch`, sweeps/holdsearch_ff_hot.txt, extracted array), against the stretch goal of 300 ns.
 
@@ -96,19 +99,21 @@ The two-stage Miller buffer drives VREF with its 3 pF of decoupling and the sixt
 
 ![Supply current by block at tt](plots/current.png)
 
-The power bench runs one whole-macro scan with HOLD = 10 and the idle macro after it at tt, and averages them over 100 us. Each block draws through its own meter (doc/power.md).
+The power bench runs two whole-macro scans at tt side by side, a plain scan of the inverse checkerboard with HOLD = 10 and a host-timed scan, and averages each over 100 us. The plain scan's rest of the period is the idle macro. The host-timed scan's is its hold with CLK stopped, continued from a simulated window of 1 us, so that the hold fills the period. Each block draws through its own meter (doc/power.md). The row takes the larger of the two.
 
-| part | average current (uA) | source |
-|---|---|---|
-| master current and bias mirror | 1.02 | transistors |
-| VREF buffer | 0.09 | transistors |
-| read paths and array | 0.16 | transistors, extracted array |
-| row and column drivers, with the '1' cells' read current through the RSL pull-ups | 2.65 | transistors |
-| comparators | 0.13 | transistors |
-| scan controller | 4.01 | gate-level estimate |
-| total | 8.07 | against at most 10 |
+| part | plain scan, HOLD = 10 (uA) | host-timed scan (uA) | source |
+|---|---|---|---|
+| master current and bias mirror | 1.02 | 1.02 | transistors |
+| VREF buffer | 0.09 | 0.09 | transistors |
+| read paths and array | 0.15 | 0.21 | transistors, extracted array |
+| row and column drivers, with the '1' cells' read current through the RSL pull-ups | 2.66 | 1.24 | transistors |
+| comparators | 0.14 | 0.13 | transistors |
+| scan controller | 3.02 | 3.23 | gate-level estimate |
+| total | 7.08 | 5.92 | against at most 10 |
 
-The controller's share comes from its netlist synthesised on the kit's cells, the activity of the same scan in Icarus and OpenSTA's power at the typical Liberty. Four register groups are clock-gated with the kit's sg13g2_lgcp_1, which takes the controller from 8.18 to 4.01 uA (doc/controller.md). The aim of 5 uA in all is not met, and the controller is now the largest part.
+The controller's share comes from its netlist synthesised on the kit's cells, the activity of the same scans in Icarus and OpenSTA's power at the typical Liberty. Its registers are clock-gated in five groups with the kit's sg13g2_lgcp_1, and every wait runs on a 4-bit prescaler (doc/controller.md).
+
+An internal hold costs the controller about 0.72 pJ a cycle, while EN stays low through it. With the analog part of the HOLD = 10 scan the average stays under 10 uA for internal holds up to 590 cycles (5.9 us, gate-level estimate at tt). A longer hold should be timed by the host in a host-timed scan, whose average does not grow with the hold, because CLK is stopped and the macro draws its idle current of about 1.04 uA. How long a host-timed hold may be is set by retention at the hot corners, not by current, and is not characterised here.
 
 ## Layout
 

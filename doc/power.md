@@ -1,17 +1,19 @@
 # Supply current
 
-ketrad runs one scan every 100 us. Between scans it is idle with the host's clock stopped, or, in a host-timed scan (MODE = 2), it holds the written array with the clock stopped. Its average supply current is the charge of one scan's busy part plus the idle or hold current over the rest of the period, divided by the period. The power bench (benches/power.sp, post script benches/power_post.py) measures the analog part on transistors and adds the scan controller's share from a gate-level estimate made in the same post script. It prints the figure for a plain scan with HOLD = 10 (i_avg_hold10_ua) and for a host-timed scan whose hold fills the period (i_avg_hosted_ua), and the row's figure, i_avg_ua, is the larger.
+ketrad runs one scan every 100 us. Between scans it is idle with the host's clock stopped, or, in a host-timed scan (MODE = 2), it holds the written array with the clock stopped. Its average supply current is the charge of one scan's busy part plus the idle or hold current over the rest of the period, divided by the period. The power bench (benches/power_run.py, figures in benches/power_post.py) measures the analog part on transistors and adds the scan controller's share from a gate-level estimate. It prints the figure for a plain scan with HOLD = 10 (i_avg_hold10_ua) and for a host-timed scan whose hold fills the period (i_avg_hosted_ua), and the row's figure, i_avg_ua, is the larger.
 
 ## Analog part
 
-The deck runs the rig of the whole macro from power-up at tt: the periphery from its schematics, the drawn array from its extracted netlist, and the controller in d_cosim. The host pins come from benches/rig_power.spice:
+The bench is a command that runs two decks side by side, each in its own ngspice with one thread, on the corner's netlist from signoff: the periphery from its schematics and the drawn array from its extracted netlist, with the controller in d_cosim. Both start from power-up at tt.
 
-- The plain scan, HOLD = 10, MODE = 0 and INVERT = 1, starts at 50 ns and DONE rises at 1.80 us. Its window runs from START to 50 ns after DONE, and its idle current is the mean over the later half of the 300 ns before the host-timed scan starts, once both halves agree within 10%.
-- The host-timed scan starts at 2.16 us with MODE = 2 and INVERT = 0. MODE and INVERT then move back to 0 and 1, which the waking START must not latch. The host stops CLK in its low phase from 2.3475 to 2.8475 us, and the START at 2.86 us wakes the read, which ends at 4.61 us. Its window runs from START to 50 ns after DONE and includes the 500 ns of hold with CLK stopped. Its hold current is read over the last 300 ns of that stop in the same way and continued for the rest of the period, so the hold fills the 100 us.
+- benches/power_scan.sp runs a plain scan, HOLD = 10, MODE = 0 and INVERT = 1, from 50 ns, and DONE rises at 1.80 us. Its window runs from START to 50 ns after DONE, and its idle current is the mean over the later half of the last 300 ns of the 2.16 us run, once both halves agree within 10%.
+- benches/power_hosted.sp runs a host-timed scan (host pins in benches/rig_hosted.spice). START at 50 ns writes with MODE = 2 and INVERT = 0, and MODE and INVERT then move to 0 and 1, which the waking START must not latch. The host stops CLK in its low phase from 247.5 ns to 1.2475 us, and the START at 1.26 us wakes the read, which ends at 3.01 us. Its window runs from START to 50 ns after DONE and holds the 1 us of stopped clock. The hold current is read over the last 300 ns of the stop in the same way and continued for the rest of the period, so the hold fills the 100 us.
 
-The plain scan comes first because the macro still settles from power-up for about 500 ns after the first write, which an earlier order put into the hold current. The post script also reads both scans back: every cell must read its checkerboard and UPSETS must be 0, so the inverse checkerboard is read on transistors in CI.
+The hold current is read late in the stop because the macro still settles from power-up for about 800 ns. In a first version the host-timed scan came first in one deck, and the current 450 to 750 ns after power-up still fell by 11% between the halves of its window. The two decks run side by side, because one deck of both scans took about 870 s of one core and started last among the whole-macro benches, which set CI's wall time.
 
-Each block draws through its own 0 V meter, so the post script splits the same average by block. The meters are placed by scripts/gen_top.py (inside the periphery) and scripts/gen_rig.py (master current and array). They change no node of the other benches. The post script fails if the blocks do not add up to the whole within 1%.
+The bench also reads both scans back: every cell must read its checkerboard and UPSETS must be 0, so the inverse checkerboard is read on transistors in CI.
+
+Each block draws through its own 0 V meter, so the bench splits the same average by block. The meters are placed by scripts/gen_top.py (inside the periphery) and scripts/gen_rig.py (master current and array). They change no node of the other benches. The bench fails if the blocks do not add up to the whole within 1%.
 
 | figure | block | meters |
 |---|---|---|
@@ -25,14 +27,14 @@ Note that the read current of the '1' cells appears under the drivers. It enters
 
 ## Controller estimate
 
-The controller draws nothing in d_cosim, so benches/controller_power.py estimates its share and the post script runs it into the run folder's `controller/`:
+The controller draws nothing in d_cosim, so benches/controller_power.py estimates its share and the bench runs it into the run folder's `controller/`:
 
 - Yosys synthesises rtl/scan_ctrl.sv from source on the kit's standard cells with the typical Liberty (sg13g2_stdcell_typ_1p20V_25C.lib). The kit's clock-gate cells in the RTL are kept as instances. One sg13g2_buf_8 is placed on the CLK port to stand for the clock tree, so the clock net's wire and pin charge is counted.
-- Icarus simulates the netlist with the kit's Verilog cell models and the behavioural macro model (rtl/macro_model.sv) answering q, in benches/tb_controller_power.sv, once for each scan. HOLD and the host's times come from the .param lines of benches/power.sp, and the clock period and phase from the rig's d_osc. Each VCD covers the same window as the analog part, the host-timed one with the same stop of CLK, and the clock stops at its end.
+- Icarus simulates the netlist with the kit's Verilog cell models and the behavioural macro model (rtl/macro_model.sv) answering q, in benches/tb_controller_power.sv, once for each scan. HOLD and the host's times come from the .param lines of the two decks, and the clock period and phase from the rig's d_osc. Each VCD covers the window of its deck, and the clock stops at its end. OpenSTA charges the clock network at the clock's own frequency even where the VCD shows CLK stopped (about 40 uW, 20 pJ for each 0.5 us of stop in a trial), so the gate-level host-timed run stops CLK for two periods only and runs the rest of its scan that much earlier. Its DONE is compared with the deck's after that shift, and the rest of the hold counts as leakage like the rest of the period.
 - OpenSTA (`sta`, benches/controller_power.tcl) reads the VCD and reports the power at tt. Wire loads come from the Liberty's wire-load selection for the synthesised area (5k for about 19,400 um2), and each control output is loaded with the input pin of the periphery buffer it drives.
 - The current is the window's energy (total power times the window) plus the leakage over the rest of the 100 us, divided by 1.2 V and the period. In a host-timed hold CLK is stopped, so the leakage stands for the whole hold.
 
-The post script fails if any step fails, if a report is missing or can't be read, if any pin lacks activity from the VCD, if a gate-level scan breaks the macro model's protocol or strobes other than 16 rows, or if its DONE is more than 1 ns from the transistor-level DONE of the same scan. The estimate exists only at tt, because only the typical Liberty is used, and the post script refuses other corners.
+The bench fails if any step fails, if a report is missing or can't be read, if any pin lacks activity from the VCD, if a gate-level scan breaks the macro model's protocol or strobes other than 16 rows, or if its DONE is more than 1 ns from the transistor-level DONE of the same scan. The estimate exists only at tt, because only the typical Liberty is used, and the bench refuses other corners.
 
 OpenSTA counts the clock pins of the flip-flops about twice with the kit's Liberty, so it reads a copy without the default internal_power groups of input pins (doc/notes/controller-power-liberty.md).
 
@@ -44,23 +46,25 @@ What is left out:
 
 ## Results at tt
 
-Run: `signoff sim signoff/ketrad.toml power --corner tt --out build/lead/power_tt`, with the controller of prescaled waits. The analog figures are from the transistor-level run with the extracted array and the periphery's schematics. The controller is a gate-level estimate.
+Run: `signoff sim signoff/ketrad.toml power --corner tt --out build/lead/power2`, with the controller of prescaled waits. The analog figures are from the transistor-level runs with the extracted array and the periphery's schematics. The controller is a gate-level estimate.
 
 | part | plain scan, HOLD = 10 (uA) | host-timed scan (uA) | source |
 |---|---|---|---|
-| master current, bias mirror | 1.020 | 1.016 | transistor level |
-| VREF buffer | 0.088 | 0.060 | transistor level |
-| read paths and array | 0.154 | 0.165 | transistor level, extracted array |
-| row and column drivers | 2.662 | 2.252 | transistor level |
-| comparators | 0.138 | 0.127 | transistor level |
-| analog part | 4.062 | 3.619 | transistor level |
-| scan controller | 3.019 | 3.379 | gate-level estimate |
-| total | 7.081 | 6.998 | against at most 10 |
+| master current, bias mirror | 1.020 | 1.017 | transistor level |
+| VREF buffer | 0.088 | 0.087 | transistor level |
+| read paths and array | 0.154 | 0.214 | transistor level, extracted array |
+| row and column drivers | 2.662 | 1.243 | transistor level |
+| comparators | 0.138 | 0.133 | transistor level |
+| analog part | 4.062 | 2.695 | transistor level |
+| scan controller | 3.019 | 3.226 | gate-level estimate |
+| total | 7.081 | 5.921 | against at most 10 |
 
-The plain scan's window was 1800.1 ns with 304.1 pC, and the idle current was 1.039 uA. The host-timed window was 2500.1 ns with 261.6 pC, and the hold current with CLK stopped was 1.029 uA. The controller has 133 flip-flops and 5 clock gates, used 338 pJ in the plain scan's window and 382 pJ in the host-timed one, and leaks 245 nW. Both scans read back right. avg_current is 7.08 uA, from the plain scan.
+The plain scan's window was 1800.1 ns with 304.1 pC, and the idle current was 1.039 uA. The host-timed window was 3010.1 ns with 168.7 pC, and the hold current with CLK stopped was 1.039 uA. Both scans read back right. avg_current is 7.08 uA, from the plain scan. The controller has 133 flip-flops and 5 clock gates, used 338 pJ in the plain scan's window and 363 pJ in the host-timed one (with CLK stopped for two periods), and leaks 245 nW.
 
-A longer internal hold adds about 0.72 pJ a cycle in the controller, while EN stays low through it, so the analog part hardly moves. With the analog part of the HOLD = 10 scan, the estimate (`python3 benches/controller_power.py build/lead/ctl_h --hold N`) crosses 10 uA between HOLD = 590 (5.938 uA for the controller, 9.9995 uA in all) and HOLD = 591 (10.01 uA). The longest internal hold under 10 uA is therefore 590 cycles, 5.9 us. Longer holds are timed by the host with CLK stopped, at 7.0 uA whatever their length.
+The host-timed scan's read drew 153 pC from 2.54 to 3.06 us, against 289 pC for the plain scan's read and for the `scan` bench's (build/lead/scan_tt), which both follow a hold of 10 cycles. Most of the difference is in the row drivers, which carry the read current of the '1' cells, so a '1' read after a hold of about 2.4 us sinks less charge. In a first version with both scans in one deck, the host-timed read after a hold of about 2 us drew 251 pC.
+
+A longer internal hold adds about 0.72 pJ a cycle in the controller, and EN stays low through it. With the analog part of the HOLD = 10 scan, which was not simulated at longer holds, the estimate (`python3 benches/controller_power.py build/lead/ctl_h --hold N`) crosses 10 uA between HOLD = 590 (5.938 uA for the controller, 9.9995 uA in all) and HOLD = 591 (10.01 uA). The longest internal hold under 10 uA is therefore 590 cycles, 5.9 us. Longer holds are timed by the host with CLK stopped, at about 6 uA whatever their length.
 
 The first release's controller, ungated through the hold and with EN high from START, used 459 pJ for the scan of HOLD = 10 (4.01 uA, CI run of commit 4fa36bb).
 
-ngspice's analysis took 882 s at tt. Synthesis, the two gate-level simulations and OpenSTA together take about 5 s.
+ngspice's analysis took 389 s for the plain deck and 429 s for the host-timed deck, which run at the same time. Synthesis, the two gate-level simulations and OpenSTA together take about 5 s.
