@@ -14,4 +14,4 @@ On the schematic column the larger MIM takes most of the RSL coupling away from 
 
 ## Outcome
 
-The fault stays on the qcrit row of the extracted array, and the short bench was not kept, because it would guard nothing that the model bench's own strike does not. A short bench on a small extracted window of the drawn cell should see the layout's part of the patch as the array does. It is the place to try again once that window is drawn. The CI time is recovered in the read bench instead (doc/notes/ci-time.md).
+The short bench on the schematic column was not kept, because it would guard nothing that the model bench's own strike does not. The fault now fails the row sn_capacitance of signoff/array.toml, the storage-node capacitance of cell (9, 5) of the drawn and extracted array, at most 6 fF. The critical charge is C_SN times the '0' margin, and the widest margin of the drawn array (0.34 V at ff_hot, 1.68 fC over 4.97 fF) keeps the qcrit row's 2 fC only while C_SN stays under about 5.9 fF. The clean array gives 4.97 to 5.37 fF over the corners. Under the patch, `signoff run signoff/array.toml --out build/lead/array_run` gave 24.6 fF at its first corner and caught the fault, and the whole configuration took 14 s of wall time.
