@@ -1,5 +1,4 @@
 """Average supply current of one scan every 100 us, plain and host-timed, by block, with the controller's share from a gate-level estimate."""
-import os
 import sys
 from pathlib import Path
 
@@ -157,21 +156,3 @@ def evaluate(folder, vdd):
         values[f"e_controller_{name}_pj"] = controller[name]["power"]["total"] * controller[name]["window"] * 1e12
     values["p_controller_leakage_nw"] = controller["scan"]["power"]["leakage"] * 1e9
     return values
-
-
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
-    try:
-        if os.environ.get("SIGNOFF_PROCESS", "").lower() != "tt":
-            raise readout.BenchError("the controller's estimate has only the typical Liberty, so it runs at tt alone")
-        values = evaluate(folder, float(os.environ["SIGNOFF_VDD"]))
-    except (readout.BenchError, controller_power.EstimateError, KeyError, ValueError, OSError) as error:
-        print(f"ERROR power: {error}")
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.5g}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

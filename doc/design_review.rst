@@ -154,8 +154,8 @@ Two changes came after the review and have not been reviewed yet: the MIM on eve
    * - R22
      - CI could not finish on a 2-core machine: about 247 CPU-minutes of ngspice analysis.
      - serious
-     - The ratio runs in the qcrit deck, the read bench steps at most 0.5 ns, and the locked rows start the flow and the whole-macro benches first. The capacitor fault could not move to a short bench (doc/notes/capacitor-fault-bench.md).
-     - CPU total printed by CI (doc/notes/ci-time.md). A clean clone held to two cores was not run.
+     - The ratio runs in the qcrit deck, the read bench steps at most 0.5 ns, the power bench runs its two decks side by side, and the capacitor fault fails a storage-node capacitance row of the drawn array in signoff/array.toml (doc/notes/capacitor-fault-bench.md).
+     - Clean-clone ``.ci/run`` of commit bea084b: SIGNOFF PASS for both configurations in 25.7 minutes of wall time on 8 cores, with 142.9 CPU-minutes of ngspice analysis (doc/notes/ci-time.md). A clean clone held to two cores was not run.
    * - R23
      - The 6T reference ladder topped out at 40 fC, where the 6T cell flipped at ff_hot and fs_hot.
      - moderate
@@ -170,7 +170,7 @@ Two changes came after the review and have not been reviewed yet: the MIM on eve
      - Extraction is capacitance only, so RSL's resistance is not simulated.
      - moderate
      - One run outside CI at ff_hot with each RSL line's resistance lumped at its driver (``make qcrit_checks``).
-     - Recorded in doc/crossings.md.
+     - ``make qcrit_checks`` at ff_hot with 28 ohm on each RSL line: recorded in doc/crossings.md.
    * - R26
      - The delay-hardened 7T with an NMOS delay device has a floating delay node that flips at 0.04 to 0.33 fC.
      - serious
@@ -185,7 +185,7 @@ Two changes came after the review and have not been reviewed yet: the MIM on eve
      - The second release's additions would take CI past its limit on 2 cores.
      - serious
      - A budget per bench, savings in simulated time and solver only.
-     - CPU total printed by CI (doc/notes/ci-time.md).
+     - CPU total printed by CI: 142.9 CPU-minutes for commit bea084b, against 160 (doc/notes/ci-time.md). The model window, the reference row and the drawn read column are not built yet.
    * - R29
      - The model bench cannot take its terms from the whole extracted array within its budget.
      - serious

@@ -149,18 +149,23 @@ module tb_scan_ctrl;
     model.clear_retention();
   endtask
 
-  task automatic launch(input int mode_value, input int hold_value, input bit invert_value, input string what);
+  // START stays high until BUSY rises, four cycles at most.
+  task automatic start_until_busy();
     int waited;
-    @(negedge clk);
-    mode   = mode_value[1:0];
-    hold   = hold_value[15:0];
-    invert = invert_value;
     start  = 1'b1;
     waited = 0;
     while (busy !== 1'b1 && waited < 4) begin
       @(negedge clk);
       waited++;
     end
+  endtask
+
+  task automatic launch(input int mode_value, input int hold_value, input bit invert_value, input string what);
+    @(negedge clk);
+    mode   = mode_value[1:0];
+    hold   = hold_value[15:0];
+    invert = invert_value;
+    start_until_busy();
     check(busy === 1'b1, {what, ": busy did not rise"});
     start = 1'b0;
   endtask
@@ -223,12 +228,7 @@ module tb_scan_ctrl;
     end
     repeat (2) @(negedge clk);
 
-    start = 1'b1;
-    waited = 0;
-    while (busy !== 1'b1 && waited < 4) begin
-      @(negedge clk);
-      waited++;
-    end
+    start_until_busy();
     woken = $realtime;
     check(busy === 1'b1 && holding === 1'b1, {what, ": START did not wake the read"});
     start = 1'b0;

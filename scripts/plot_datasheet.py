@@ -145,7 +145,7 @@ CURRENT_PARTS = ("bias", "vref", "read", "drivers", "comparators", "controller")
 
 def plot_current(run, out):
     """Current by block of the plain scan (HOLD = 10) and of the host-timed scan, side by side."""
-    found = figures(Path(run) / "spec" / "power" / "tt" / "post.log")
+    found = figures(Path(run) / "spec" / "power" / "tt" / "command.log")
     scans = (("", "HOLD = 10", "i_avg_hold10_ua"), ("_hosted", "host-timed", "i_avg_hosted_ua"))
     try:
         bars = {label: [found[f"i_{part}{suffix}_ua"] for part in CURRENT_PARTS] for suffix, label, _ in scans}

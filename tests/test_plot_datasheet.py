@@ -60,7 +60,7 @@ def power_log(path, missing=None):
     lines += ["i_avg_hold10_ua = 7.08", "i_avg_hosted_ua = 7.0", "i_avg_ua = 7.08"]
     folder = path / "spec" / "power" / "tt"
     folder.mkdir(parents=True)
-    (folder / "post.log").write_text("\n".join(lines) + "\n")
+    (folder / "command.log").write_text("\n".join(lines) + "\n")
     return path
 
 

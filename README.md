@@ -28,22 +28,22 @@ Each cell holds one storage node SN. A PMOS write device MW passes the column's 
 
 ## Results
 
-The array is drawn (doc/layout.md), and every bench that places it simulates the netlist that Magic extracts from build/layout/array.gds, beside the periphery's schematics. The offset, VREF and model benches use schematic blocks only. The table is that of `signoff run signoff/ketrad.toml` in `.ci/run` on a clean clone of commit 4fa36bb (build/signoff/ketrad/spec/table.md), which ended in SIGNOFF PASS. Later commits changed the model's noise estimate, the offset bench's coarse range (same trips) and the documents. doc/datasheet.md gives the figures with their plots.
+The array is drawn (doc/layout.md), and every bench that places it simulates the netlist that Magic extracts from build/layout/array.gds, beside the periphery's schematics. The offset, VREF and model benches use schematic blocks only. The table is that of `signoff run signoff/ketrad.toml` in `.ci/run` on a clean clone of commit bea084b (build/signoff/ketrad/spec/table.md), which ended in SIGNOFF PASS for both configurations in 25.7 minutes of wall time on 8 cores, with 142.9 CPU-minutes of ngspice analysis. Later commits changed only the documents, the plots and the plot script's input file. doc/datasheet.md gives the figures with their plots.
 
 | row | limit | figure | corners | source |
 |---|---|---|---|---|
 | function_typical, function | 0 misread cells | 0 at every corner, UPSETS = 1 at (9, 5) | all five | extracted array, `scan` |
-| qcrit | at most 2 fC | 1.34 fC tt, 1.00 ss_cold, 1.50 sf_cold, 1.68 ff_hot, 1.19 fs_hot, the worse of even and odd rows (ladder steps of 6%) | all five | extracted array, `qcrit` |
-| qcrit_ratio (stretch 10) | at least 4 | 24.5 tt, 26.8 ss_cold, 17.9 sf_cold, 23.8 ff_hot, 33.6 fs_hot | all five | extracted array, `ratio` |
+| qcrit | at most 2 fC | 1.34 fC tt, 1.00 ss_cold, 1.50 sf_cold, 1.68 ff_hot, 1.19 fs_hot, the worse of even and odd rows, each the least charge above which every cell of the row parity flipped (ladder steps of 6%) | all five | extracted array, `qcrit` |
+| qcrit_ratio (stretch 10) | at least 4 | 24.4 tt, 24.7 ss_cold, 16.5 sf_cold, 22.3 ff_hot, 31.6 fs_hot, the minimum 6T cell's ladder running to 100 fC in steps of 15% | all five | extracted array and the 6T cell on transistors, `qcrit` |
 | offset | 3 sigma at most 50 mV | sigma 10.7 mV, band -29.3 to +35.0 mV | tt, 30 samples | schematic, `offset` |
 | read_time | at most 50 ns | 10.26 ns tt, 10.45 ss_cold, 10.34 sf_cold, 10.19 ff_hot, 10.23 fs_hot | all five | extracted array, `read` |
 | vref_pm | at least 60 deg | 100 tt, 75 ss_cold, 91 sf_cold, 81 ff_hot, 91 fs_hot | all five | schematic, `vref_loop` |
-| avg_current | at most 10 uA | 8.07 uA: 4.06 uA on the analog macro, 4.01 uA for the clock-gated controller | tt | extracted array, `power`; the controller's share is a gate-level estimate (doc/power.md) |
+| avg_current | at most 10 uA | 7.08 uA for a scan of HOLD = 10 (4.06 uA on the analog macro, 3.02 uA for the controller), 5.92 uA for a host-timed hold that fills the period (2.69 and 3.23 uA); the figure is the larger | tt | extracted array, `power`; the controller's share is a gate-level estimate (doc/power.md) |
 | model_qcrit | within 15% | 0.26% tt, 0.51 ss_cold, 0.04 ff_hot, 0.67 sf_cold, 0.57 fs_hot | all five | model against one struck cell on the schematic, `model` (doc/model.md) |
 | hold_found (stretch) | at least 300 ns | 360 ns (36 cycles), CEILING set at 64 cycles | ff_hot | extracted array, `make holdsearch` outside CI (sweeps/holdsearch_ff_hot.txt) |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | RTL | Icarus, `logic` |
 | flow_violations | 0 | 0 DRC and antenna violations | slow and fast | stock ORFS flow on rtl/scan_ctrl.sv, `flow` (doc/controller.md) |
-| flow_setup_slack, flow_hold_slack | at least 0 ns | 0.71 ns setup at the slow corner, 0.18 ns hold at the fast corner, 5% derate | slow and fast | OpenSTA on the routed controller, `flow` |
+| flow_setup_slack, flow_hold_slack | at least 0 ns | 0.72 ns setup at the slow corner, 0.18 ns hold at the fast corner, 5% derate | slow and fast | OpenSTA on the routed controller, `flow` |
 
 The schematic figures before the array was drawn, from the CI run of the first circuit, were qcrit 1.10 to 1.45 fC and read_time 0.27 to 0.65 ns. That read_time left out the cycle between the bitline crossing and the strobe, and the present figure runs from RSL at 50% to the last q at 50% with the controller's timing.
 
@@ -54,6 +54,8 @@ Other figures:
 - The strobe leads the RSL release by half a cycle. With RSL released about 1 ns ahead of the strobe every read was still right, with the '1' bitlines 50 mV under VREF at fs_hot and 31 mV at fs, 125 C, 1.08 V (`read`, doc/notes/read-release.md, doc/crossings.md).
 - VREF sits within 0.4 mV of VREF_IN before the first strobe (`read`), and up to 4.5 mV above it before later strobes, which moves the trip by about 1.1 mV (doc/notes/vref-strobe-ripple.md).
 - Each block's shortest bench was run at the crossings of supply, temperature and passives (doc/crossings.md), and every one passed.
+- Internal holds stay under 10 uA up to 590 cycles (gate-level estimate with the analog part of the HOLD = 10 scan, doc/power.md). Longer holds are host-timed (MODE = 2).
+- The storage-node capacitance of the drawn array is 4.97 to 5.37 fF over the corners, against a project row of 6 fF in signoff/array.toml (`array_loads`).
 
 ![Whole-macro scan at tt](doc/scan_tt.png)
 
@@ -72,7 +74,7 @@ The Makefile builds the project's own Python environment in build/venv from requ
 
 `make scan` prints `upsets = 1`, `upset_row = 9` and `upset_column = 5` for the strike that the scan bench injects, and `misreads = 0` when every other cell reads its written value.
 
-The project needs `signoff`, the sign-off tool installed on this machine, and ngspice 45 with d_cosim, Icarus Verilog 13, Yosys, OpenROAD with OpenSTA (`sta`), OpenROAD-flow-scripts at $FLOW_HOME (/opt/orfs/flow unless set) and the IHP SG13G2 kit at $PDK_ROOT. Only a last line of `SIGNOFF PASS` from `signoff run signoff/ketrad.toml` is signed off. An item not met stands in signoff/pending with its reason, and CI prints that list. It now holds one row, ci_time: a clean-clone run takes longer than its 45 minutes of wall time (doc/notes/ci-time.md).
+The project needs `signoff`, the sign-off tool installed on this machine, and ngspice 45 with d_cosim, Icarus Verilog 13, Yosys, OpenROAD with OpenSTA (`sta`), OpenROAD-flow-scripts at $FLOW_HOME (/opt/orfs/flow unless set) and the IHP SG13G2 kit at $PDK_ROOT. Only a last line of `SIGNOFF PASS` from `signoff run signoff/ketrad.toml` is signed off. An item not met stands in signoff/pending with its reason, and CI prints that list. It now holds one row, reference_row: the hardened reference row of the specification's roadmap is not built yet.
 
 ## Ports
 

@@ -1,10 +1,10 @@
 # ketrad datasheet
 
-ketrad counts particle upsets in a 16 by 16 array of two-transistor floating-node cells on IHP SG13G2. A scan writes a checkerboard, leaves every storage node floating for a hold time set by the host, reads every cell back and reports how many cells changed and where the first one is. Nothing restores a written node, so a '0' cell is upset by about a femtocoulomb on its storage node, a small fraction of what a minimum 6T cell needs. The macro runs from one 1.08 to 1.32 V supply from -40 to 125 C, with a 1 uA master current and a 100 MHz clock from outside, and draws about 8 uA on average at one scan every 100 us.
+ketrad counts particle upsets in a 16 by 16 array of two-transistor floating-node cells on IHP SG13G2. A scan writes a checkerboard, leaves every storage node floating for a hold time set by the host, reads every cell back and reports how many cells changed and where the first one is. Nothing restores a written node, so a '0' cell is upset by about a femtocoulomb on its storage node, a small fraction of what a minimum 6T cell needs. The macro runs from one 1.08 to 1.32 V supply from -40 to 125 C, with a 1 uA master current and a 100 MHz clock from outside, and draws about 7 uA on average at one scan every 100 us.
 
 Each cell is a PMOS write device MW and an NMOS read device MR on one storage node SN, with the kit's smallest MIM stacked over it. A '1' is written as VDD and a '0' as the degraded level that MW passes (about 0.45 V at tt). At read, RSL of the selected row falls, a mirror load sources 5 uA into each bitline, and a StrongARM comparator per column decides against VREF one clock cycle later. A cell whose MR sinks more than the load reads '1'. A SystemVerilog scan controller sequences the array and also searches for the longest hold that still reads clean.
 
-Figures in this sheet come from the CI run of `signoff run signoff/ketrad.toml` on a clean clone of commit 4fa36bb, unless a line names another run. The plots in doc/plots/ are drawn from that run's folder (build/signoff/ketrad) by scripts/plot_datasheet.py, and the layout picture by scripts/plot_layout.py. Each figure says whether it comes from the extracted array (Magic, capacitance only, beside the periphery's schematics), the schematic, the model or a gate-level estimate.
+Figures in this sheet come from the CI run of `signoff run signoff/ketrad.toml` on a clean clone of commit bea084b, unless a line names another run. The plots in doc/plots/ are drawn from that run's folder (build/signoff/ketrad) by scripts/plot_datasheet.py, and the layout picture by scripts/plot_layout.py. Each figure says whether it comes from the extracted array (Magic, capacitance only, beside the periphery's schematics), the schematic, the model or a gate-level estimate.
 
 ## Ports
 
@@ -48,16 +48,16 @@ In a hold search the hold doubles from 8 cycles up to the ceiling on HOLD, each 
 |---|---|---|---|---|
 | function_typical, function | 0 misread cells | 0 at every corner, one upset counted at (9, 5) | all five | extracted array, `scan` |
 | qcrit | at most 2 fC | 1.34 tt, 1.00 ss_cold, 1.68 ff_hot, 1.50 sf_cold, 1.19 fs_hot | all five | extracted array, `qcrit` |
-| qcrit_ratio (stretch 10) | at least 4 | 17.9 (sf_cold) to 33.6 (fs_hot) | all five | extracted array, `ratio` |
+| qcrit_ratio (stretch 10) | at least 4 | 16.5 (sf_cold) to 31.6 (fs_hot) | all five | extracted array and the 6T cell on transistors, `qcrit` |
 | offset | 3 sigma within 50 mV | sigma 10.7 mV, band -29.3 to +35.0 mV | tt, 30 samples | schematic, `offset` |
 | read_time | at most 50 ns | 10.19 (ff_hot) to 10.45 ns (ss_cold) | all five | extracted array, `read` |
 | vref_pm | at least 60 deg | 75 (ss_cold) to 100 deg (tt) | all five | schematic, `vref_loop` |
-| avg_current | at most 10 uA | 8.07 uA | tt | extracted array and schematic periphery, controller as a gate-level estimate, `power` |
+| avg_current | at most 10 uA | 7.08 uA (HOLD = 10), 5.92 uA (host-timed hold of the whole period) | tt | extracted array and schematic periphery, controller as a gate-level estimate, `power` |
 | model_qcrit | within 15% | 0.04 (ff_hot) to 0.67% (sf_cold) | all five | model against the schematic, `model` |
 | hold_found (stretch) | at least 300 ns | 360 ns, CEILING set at 64 cycles | ff_hot | extracted array, `make holdsearch` outside CI |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | RTL | Icarus, `logic` |
 | flow_violations | 0 | 0 | slow and fast | stock ORFS flow, `flow` |
-| flow_setup_slack, flow_hold_slack | at least 0 ns | 0.71 ns setup (slow, 1.08 V, 125 C), 0.18 ns hold (fast, 1.32 V, -40 C), 5% derate | slow and fast | OpenSTA on the routed controller, `flow` |
+| flow_setup_slack, flow_hold_slack | at least 0 ns | 0.72 ns setup (slow, 1.08 V, 125 C), 0.18 ns hold (fast, 1.32 V, -40 C), 5% derate | slow and fast | OpenSTA on the routed controller, `flow` |
 
 ## Critical charge
 
@@ -119,7 +119,7 @@ An internal hold costs the controller about 0.72 pJ a cycle, while EN stays low 
 
 ![Lower left corner of the drawn array](layout_array.png)
 
-The array and its dummy ring are drawn by layout/array.py at a pitch of 3.345 um, 3842 um² in all, with DRC clean on the kit's KLayout deck and LVS matched (`signoff run signoff/array.toml`). doc/layout.md describes the cell, the lines and the ties. The periphery and the controller are not drawn. The controller goes through the kit's stock OpenROAD flow on its own (doc/controller.md): 122 flip-flops and 4 clock gates, routed with no DRC or antenna violation, 0.71 ns of setup slack at the slow corner and 0.18 ns of hold slack at the fast corner with a 5% derate.
+The array and its dummy ring are drawn by layout/array.py at a pitch of 3.345 um, 3842 um² in all, with DRC clean on the kit's KLayout deck and LVS matched (`signoff run signoff/array.toml`). doc/layout.md describes the cell, the lines and the ties. The periphery and the controller are not drawn. The controller goes through the kit's stock OpenROAD flow on its own (doc/controller.md): 133 flip-flops and 5 clock gates, routed with no DRC or antenna violation, 0.72 ns of setup slack at the slow corner and 0.18 ns of hold slack at the fast corner with a 5% derate.
 
 ## Planted faults
 
@@ -127,9 +127,9 @@ Each fault is a designer's slip kept as a patch in tests/faults/. `signoff run` 
 
 | fault | slip | caught by | figure under the fault |
 |---|---|---|---|
-| cell_capacitor_ten_times | the storage-node MIM drawn at ten times its area, in the netlist and in the array | qcrit | 2.25 to 5.49 fC, every corner over 2 fC |
+| cell_capacitor_ten_times | the storage-node MIM drawn at ten times its area, in the netlist and in the array (signoff/array.toml) | sn_capacitance of the drawn array, at most 6 fF | 22.6 to 26.6 fF |
 | comparator_pair_minimum | the comparator's input pair left at the kit's minimum device | offset | 3 sigma band -45.8 to +56.3 mV |
-| hold_count_one_late | the hold countdown loaded one cycle late, so every row is strobed late | logic_bench | 620 failures |
+| hold_count_one_late | the hold wait loaded one cycle late, so every row is strobed late | logic_bench | 1168 failures |
 | middle_tap_column_dropped | the array's middle tap column left out (signoff/array.toml) | DRC of the array | caught |
 
 The comparator's pair also moves the model, which takes the read path's offset. Under that patch the model bench at tt (`signoff sim signoff/ketrad.toml model --corner tt` on a patched copy of commit cf1d156) gave an offset sigma of 15.2 mV against 14.0, a floating trip of 741 mV against 727 and a model charge of 0.940 fC against 0.897, with the model still within 0.4% of the transistors.
@@ -141,3 +141,4 @@ The comparator's pair also moves the model, which takes the read path's offset. 
 - The controller's current is a gate-level estimate at tt only, with a wire-load model and one port buffer for the clock tree.
 - The hold search at ff_hot was cut by its ceiling of 64 cycles, so the longest safe hold there was not searched.
 - The controller's `make lvs` in the stock flow fails as installed and is not run.
+- The safe length of a host-timed hold at the hot corners is not characterised, and internal holds past 590 cycles are estimated only for the controller's share.

@@ -39,3 +39,17 @@ The offset bench's coarse staircase climbed from 0.45 to 1.31 V, far past every 
 The clean-clone `.ci/run` of commit 6c1c3c1 failed on the model bench at ss_cold (doc/notes/model-noise-strobe-window.md). Its spec benches took 29 minutes, and the flow ran alone for its final 8 minutes. The capacitor fault's qcrit reruns then ran two corners at a time, about 15 minutes.
 
 We moved the flow and power benches to the top of signoff/ketrad.toml to start them first, but the clean-clone run of commit bdf6d7b showed that benches start in the order of the rows in the locked limits file (scan, qcrit, ratio, read, vref_loop, power, model, logic, flow), whatever the order of the [[bench]] entries. The flow again started last, at 25 minutes. The order of the entries is left as it is, and the wall time stays over 45 minutes (signoff/pending).
+
+## Second release
+
+The clean-clone `.ci/run` of commit 565f665 took 43.6 minutes and 193 CPU-minutes, over the second release's budget of 30 minutes on 8 cores and 160 CPU-minutes. Three changes bring it under:
+
+- The ratio runs in the qcrit deck, so the whole-macro qcrit transient runs once a corner. The 6T ladder's 24 cells add little to it.
+- The read bench steps at most 0.5 ns with its 0.1 ns print step. At ss_cold and fs_hot the figures matched those of the 0.1 ns maximum step within 2 ps and 0.2 mV (`signoff sim` of both decks at each corner, build/lead/wip_read*), in 210 s against 521 s and 192 s against 483 s, because most of the run is the VREF buffer's wake.
+- The capacitor fault fails the drawn array's storage-node capacitance in signoff/array.toml in seconds, instead of rerunning the whole-macro qcrit deck at five corners (doc/notes/capacitor-fault-bench.md).
+
+The first clean-clone run with these, of commit e9db9ff, still had the capacitor fault on qcrit and one power deck of both scans. It failed on the hold-count fault, whose patch no longer applied, after 51.3 minutes. Its timeline showed two more costs. Signoff starts the faults only once every spec run has ended, and ran the capacitor fault's five qcrit reruns two at a time, for 21 minutes. The power bench, which comes after the offset row's 31 runs in the locked order, started 14 minutes in and ran 14.5 minutes alone. The power bench now runs its plain and host-timed scans as two decks side by side (doc/power.md), about 7 minutes of wall time, and `make check` builds the sizing tables beside the tests and the sign-off.
+
+The clean-clone `.ci/run` of commit bea084b, with an empty HOME and nothing else on the machine, ended in SIGNOFF PASS for both configurations, exit 0, in 25.7 minutes of wall time. The spec rows took 22.3 minutes, the faults 2.8 minutes, and the array's configuration 15 s. `scripts/cpu_time.py` printed 142.9 CPU-minutes of ngspice analysis: qcrit 42.6, scan 38.4, read 16.8, power 15.8, the comparator fault's offset 9.9, model 9.8, offset 9.6, and under 0.1 for vref_loop and the array's benches. The flow ran 7.5 minutes on two threads beside them. The whole-macro benches took about 20% more CPU than in the clean-clone run of 565f665 (scan 38.4 against 31.3). The first wave runs nine threads on eight cores, which may account for it, but we did not measure that.
+
+A clean clone held to two cores was not run. At 143 CPU-minutes of ngspice it needs at least 72 minutes there, and more with the flow beside it.
