@@ -75,7 +75,7 @@ For comparison, the same bench at the locked corners gave 736.7 mV (tt), 804.9 (
 
 ## Critical charge
 
-benches/qcrit.sp writes the checkerboard through the scan controller in d_cosim, strikes '0' cells 100 ns after the write and reads every row. Rows 0 to 7 carry a fine ladder of 0.5 to 3.0 fC (32 steps of 6%), once on even and once on odd rows, and rows 8 to 10 a coarse one up to 15 fC. The figure is the larger of the even-row and odd-row critical charges, each the smallest charge whose cell reads '1' once the bracket is shown. The array is the extracted one. We ran it where the critical charge is largest (sf at 1.32 V cold, where the '0' is low and the trip high) and where the '0' margin is least (fs at 1.08 V hot).
+benches/qcrit.sp writes the checkerboard through the scan controller in d_cosim, strikes '0' cells 100 ns after the write and reads every row. Rows 0 to 7 carry a fine ladder of 0.5 to 3.0 fC (32 steps of 6%), once on even and once on odd rows, and rows 8 to 10 a coarse one up to 15 fC. The figure is the larger of the even-row and odd-row critical charges. For the runs in this table each was the smallest charge whose cell reads '1' once the bracket is shown. The deck now takes the least charge above which every cell of the parity flipped, which is the same where the ladder has no disorder. The array is the extracted one. We ran it where the critical charge is largest (sf at 1.32 V cold, where the '0' is low and the trip high) and where the '0' margin is least (fs at 1.08 V hot).
 
 | crossing | qcrit (fC) | even rows (fC) | odd rows (fC) | ladder disorder | result | command |
 |---|---|---|---|---|---|---|
@@ -83,6 +83,22 @@ benches/qcrit.sp writes the checkerboard through the scan controller in d_cosim,
 | fs_hot at 1.08 V | 1.19 | 0.79 | 1.19 | 1 | pass (at most 2 fC) | `signoff sim sweeps/crossings.toml qcrit --corner fs_hot --at vdd=1.08 --out build/crossings/qcrit_fs_hot_1v08` |
 
 At the locked corners the same bench gave 1.34 fC at tt and 1.50 fC at sf_cold (doc/notes/plate-coupling.md), so the high supply adds one ladder step at sf. The odd rows need 0.4 fC more than the even rows at both crossings, because the odd-row write step lifts the even-row '0' cells through the neighbouring plates and WBL.
+
+### Time step and RSL resistance
+
+The whole-macro transients run with a maximum step of 0.5 ns. `make qcrit_checks` reruns the qcrit deck twice outside CI, through sweeps/qcrit_checks.toml with the sign-off's KLU solver and the extracted array:
+
+- benches/qcrit_step.sp, the same deck with a maximum step of 0.25 ns, at tt.
+- benches/qcrit_rsl.sp at ff_hot, with each RSL line's resistance between its driver and the array. Extraction is capacitance only, so that resistance is otherwise missing. Each RSL is 0.2 um of Metal3 over 54.4 um, 272 squares, so 28 ohm at the extraction deck's highest 103 mohm a square. It is lumped at the driver, which gives every column more drop than the far column of the real line, where the cells' current spreads along it.
+
+| run | qcrit (fC) | even rows (fC) | odd rows (fC) | ladder disorder | 6T cell (fC) | ratio | CPU |
+|---|---|---|---|---|---|---|---|
+| tt, 0.25 ns step | 1.34 | 0.94 | 1.34 | 0 | 32.6 | 24.4 | 598 s |
+| tt, 0.5 ns step (CI of bea084b) | 1.34 | 0.94 | 1.34 | 0 | 32.6 | 24.4 | |
+| ff_hot, 28 ohm on each RSL | 1.78 | 1.42 | 1.78 | 0 | 37.5 | 21.1 | 423 s |
+| ff_hot, no RSL resistance (CI of bea084b) | 1.68 | 1.42 | 1.68 | 2 | 37.5 | 22.3 | |
+
+The finer step gives the same figures to the last digit, so the 0.5 ns step stands. The RSL resistance lifts the odd rows by one ladder step (6%), to 1.78 fC against the 2 fC row, and leaves the even rows where they were. The runs are `make qcrit_checks` on commit 5cae346, in build/qcrit_step and build/qcrit_rsl.
 
 ## VREF loop
 
