@@ -98,7 +98,7 @@ The whole-macro transients run with a maximum step of 0.5 ns. `make qcrit_checks
 | ff_hot, 28 ohm on each RSL | 1.78 | 1.42 | 1.78 | 0 | 37.5 | 21.1 | 423 s |
 | ff_hot, no RSL resistance (CI of bea084b) | 1.68 | 1.42 | 1.68 | 2 | 37.5 | 22.3 | |
 
-The finer step gives the same figures to the last digit, so the 0.5 ns step stands. The RSL resistance lifts the odd rows by one ladder step (6%), to 1.78 fC against the 2 fC row, and leaves the even rows where they were. The runs are `make qcrit_checks` on commit 5cae346, in build/qcrit_step and build/qcrit_rsl.
+The finer step gives the same figures to the last digit, so the 0.5 ns step stands. The RSL resistance lifts the odd rows by one ladder step (6%), to 1.78 fC against the 2 fC row, and leaves the even rows where they were. The runs are `make qcrit_checks` on commit bea084b, in build/qcrit_step and build/qcrit_rsl.
 
 ## VREF loop
 
