@@ -30,7 +30,7 @@ Two changes came after the review and have not been reviewed yet: the MIM on eve
      - The couplings of the write end and of the RSL fall onto the floating node were left out of the trip point, and C_SN was overstated.
      - serious
      - Every critical charge comes from a real write, hold and read of a floating node. The RSL fall moves a '0' by about 0.5 V, not 0.1 to 0.2 V (doc/notes/rsl-coupling.md).
-     - ``qcrit`` on the floating node at every corner and ``ratio`` at tt and sf_cold: run. ``model`` prints the floating and the forced trip at tt and fs_hot (schematic cell, CI run of 4fa36bb): 727 against 488 mV at tt and 646 against 388 mV at fs_hot. A model on the forced trip would give 0.05 fC at tt against 0.90 fC on transistors, and at fs_hot it would call a '0' upset with no strike. The model on the floating trip, with both couplings inside V_trip and V_0, is within 0.7% of the transistors at every corner (doc/model.md).
+     - ``qcrit`` on the floating node at every corner, with the 6T ratio in the same deck: run. ``model`` prints the floating and the forced trip at tt and fs_hot (schematic cell, CI run of 4fa36bb): 727 against 488 mV at tt and 646 against 388 mV at fs_hot. A model on the forced trip would give 0.05 fC at tt against 0.90 fC on transistors, and at fs_hot it would call a '0' upset with no strike. The model on the floating trip, with both couplings inside V_trip and V_0, is within 0.7% of the transistors at every corner (doc/model.md).
    * - R4
      - A floating '1' falls to about 0.78 V at ss_cold as MR's channel forms, leaving little overdrive.
      - serious
