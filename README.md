@@ -28,7 +28,7 @@ Each cell holds one storage node SN. A PMOS write device MW passes the column's 
 
 ## Results
 
-The array is drawn (doc/layout.md), and every bench that places it simulates the netlist that Magic extracts from build/layout/array.gds, beside the periphery's schematics. The offset, VREF and model benches use schematic blocks only. The table is that of `signoff run signoff/ketrad.toml` in `.ci/run` on a clean clone of commit bea084b (build/signoff/ketrad/spec/table.md), which ended in SIGNOFF PASS for both configurations in 25.7 minutes of wall time on 8 cores, with 142.9 CPU-minutes of ngspice analysis. Later commits changed only the documents, the plots and the plot script's input file. doc/datasheet.md gives the figures with their plots.
+The array is drawn (doc/layout.md), and every bench that places it simulates the netlist that Magic extracts from build/layout/array.gds, beside the periphery's schematics. The offset, VREF and model benches use schematic blocks only. The table is that of `signoff run signoff/ketrad.toml` in `.ci/run` on a clean clone of commit bea084b (build/signoff/ketrad/spec/table.md), which ended in SIGNOFF PASS for both configurations in 25.7 minutes of wall time on 8 cores, with 142.9 CPU-minutes of ngspice analysis. The clean-clone run of commit 28f0010, after a change to the logic bench's host task, the power bench's figure module and the documents, gave the same figures and SIGNOFF PASS in 23.1 minutes with 125.2 CPU-minutes. doc/datasheet.md gives the figures with their plots.
 
 | row | limit | figure | corners | source |
 |---|---|---|---|---|

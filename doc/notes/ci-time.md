@@ -52,4 +52,6 @@ The first clean-clone run with these, of commit e9db9ff, still had the capacitor
 
 The clean-clone `.ci/run` of commit bea084b, with an empty HOME and nothing else on the machine, ended in SIGNOFF PASS for both configurations, exit 0, in 25.7 minutes of wall time. The spec rows took 22.3 minutes, the faults 2.8 minutes, and the array's configuration 15 s. `scripts/cpu_time.py` printed 142.9 CPU-minutes of ngspice analysis: qcrit 42.6, scan 38.4, read 16.8, power 15.8, the comparator fault's offset 9.9, model 9.8, offset 9.6, and under 0.1 for vref_loop and the array's benches. The flow ran 7.5 minutes on two threads beside them. The whole-macro benches took about 20% more CPU than in the clean-clone run of 565f665 (scan 38.4 against 31.3). The first wave runs nine threads on eight cores, which may account for it, but we did not measure that.
 
+The clean-clone run of commit 28f0010, with the same benches, gave the same figures and SIGNOFF PASS in 23.1 minutes of wall time and 125.2 CPU-minutes (qcrit 35.9, scan 32.9, power 14.6, read 13.7), so the CPU of one run varies by about an eighth on this machine.
+
 A clean clone held to two cores was not run. At 143 CPU-minutes of ngspice it needs at least 72 minutes there, and more with the flow beside it.
