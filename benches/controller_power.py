@@ -1,4 +1,4 @@
-"""Gate-level estimate of the scan controller's supply current over one scan period, for each scan of the power deck."""
+"""Gate-level estimate of the scan controller's supply current over one scan period, for each of the power decks."""
 import argparse
 import os
 import re

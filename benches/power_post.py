@@ -79,12 +79,13 @@ def window(name, table, vdd, settings):
                                                                    settings["t_clk_run"])}
 
 
-def scan_figures(table, window, controller, period=PERIOD):
-    """Analog average of one scan, each block's share, and the total with the controller's current (A)."""
+def scan_figures(table, span, controller, period=PERIOD):
+    """Analog average of one scan over its span from window(), each block's share, and the total with the
+    controller's current (A)."""
     time = readout.column(table, "time")
     current = readout.column(table, "i(vmeter)")
-    start, stop = window["start"], window["stop"]
-    idle = settled_current(time, current, window["idle"])
+    start, stop = span["start"], span["stop"]
+    idle = settled_current(time, current, span["idle"])
     analog, scan = average(time, current, start, stop, idle, period)
     if controller < 0:
         raise readout.BenchError("the controller's current is negative")
@@ -95,7 +96,7 @@ def scan_figures(table, window, controller, period=PERIOD):
         share = 0.0
         for meter in meters:
             meter_current = readout.column(table, meter)
-            idle_share = settled_current(time, meter_current, window["idle"], check=False)
+            idle_share = settled_current(time, meter_current, span["idle"], check=False)
             share += average(time, meter_current, start, stop, idle_share, period)[0]
         values[f"i_{block}_ua"] = share * 1e6
         blocks += share
