@@ -23,6 +23,7 @@ module macro_model #(
 
   // CELL STATE
   logic    stored [256];
+  logic    written_zero [256];   // written '0' since the cell's last '1'
   int      retain_one [256];     // cycles of hold before a '1' reads '0'
   int      retain_zero [256];    // cycles of hold before a '0' reads '1'
   realtime float_start [16];     // per row, when its WWLB last rose
@@ -77,8 +78,10 @@ module macro_model #(
   endtask
 
   initial begin
-    for (int i = 0; i < 256; i++)
-      stored[i] = 1'b0;
+    for (int i = 0; i < 256; i++) begin
+      stored[i]       = 1'b0;
+      written_zero[i] = 1'b0;
+    end
     for (int r = 0; r < 16; r++)
       float_start[r] = 0.0;
     clear_retention();
@@ -120,12 +123,34 @@ module macro_model #(
   endtask
 
   // WRITE
+  // A cell that rises beside a written '0' in an unselected row lifts that '0' through
+  // the plates, so the order of the write steps must never do it.
+  function automatic logic lifts_written_zero(input int row, input int column, input logic [15:0] selected);
+    logic found;
+    found = 1'b0;
+    for (int r = row - 1; r <= row + 1; r++)
+      for (int c = column - 1; c <= column + 1; c++)
+        if (r >= 0 && r < 16 && c >= 0 && c < 16)
+          if (!selected[r] && written_zero[r * 16 + c] && !stored[r * 16 + c])
+            found = 1'b1;
+    return found;
+  endfunction
+
+  logic written;
+
   always @(wsel or wdata or wen) begin
     if (!$isunknown(wsel) && !$isunknown(wdata) && !$isunknown(wen))
       for (int r = 0; r < 16; r++)
         if (wsel[r])
-          for (int c = 0; c < 16; c++)
-            stored[r * 16 + c] = wen ? wdata[c] : 1'b0;
+          for (int c = 0; c < 16; c++) begin
+            written = wen ? wdata[c] : 1'b0;
+            if (written && !stored[r * 16 + c] && lifts_written_zero(r, c, wsel)) begin
+              order_errors++;
+              $display("MODEL write order: cell (%0d, %0d) rose at %0t beside a written '0'", r, c, $realtime);
+            end
+            stored[r * 16 + c] = written;
+            written_zero[r * 16 + c] = wen && !written;
+          end
   end
 
   logic [15:0] wsel_seen = '0;

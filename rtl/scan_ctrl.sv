@@ -501,6 +501,9 @@ module scan_ctrl (
 
   // WRITE DRIVERS
   // Every '0' must be reached from VDD, so the first step writes '1' everywhere.
+  // Pattern A then goes to the even rows only and its inverse to the odd rows,
+  // so no cell rises beside a '0' that is already written: a rising plate would
+  // lift that '0' and leave one row parity easier to upset.
   // wdata settles a cycle before wsel rises, and wsel drops a cycle before
   // wdata or wen moves, so driver skew cannot miswrite a cell.
   always_ff @(posedge write_clk or negedge rst_n) begin
@@ -523,10 +526,11 @@ module scan_ctrl (
 
         WRITE: begin
           case (count[3:0])
-            4'd1, 4'd5: begin
+            4'd1: begin
               wsel_even <= 1'b1;
               wsel_odd  <= 1'b1;
             end
+            4'd5: wsel_even <= 1'b1;
             4'd3, 4'd7: begin
               wsel_even <= 1'b0;
               wsel_odd  <= 1'b0;
