@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Draws the 16 by 16 array of 2T cells with its dummy ring and tap columns as GDS (IHP SG13G2)."""
+"""Draws the 16 by 16 array of 2T cells with its dummy ring and tap columns, and a 3 by 3 window of it, as GDS (IHP SG13G2)."""
 import argparse
 from pathlib import Path
 
@@ -24,6 +24,10 @@ TEXT = {METAL2: (10, 25), METAL3: (30, 25)}
 RBL_X, WBL_X = (0.82, 1.02), (1.92, 2.12)
 RSL_Y, VSS_Y, VDD_Y, WWLB_Y = (0.30, 0.50), (1.29, 1.49), (1.70, 1.90), (2.18, 2.38)
 NWELL_Y = (1.37, 2.45)
+
+# WINDOW OF THE ARRAY
+WINDOW = 3  # a struck cell and its eight neighbours
+WINDOW_TAPS_BEFORE = (-1, WINDOW + 1)  # a tap column at each side only
 
 
 def box(cell, layer, x0, y0, x1, y1):
@@ -131,14 +135,14 @@ def tap_cell():
     return cell
 
 
-def columns():
-    """x of each tile's left edge: ('tap', x) and ('cell', column, x), column -1 and 16 being dummies."""
+def columns(count=COLUMNS, taps_before=TAPS_BEFORE):
+    """x of each tile's left edge: ('tap', None, x) and ('cell', column, x), columns -1 and count being dummies."""
     tiles, x = [], 0.0
-    for column in range(-1, COLUMNS + 2):
-        if column in TAPS_BEFORE:
+    for column in range(-1, count + 2):
+        if column in taps_before:
             tiles.append(("tap", None, x))
             x += TAP_WIDTH
-        if column <= COLUMNS:
+        if column <= count:
             tiles.append(("cell", column, x))
             x += PITCH
     return tiles, x
@@ -148,23 +152,23 @@ def label(cell, layer, text, x, y):
     cell.add(gdstk.Label(text, (x, y), layer=TEXT[layer][0], texttype=TEXT[layer][1]))
 
 
-def array():
+def array(cell_name="array", row_count=ROWS, column_count=COLUMNS, taps_before=TAPS_BEFORE):
     core, dummy, tap = two_transistors("cell"), dummy_cell(), tap_cell()
-    top = gdstk.Cell("array")
-    tiles, width = columns()
-    height = (ROWS + 2) * PITCH
+    top = gdstk.Cell(cell_name)
+    tiles, width = columns(column_count, taps_before)
+    height = (row_count + 2) * PITCH
     cell_x = {column: x for kind, column, x in tiles if kind == "cell"}
 
     # TILES
-    for row in range(-1, ROWS + 1):
+    for row in range(-1, row_count + 1):
         y = (row + 1) * PITCH
         for kind, column, x in tiles:
-            inner = 0 <= row < ROWS and kind == "cell" and 0 <= column < COLUMNS
+            inner = 0 <= row < row_count and kind == "cell" and 0 <= column < column_count
             top.add(gdstk.Reference(tap if kind == "tap" else core if inner else dummy, (x, y)))
 
     # NWELL STRIPES AND SUPPLY LINES, EVERY ROW
     # The stripes overhang the outer tap columns to keep NW.e round their ntaps.
-    for row in range(-1, ROWS + 1):
+    for row in range(-1, row_count + 1):
         y = (row + 1) * PITCH
         box(top, NWELL, -0.3, y + NWELL_Y[0], width + 0.3, y + NWELL_Y[1])
         box(top, METAL3, 0, y + VSS_Y[0], width, y + VSS_Y[1])
@@ -174,16 +178,16 @@ def array():
 
     # BITLINES ON METAL2
     # They stop short of the dummy rows, whose own stubs carry the ties.
-    bottom, ceiling = PITCH + 0.10, (ROWS + 1) * PITCH
-    for column in range(COLUMNS):
+    bottom, ceiling = PITCH + 0.10, (row_count + 1) * PITCH
+    for column in range(column_count):
         x = cell_x[column]
         for name, (x0, x1) in (("rbl", RBL_X), ("wbl", WBL_X)):
             box(top, METAL2, x + x0, bottom, x + x1, ceiling)
             label(top, METAL2, f"{name}{column}", x + (x0 + x1) / 2, bottom + 0.05)
 
     # WORDLINES ON METAL3
-    left, right = cell_x[0] + 0.10, cell_x[COLUMNS]
-    for row in range(ROWS):
+    left, right = cell_x[0] + 0.10, cell_x[column_count]
+    for row in range(row_count):
         y = (row + 1) * PITCH
         for name, (y0, y1) in (("rsl", RSL_Y), ("wwlb", WWLB_Y)):
             box(top, METAL3, left, y + y0, right, y + y1)
@@ -194,15 +198,25 @@ def array():
     return top
 
 
+def window():
+    return array("window", WINDOW, WINDOW, WINDOW_TAPS_BEFORE)
+
+
+def write(top, path):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    library.add(top, *top.dependencies(True))
+    library.write_gds(path)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default="build/layout/array.gds")
-    out = Path(parser.parse_args().out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    library = gdstk.Library(unit=1e-6, precision=1e-9)
-    top = array()
-    library.add(top, *top.dependencies(True))
-    library.write_gds(out)
+    parser.add_argument("--window-out", default="build/layout/window.gds")
+    options = parser.parse_args()
+    write(array(), options.out)
+    write(window(), options.window_out)
 
 
 if __name__ == "__main__":

@@ -52,3 +52,47 @@ The planted fault tests/faults/middle_tap_column_dropped.patch leaves the middle
 ![Lower left corner of the array](layout_array.png)
 
 The figure shows the lower left corner of build/layout/array.gds: the left tap column, the dummy column and columns 0 and 1 over the bottom dummy row and row 0, with n-well, active, poly, Metal1 to Metal3 and MIM. TopMetal1 is left out. It is drawn by scripts/plot_layout.py (`$PYTHON_EXE scripts/plot_layout.py build/layout/array.gds`).
+
+## Window
+
+The critical-charge model takes C(V) of SN, its couplings and the trip from a drawn and extracted cell at each corner, and a strike ladder on the whole extracted array is too slow for that. So layout/array.py also writes build/layout/window.gds, a 3 by 3 block of the core cell (rows 0 to 2, columns 0 to 2) in a ring of dummy cells, 5 by 5 tiles in all, with a tap column at each side and none in the middle. Its top cell is window. The tiles, n-well stripes, supply lines, bitlines, wordlines and TopMetal1 plane are drawn by the same function as the array's, called with three rows and three columns. scripts/gen_array.py writes the matching schematic, circuits/window.spice, from the same generator, and signoff/array.toml lists window as a second cell, so it gets DRC, LVS and extraction like the array.
+
+The struck cell is the centre cell, Xr1c1. Like every inner cell of the array it has core cells on all eight sides, and its storage node is xr1c1_sn in the extracted netlist. The window's lines are only three cells long, so a bench that uses the window must add the rest of each line's load from the extracted array's figures (array_loads).
+
+| port | layer | labelled at |
+|---|---|---|
+| wbl0 to wbl2, rbl0 to rbl2 | Metal2 | lower end |
+| wwlb0 to wwlb2, rsl0 to rsl2 | Metal3 | left end |
+| vdd, vss | Metal3 | the row 0 lines |
+
+The subcircuit's ports are in the order `wbl0 wbl1 wbl2 wwlb0 wwlb1 wwlb2 rbl0 rbl1 rbl2 rsl0 rsl1 rsl2 vdd vss`.
+
+### Results
+
+The window's figures come from `signoff run signoff/array.toml --only drc,lvs,pex --out build/window/array_run`, and its capacitances from Magic's extraction in that run (build/window/array_run/netlists/window.spice, the same netlist that `signoff extract signoff/array.toml window` writes). The array's figures beside them come from the array's netlist of the same run. The full `signoff run signoff/array.toml` (build/signoff/array) passes with the window listed, with the array's LVS still at 972 devices and both planted faults caught.
+
+| figure | value | run |
+|---|---|---|
+| window, ties included | 19.325 by 16.725 um, 323.2 um² | build/window/array_run |
+| DRC, kit deck | no violation | same run |
+| LVS | 75 devices and 14 ports match | same run |
+| LU.b, worst N+ area | 8.48 um | `layout/rules.py build/layout/window.gds` |
+
+The wiring on SN of the centre cell matches that of cell (9, 5) of the array to within 0.2 aF on every term, so the window's centre cell stands for an inner cell of the array. The rest of C_SN is the MIM and the two junctions and gates, which are the same devices in both.
+
+| SN wiring to | window, Xr1c1 (fF) | array, cell (9, 5) (fF) |
+|---|---|---|
+| VSS | 0.708 | 0.708 |
+| own RBL | 0.187 | 0.187 |
+| own WBL | 0.146 | 0.146 |
+| own RSL | 0.131 | 0.131 |
+| own WWLB | 0.095 | 0.095 |
+| VDD | 0.076 | 0.076 |
+| SN left and right, each | 0.147 | 0.147 |
+| SN below and above, each | 0.134 | 0.134 |
+| other lines | 0.034 | 0.034 |
+| total | 1.94 | 1.94 |
+
+![The whole window](layout_window.png)
+
+The figure shows the whole of build/layout/window.gds with the same layers as the array's figure, TopMetal1 left out. It is drawn by `$PYTHON_EXE scripts/plot_layout.py build/layout/window.gds --window -0.5 -0.4 19.2 17.1 --out doc/layout_window.png`.
