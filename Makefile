@@ -9,7 +9,7 @@ PYTHON      := $(VENV)/bin/python
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all venv rtl netlists tables scan test signoff check holdsearch read_row qcrit_checks clean
+.PHONY: all venv rtl netlists tables scan test signoff check holdsearch read_row qcrit_checks longhold clean
 
 all: netlists rtl
 
@@ -48,7 +48,7 @@ $(BUILD)/rtl/scan_ctrl_cosim.vvp: rtl/scan_ctrl.sv rtl/scan_ctrl_cosim.sv $(BUIL
 .PHONY: layout
 all: layout
 layout: venv
-	$(PYTHON) layout/array.py --out $(BUILD)/layout/array.gds
+	$(PYTHON) layout/array.py --out $(BUILD)/layout/array.gds --window-out $(BUILD)/layout/window.gds
 
 # SIZING TABLES
 tables: venv
@@ -81,6 +81,7 @@ check: all
 	$(PYTHON) scripts/cpu_time.py build/signoff/ketrad
 	$(PYTHON) scripts/cpu_time.py build/signoff/array
 	$(PYTHON) layout/rules.py $(BUILD)/layout/array.gds
+	$(PYTHON) layout/rules.py $(BUILD)/layout/window.gds
 
 # HOLD SEARCH AT FF_HOT, TOO LONG FOR CI
 holdsearch: all
@@ -100,6 +101,10 @@ qcrit_checks: all
 	signoff sim sweeps/qcrit_checks.toml qcrit_step --corner tt --out $(BUILD)/qcrit_step || status=1; \
 	signoff sim sweeps/qcrit_checks.toml qcrit_rsl --corner ff_hot --out $(BUILD)/qcrit_rsl || status=1; \
 	exit $$status
+
+# LONG HOLDS IN THE MODEL, OUTSIDE CI
+longhold: all
+	signoff sim sweeps/model_long.toml model_long --corner tt,ss_cold,ff_hot,sf_cold,fs_hot -j 2 --out $(BUILD)/longhold
 
 clean:
 	rm -rf $(BUILD)

@@ -150,3 +150,50 @@ def test_storage_node_noise_refers_the_comparator_through_the_bitline_gain():
 def test_storage_node_noise_refuses_a_garbled_input(read, comparator, gain):
     with pytest.raises(model.ModelError):
         model.qcrit.storage_node_noise(read, comparator, gain)
+
+
+# SAFE HOLD
+US = 1e-6
+HOLDS = np.linspace(0, 100 * US, 101)
+
+
+def test_safe_hold_where_the_zero_comes_within_six_sigma():
+    # The '0' rises 5 mV/us from 0.3 V, so it is 60 mV under a 0.64 V trip at 56 us.
+    zero = 0.3 + 5e-3 * HOLDS / US
+    hold, bound = model.qcrit.safe_hold(HOLDS, zero, np.full_like(HOLDS, 1.2), 0.64, 10e-3)
+    assert hold == pytest.approx(56 * US, rel=1e-9) and not bound
+    assert model.qcrit.safe_hold(HOLDS, zero, np.full_like(HOLDS, 1.2), 0.64, 10e-3, sigmas=3)[0] == \
+        pytest.approx(62 * US, rel=1e-9)
+
+
+@pytest.mark.parametrize("one_slope, expected", [(7e-3, 56 * US), (20e-3, 30 * US)])
+def test_safe_hold_takes_the_margin_that_closes_first(one_slope, expected):
+    # The '1' falls from 1.3 V and comes within 60 mV of the trip at 85.7 us, or at 30 us when it falls faster.
+    zero = 0.3 + 5e-3 * HOLDS / US
+    one = 1.3 - one_slope * HOLDS / US
+    assert model.qcrit.safe_hold(HOLDS, zero, one, 0.64, 10e-3)[0] == pytest.approx(expected, rel=1e-9)
+    assert model.qcrit.safe_hold(HOLDS, np.full_like(HOLDS, 0.3), one, 0.64, 10e-3)[0] == \
+        pytest.approx(0.6 / one_slope * US, rel=1e-9)
+
+
+def test_safe_hold_is_a_bound_when_the_span_runs_out():
+    hold, bound = model.qcrit.safe_hold(HOLDS, np.full_like(HOLDS, 0.47), np.full_like(HOLDS, 1.2), 0.73, 14e-3)
+    assert hold == pytest.approx(100 * US) and bound
+
+
+def test_safe_hold_refuses_a_margin_short_from_the_start():
+    with pytest.raises(model.ModelError, match="shortest hold"):
+        model.qcrit.safe_hold(HOLDS, np.full_like(HOLDS, 0.6), np.full_like(HOLDS, 1.2), 0.64, 10e-3)
+
+
+@pytest.mark.parametrize("holds, zero, one, sigma", [
+    (HOLDS[::-1], np.full(101, 0.4), np.full(101, 1.2), 10e-3),
+    (HOLDS, np.full(100, 0.4), np.full(101, 1.2), 10e-3),
+    (HOLDS, np.full(101, np.nan), np.full(101, 1.2), 10e-3),
+    (HOLDS[:1], np.full(1, 0.4), np.full(1, 1.2), 10e-3),
+    (HOLDS, np.full(101, 0.4), np.full(101, 1.2), 0.0),
+    (HOLDS, np.full(101, 0.4), np.full(101, 1.2), "10m"),
+])
+def test_safe_hold_refuses_a_garbled_input(holds, zero, one, sigma):
+    with pytest.raises(model.ModelError):
+        model.qcrit.safe_hold(holds, zero, one, 0.64, sigma)
