@@ -14,15 +14,16 @@ Vref_host vref_host 0 {vdd - 0.3}
 Rref_host vref_host vref_in 10k
 
 * WRITE
-* The controller's order: every cell '1', every row the even-row pattern, then the odd rows their own.
+* The controller's order: every cell '1', the even rows their pattern, then the odd rows theirs. The
+* bitlines are precharged from a cycle before the write until the first read's RSL falls.
 * Row 15 ends with '1' in the even columns, so each of them has seven unselected '1' cells (rows 1 to 13).
 * EN rises 50 ns after power-up and the first strobe comes 128 cycles later, as in the controller's
 * first scan, so VREF starts cold.
 .param tr=100p t0=1130n  ; the measures below are written for t0 = 1130 ns
 Vwsel_even wsel_even 0 PWL(0 0 {t0+20n} 0 {t0+20n+tr} {vdd} {t0+40n} {vdd} {t0+40n+tr} 0 {t0+60n} 0
 + {t0+60n+tr} {vdd} {t0+80n} {vdd} {t0+80n+tr} 0)
-Vwsel_odd wsel_odd 0 PWL(0 0 {t0+20n} 0 {t0+20n+tr} {vdd} {t0+40n} {vdd} {t0+40n+tr} 0 {t0+60n} 0
-+ {t0+60n+tr} {vdd} {t0+80n} {vdd} {t0+80n+tr} 0 {t0+100n} 0 {t0+100n+tr} {vdd} {t0+120n} {vdd} {t0+120n+tr} 0)
+Vwsel_odd wsel_odd 0 PWL(0 0 {t0+20n} 0 {t0+20n+tr} {vdd} {t0+40n} {vdd} {t0+40n+tr} 0
++ {t0+100n} 0 {t0+100n+tr} {vdd} {t0+120n} {vdd} {t0+120n+tr} 0)
 Vwdata_even wdata_even 0 PWL(0 0 {t0+10n} 0 {t0+10n+tr} {vdd} {t0+50n} {vdd} {t0+50n+tr} 0 {t0+90n} 0
 + {t0+90n+tr} {vdd} {t0+130n} {vdd} {t0+130n+tr} 0)
 Vwdata_odd wdata_odd 0 PWL(0 0 {t0+10n} 0 {t0+10n+tr} {vdd} {t0+90n} {vdd} {t0+90n+tr} 0)
@@ -37,8 +38,7 @@ Vwen wen_src 0 PWL(0 0 {t0+10n} 0 {t0+10n+tr} {vdd} {t0+130n} {vdd} {t0+130n+tr}
 * set 0.1 ns further out to keep at least 1 ns there. The leads printed are those measured inside.
 .param ts0={t0+230n} ts1={ts0+60n} ts2={ts1+60n} ts3={ts2+60n} ts4={ts3+60n}
 .param lag0=5n lag1=-1.1n lag2=-0.75n lag3=-0.5n lag4=-0.25n
-Vpre pre_src 0 PWL(0 {vdd}
-+ {ts0-50n} {vdd} {ts0-50n+tr} 0 {ts0-40n} 0 {ts0-40n+tr} {vdd}
+Vpre pre_src 0 PWL(0 {vdd} {t0+10n} {vdd} {t0+10n+tr} 0 {ts0-40n} 0 {ts0-40n+tr} {vdd}
 + {ts0-20n} {vdd} {ts0-20n+tr} 0 {ts0-10n} 0 {ts0-10n+tr} {vdd}
 + {ts1-50n} {vdd} {ts1-50n+tr} 0 {ts1-40n} 0 {ts1-40n+tr} {vdd}
 + {ts1-20n} {vdd} {ts1-20n+tr} 0 {ts1-10n} 0 {ts1-10n+tr} {vdd}

@@ -164,9 +164,14 @@ module macro_model #(
           last_wsel_fall = $realtime;
         end
 
-      // wdata must have settled a cycle before any WWLB falls
+      // wdata must have settled a cycle before any WWLB falls, and the bitlines must be
+      // precharged through every write step
       if ((wsel & ~wsel_seen) != '0) begin
         last_wsel_rise = $realtime;
+        if (pre_b !== 1'b0) begin
+          order_errors++;
+          $display("MODEL write order: wsel rose at %0t with the bitlines not precharged", $realtime);
+        end
         if ($realtime - last_data_change < PERIOD_NS - 0.001) begin
           order_errors++;
           $display("MODEL write order: wsel rose %0t after a data change", $realtime - last_data_change);
@@ -259,6 +264,14 @@ module macro_model #(
     if (!(pre_b === 1'b1 && last_pre_fall > last_strobe)) begin
       read_errors++;
       $display("MODEL read: strobe at %0t without a precharge since the last one", edge_time);
+    end
+
+    // A bitline that moves after a '0' is written lifts or lowers it by a share of the step,
+    // so the precharge must run unbroken from the write into row 0's read.
+    if (row_ok && selected_row == 0 && last_pre_fall > write_end) begin
+      read_errors++;
+      $display("MODEL read: row 0 strobed at %0t after a precharge that began %.1f ns after the write end",
+               edge_time, last_pre_fall - write_end);
     end
     if (en !== 1'b1 || edge_time - en_rise < VREF_SETTLE * PERIOD_NS - 0.001) begin
       read_errors++;

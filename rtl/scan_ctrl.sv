@@ -256,9 +256,12 @@ module scan_ctrl (
           end
         end
 
+        // The bitlines stay precharged from the write's start until row 0's RSL falls, so no
+        // '0' sees a bitline step after its own write, whatever the bitlines held before.
         SETTLE: begin
           if (wait_over) begin
             en    <= !hosted && (trial_short || (en && trial_near));
+            pre_b <= 1'b0;
             count <= 6'd1;
             state <= WRITE;
           end else begin

@@ -210,7 +210,7 @@ module tb_scan_ctrl;
     end
     check(holding === 1'b1 && busy === 1'b0 && done === 1'b0, {what, ": no hold with BUSY low"});
     check(wsel === '0 && wdata === '0 && wen === 1'b0 && rsel === '0, {what, ": write or row lines not parked"});
-    check(pre_b === 1'b1 && ren === 1'b0 && strobe === 1'b0 && en === 1'b0, {what, ": read controls not parked"});
+    check(pre_b === 1'b0 && ren === 1'b0 && strobe === 1'b0 && en === 1'b0, {what, ": read controls not parked"});
     check(model.strobe_count == 0, {what, ": read before the host's START"});
 
     repeat (20) @(negedge clk);
