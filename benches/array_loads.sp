@@ -1,4 +1,4 @@
-array_loads: bitline and storage-node capacitance of the array, every row in hold
+array_loads: bitline, row line and storage-node capacitance of the array, every row in hold
 
 * SUPPLY
 VDD vdd 0 {vdd}
@@ -6,9 +6,9 @@ VDD vdd 0 {vdd}
 * HOLD: WWLB AND RSL HIGH, WBL PARKED AT VSS, RBL PRECHARGED
 * MW and MR are both off, so each bitline sees its wire, its junctions and the overlaps of its 16 cells.
 Xarray wbl0 wbl1 wbl2 wbl3 wbl4 wbl5 wbl6 wbl7 wbl8 wbl9 wbl10 wbl11 wbl12 wbl13 wbl14 wbl15
-+ vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
++ vdd vdd vdd vdd vdd vdd vdd vdd vdd wwlb9 vdd vdd vdd vdd vdd vdd
 + rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15
-+ vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
++ vdd vdd vdd vdd vdd vdd vdd vdd vdd rsl9 vdd vdd vdd vdd vdd vdd
 + vdd 0 array
 
 VRBL0 rbl0 0 {vdd}
@@ -45,6 +45,10 @@ VWBL13 wbl13 0 0
 VWBL14 wbl14 0 0
 VWBL15 wbl15 0 0
 
+* LINES OF ROW 9 AT THEIR HOLD LEVEL
+VWWLB9 wwlb9 0 dc {vdd} ac 0
+VRSL9 rsl9 0 dc {vdd} ac 0
+
 * STORAGE NODE OF CELL (9, 5) HELD AT A '0'
 VSN xarray.xr9c5.sn 0 dc 0.45 ac 0
 
@@ -64,16 +68,28 @@ alter @vwbl5[acmag] = 0
 alter @vsn[acmag] = 1
 ac lin 1 1meg 1meg
 let c_sn_ff = -1e15 * imag(i(vsn)) / (2 * pi * 1e6)
+alter @vsn[acmag] = 0
+alter @vrsl9[acmag] = 1
+ac lin 1 1meg 1meg
+let c_rsl_ff = -1e15 * imag(i(vrsl9)) / (2 * pi * 1e6)
+alter @vrsl9[acmag] = 0
+alter @vwwlb9[acmag] = 1
+ac lin 1 1meg 1meg
+let c_wwlb_ff = -1e15 * imag(i(vwwlb9)) / (2 * pi * 1e6)
 
-* A bitline of 16 cells and a node with its MIM can never be under 1 fF, so less means an open or a wrong sign.
+* A line of 16 cells and a node with its MIM can never be under 1 fF, so less means an open or a wrong sign.
 let c_rbl_ff = ac1.c_rbl_ff
 let c_wbl_ff = ac2.c_wbl_ff
-if c_rbl_ff < 1 or c_wbl_ff < 1 or c_sn_ff < 1
-  echo "ERROR capacitance out of bracket: rbl $&c_rbl_ff fF, wbl $&c_wbl_ff fF, sn $&c_sn_ff fF"
+let c_sn_ff = ac3.c_sn_ff
+let c_rsl_ff = ac4.c_rsl_ff
+if c_rbl_ff < 1 or c_wbl_ff < 1 or c_sn_ff < 1 or c_rsl_ff < 1 or c_wwlb_ff < 1
+  echo "ERROR capacitance out of bracket: rbl $&c_rbl_ff fF, wbl $&c_wbl_ff fF, sn $&c_sn_ff fF, rsl $&c_rsl_ff fF, wwlb $&c_wwlb_ff fF"
 else
   echo "c_rbl_ff = $&c_rbl_ff"
   echo "c_wbl_ff = $&c_wbl_ff"
   echo "c_sn_ff = $&c_sn_ff"
+  echo "c_rsl_ff = $&c_rsl_ff"
+  echo "c_wwlb_ff = $&c_wwlb_ff"
 end
 rusage time
 .endc

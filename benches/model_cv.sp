@@ -21,10 +21,12 @@ Vclk clk_src 0 0
 * SN LEVEL AND BITLINE
 * The bitline source gives the share of a bitline step that reaches SN, which the precharge before each read
 * applies to a bitline that floated below VDD through the hold.
-Vsn xs.sn 0 dc 0 ac 1
+Vsn xw.xr1c1.sn 0 dc 0 ac 1
 Vrbl rbl_a 0 dc {vdd} ac 0
 
-.options method=gear reltol=1e-4
+* The idle cells' storage nodes float at DC, and at ss_cold every operating point fell back to a transient
+* start after gmin and source stepping failed. 1 Tohm from each node settles them and moves C(V) by 1e-5.
+.options method=gear reltol=1e-4 rshunt=1e12
 .control
 set num_threads=1
 let level = 0

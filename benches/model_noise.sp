@@ -17,7 +17,7 @@ Vpre pre_b_src 0 {vdd}
 Vrsel rsel_s_src 0 {vdd}
 Vren ren_src 0 {vdd}
 Vclk clk_src 0 0
-Vsn xs.sn 0 dc {vtrip} ac 1
+Vsn xw.xr1c1.sn 0 dc {vtrip} ac 1
 
 * COMPARATOR AT ITS BALANCE POINT
 * Clock high and both inputs at VREF's level, so the latch sits where a marginal decision regenerates from.

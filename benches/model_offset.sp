@@ -1,6 +1,6 @@
 ketrad model: read-path offset from eight mismatch samples of the column side by side on one row
 
-.param t0=70n
+.param t0=130n
 .param v0=0.7
 .param dv=5m
 .param nstep=30

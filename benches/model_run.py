@@ -17,11 +17,11 @@ import model  # noqa: E402
 BENCHES = ROOT / "benches"
 
 # DECK TIMING (s)
-T_END = 50e-9          # write end in model_strike.sp and model_hold.sp
+T_END = 110e-9         # write end in model_strike.sp and model_hold.sp
 HOLD = 100e-9          # hold of the qcrit row
 LEAD = 20e-9           # strike to RSL falling
 PRECHARGE_LEAD = 10e-9
-T0 = 70e-9             # first staircase step
+T0 = 130e-9            # first staircase step
 STEP = 30e-9
 PRE_READ = 19.85e-9    # in a staircase step, just before RSL falls
 BEFORE_STROBE = 29.8e-9
@@ -31,9 +31,11 @@ AFTER_STROBE = 34.5e-9
 COARSE = {"v0": 0.35, "dv": 0.05, "nstep": 15}
 FINE_DV = 0.0045
 FINE_STEPS = 12
-OFFSET_BELOW = 0.09     # first mismatch step under the nominal trip
+# The samples' cells are schematic and lift less after the write than the drawn window's, so a coarse staircase
+# finds their trips before the fine one.
+OFFSET_COARSE = {"below": 0.15, "dv": 0.025, "nstep": 14}
 OFFSET_DV = 0.008
-OFFSET_STEPS = 16
+OFFSET_STEP_LIMIT = 30
 OFFSET_SAMPLES = 8
 
 # STRIKE SEARCH
@@ -62,6 +64,11 @@ HOLD_POINTS = (30e-9, 300e-9)
 FORCED_CORNERS = ("tt", "fs_hot")
 POINTS_CORNERS = ("tt",)
 DEPTH_POINTS = (0.5, 2.0)
+
+
+# STRUCK CELL AND ITS '1' NEIGHBOUR IN THE DRAWN WINDOW
+STRUCK = "xw.xr1c1.sn"
+NEIGHBOUR = "xw.xr1c0.sn"
 
 
 class BenchError(Exception):
@@ -115,7 +122,7 @@ def pulse(charge, tau, start):
 def strike_sources(body, charge, tau, start):
     """Both strike pulses written into the strike deck: substrate Q and drain 0.5 Q."""
     for name, share in (("Isubstrate", 1.0), ("Idrain", 0.5)):
-        line = f"{name} strike xs.sn PWL({pulse(share * charge, tau, start)})"
+        line = f"{name} strike {STRUCK} PWL({pulse(share * charge, tau, start)})"
         body, count = re.subn(rf"(?m)^{name} .*$", lambda _: line, body)
         if count != 1:
             raise BenchError(f"the strike deck has no single {name}")
@@ -155,17 +162,47 @@ def first_one(bits):
     return index
 
 
+def column(table, name):
+    if name not in table:
+        raise BenchError(f"the run wrote no {name}")
+    return table[name]
+
+
+def flat_window(netlist):
+    """Whether the window in this netlist is the extracted one, whose cells' nodes are flat (xr1c1_sn)."""
+    match = re.search(r"(?ims)^\.subckt\s+window\b(.*?)^\.ends", netlist)
+    if not match:
+        raise BenchError("the netlist holds no window")
+    if re.search(r"\bxr1c1_sn\b", match.group(1), re.IGNORECASE):
+        return True
+    if re.search(r"(?im)^xr1c1\s", match.group(1)):
+        return False
+    raise BenchError("the window holds no struck cell xr1c1")
+
+
+def flatten(text):
+    """Window nodes as the extracted netlist names them: xw.xr1c1.sn becomes xw.xr1c1_sn."""
+    return re.sub(r"\b(xw\.xr\d+c\d+)\.(\w+)", r"\1_\2", text, flags=re.IGNORECASE)
+
+
 class Runner:
     def __init__(self, folder, header, netlist):
         self.folder, self.header, self.netlist = folder, header, netlist
-        self.fixture = (BENCHES / "model_column.sp").read_text().split("\n", 1)[1]
+        self.fixture = (BENCHES / "model_window.sp").read_text().split("\n", 1)[1]
+        self.flat = flat_window(Path(netlist).read_text())
         self.counts = {}
+
+    def probe(self, node):
+        """The voltage vector of a fixture node as the run writes it."""
+        return f"v({flatten(node) if self.flat else node})"
 
     def run(self, name, deck, values=None, header=None, fixture=True, edit=None):
         body = (BENCHES / deck).read_text().split("\n", 1)[1]
         body = set_params(body, values or {})
         if edit:
             body = edit(body)
+        if fixture and self.flat:
+            body = flatten(body)
         text = f"ketrad model {name}\n{header or self.header}\n.include {self.netlist}\n"
         text += (self.fixture if fixture else "") + "\n" + body
         (self.folder / f"{name}.sp").write_text(text)
@@ -180,14 +217,15 @@ class Runner:
         return log
 
 
-def hold_levels(runner):
+def hold_levels(runner, span=None, max_step=None, name="hold"):
     """V_0(t), V_1(t) and the floating bitlines from the end of the write."""
-    runner.run("hold", "model_hold.sp")
+    values = {key: value for key, value in (("t_hold", span), ("t_max", max_step)) if value is not None}
+    runner.run(name, "model_hold.sp", values)
     table = read_table(runner.folder / "hold.txt")
     keep = table["time"] >= T_END
     found = {"times": table["time"][keep] - T_END}
-    for cell, bitline, name in (("v(xs.sn)", "v(rbl_a)", "zero"), ("v(xn1.sn)", "v(rbl_n)", "one")):
-        found[name] = table[cell][keep]
+    for cell, bitline, name in ((STRUCK, "v(rbl_a)", "zero"), (NEIGHBOUR, "v(rbl_n)", "one")):
+        found[name] = column(table, runner.probe(cell))[keep]
         found[f"{name}_bitline"] = table[bitline][keep]
     return found
 
@@ -195,16 +233,16 @@ def hold_levels(runner):
 def trip(runner, vdd, forced=False):
     """Pre-read SN level at which xs reads '1': a coarse staircase, then a fine one over its last '0' step."""
     name = "forced" if forced else "floating"
-    edit = (lambda body: body.replace("Rwbl wbl_src wbl_a 1k", "Rwbl wbl_src wbl_a 1k\nRforce wbl_src xs.sn 100")) \
+    edit = (lambda body: body.replace("Rwbl wbl_src wbl_a 1k", f"Rwbl wbl_src wbl_a 1k\nRforce wbl_src {STRUCK} 100")) \
         if forced else None
     runner.run(f"trip_{name}_coarse", "model_trip.sp", COARSE, edit=edit)
     table = read_table(runner.folder / "trip.txt")
-    _, bits, _ = staircase_reads(table, "v(xs.sn)", "v(q)", COARSE["nstep"], vdd)
+    _, bits, _ = staircase_reads(table, runner.probe(STRUCK), "v(q)", COARSE["nstep"], vdd)
     index = first_one(bits)
     fine = {"v0": COARSE["v0"] + (index - 1) * COARSE["dv"], "dv": FINE_DV, "nstep": FINE_STEPS}
     runner.run(f"trip_{name}", "model_trip.sp", fine, edit=edit)
     table = read_table(runner.folder / "trip.txt")
-    levels, bits, bitlines = staircase_reads(table, "v(xs.sn)", "v(q)", FINE_STEPS, vdd, rbl="v(rbl_a)")
+    levels, bits, bitlines = staircase_reads(table, runner.probe(STRUCK), "v(q)", FINE_STEPS, vdd, rbl="v(rbl_a)")
     index = first_one(bits)
     gain = (bitlines[index - 1] - bitlines[index]) / (levels[index] - levels[index - 1])
     return {"trip": (levels[index - 1] + levels[index]) / 2, "written": fine["v0"] + (index - 0.5) * FINE_DV,
@@ -298,18 +336,38 @@ def integrated_noise(frequency, density, low, high):
 
 def offset_sigma(runner, vdd, written_trip):
     """Trip spread of eight mismatch samples, each drawn with its own bias, read path and comparator."""
-    values = {"v0": written_trip - OFFSET_BELOW, "dv": OFFSET_DV, "nstep": OFFSET_STEPS}
-    runner.run("offset", "model_offset.sp", values, header=mismatch_header(runner.header), fixture=False)
+    header = mismatch_header(runner.header)
+    coarse = {"v0": written_trip - OFFSET_COARSE["below"], "dv": OFFSET_COARSE["dv"], "nstep": OFFSET_COARSE["nstep"]}
+    _, indices = sample_trips(runner, "offset_coarse", coarse, header, vdd)
+    values = fine_staircase(coarse, indices)
+    trips, _ = sample_trips(runner, "offset", values, header, vdd)
+    return spread(trips, OFFSET_DV)
+
+
+def fine_staircase(coarse, indices, dv=OFFSET_DV, limit=OFFSET_STEP_LIMIT):
+    """A staircase of step dv from one step under the earliest sample's last '0' to one over the latest '1'."""
+    low = coarse["v0"] + (min(indices) - 1) * coarse["dv"]
+    high = coarse["v0"] + max(indices) * coarse["dv"]
+    steps = int(math.ceil((high - low) / dv)) + 3
+    if steps > limit:
+        raise BenchError(f"the mismatch samples trip over {high - low:.3g} V, more than {limit} steps of {dv:g} V")
+    return {"v0": low - dv, "dv": dv, "nstep": steps}
+
+
+def sample_trips(runner, name, values, header, vdd):
+    """Pre-read trip and staircase index of the first '1' of every mismatch sample."""
+    runner.run(name, "model_offset.sp", values, header=header, fixture=False)
     table = read_table(runner.folder / "offset.txt")
-    trips = []
+    trips, indices = [], []
     for sample in range(1, OFFSET_SAMPLES + 1):
-        levels, bits, _ = staircase_reads(table, f"v(xs{sample}.xc.sn)", f"v(xs{sample}.q)", OFFSET_STEPS, vdd)
+        levels, bits, _ = staircase_reads(table, f"v(xs{sample}.xc.sn)", f"v(xs{sample}.q)", values["nstep"], vdd)
         try:
             index = first_one(bits)
         except BenchError as error:
-            raise BenchError(f"mismatch sample {sample}: {error}") from None
+            raise BenchError(f"{name}, mismatch sample {sample}: {error}") from None
         trips.append((levels[index - 1] + levels[index]) / 2)
-    return spread(trips, OFFSET_DV)
+        indices.append(index)
+    return trips, indices
 
 
 def spread(trips, step):
@@ -323,11 +381,12 @@ def spread(trips, step):
     return math.sqrt(variance)
 
 
-def strike(runner, name, total, hold, tau, vdd):
+def strike(runner, name, total, hold, tau, vdd, max_step=None):
     """One write, hold and read with a strike of this total charge: the read, the bitline margin, the SN level."""
     start = T_END + hold
     edit = lambda body: strike_sources(body, total / model.qcrit.STRIKE_TOTAL, tau, start)  # noqa: E731
-    runner.run(name, "model_strike.sp", {"hold": hold}, edit=edit)
+    values = {"hold": hold} if max_step is None else {"hold": hold, "t_max": max_step}
+    runner.run(name, "model_strike.sp", values, edit=edit)
     table = read_table(runner.folder / "strike.txt")
     deposited = abs(np.trapezoid(table["i(vstrike)"], table["time"]))
     if abs(deposited - total) > CHARGE_CHECK * max(total, 0.1e-15):
@@ -335,7 +394,7 @@ def strike(runner, name, total, hold, tau, vdd):
     read = start + LEAD
     bit = at(table, "v(q)", read + 14.5e-9) > vdd / 2
     margin = at(table, "v(rbl_a)", read + 9.9e-9) - at(table, "v(vref)", read + 9.9e-9)
-    return bit, margin, at(table, "v(xs.sn)", read - 0.15e-9)
+    return bit, margin, at(table, runner.probe(STRUCK), read - 0.15e-9)
 
 
 def search(measure, top, guess=None, tolerance=TOLERANCE, limit=STRIKE_LIMIT):

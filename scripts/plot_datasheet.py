@@ -12,6 +12,9 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import matplotlib.ticker  # noqa: E402
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+import model  # noqa: E402
+
 CORNERS = ["tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot"]
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$", re.M)
 SIZE = (5.2, 3.4)
@@ -180,29 +183,42 @@ def model_curves(path):
     return curves
 
 
+def array_points(run):
+    """The qcrit row's even-row and odd-row critical charge on the whole extracted array at each corner."""
+    points = {}
+    for corner in CORNERS:
+        found = figures(Path(run) / "spec" / "qcrit" / corner / "post.log")
+        points[corner] = (found["qcrit_even_fc"], found["qcrit_odd_fc"])
+    return points
+
+
 def plot_model(run, out):
     folder = Path(run) / "spec" / "model"
+    array = array_points(run)
     figure, (hold, let) = plt.subplots(1, 2, figsize=(8, 3.2))
     for corner in CORNERS:
         curve = sorted(model_curves(folder / corner / "model_curves.csv")[("hold_ns", "model")])
-        hold.plot([x for x, _ in curve], [value for _, value in curve], label=f"model {corner}")
+        line, = hold.plot([x for x, _ in curve], [value for _, value in curve], label=f"model {corner}")
+        hold.plot([100, 100], array[corner], "_", color=line.get_color(), markersize=12, markeredgewidth=2)
     typical = model_curves(folder / "tt" / "model_curves.csv")
     points = sorted(typical[("hold_ns", "transistor")])
-    hold.plot([x for x, _ in points], [value for _, value in points], "ko", label="transistors tt")
+    hold.plot([x for x, _ in points], [value for _, value in points], "ko", markersize=4, label="window cell tt")
+    hold.plot([], [], "k_", markersize=12, markeredgewidth=2, label="array, even and odd rows")
     hold.set_xlabel("hold time (ns)")
     hold.set_ylabel("critical charge (fC)")
-    hold.set_title("one cell, schematic", fontsize=9)
-    hold.legend(fontsize=7)
+    hold.set_title("extracted window, array at 100 ns", fontsize=9)
+    hold.legend(fontsize=6, ncol=2)
     model = sorted(typical[("depth_um", "model_let")])
     points = sorted(typical[("depth_um", "transistor_let")])
     let.loglog([x for x, _ in model], [value for _, value in model], label="model tt")
-    let.loglog([x for x, _ in points], [value for _, value in points], "ko", label="transistors tt")
+    let.loglog([x for x, _ in points], [value for _, value in points], "ko", markersize=4, label="window cell tt")
+    let.loglog([1.0], [model.let_crit(max(array["tt"]), 1.0)], "k_", markersize=12, markeredgewidth=2, label="array tt, worse parity")
     for axis in (let.xaxis, let.yaxis):
         axis.set_minor_formatter(matplotlib.ticker.NullFormatter())
         axis.set_major_formatter(matplotlib.ticker.ScalarFormatter())
     let.set_xlabel("collection depth d_s (um)")
     let.set_ylabel("LET_crit (MeV cm2/mg)")
-    let.set_title("critical LET, 100 ns hold, schematic", fontsize=9)
+    let.set_title("critical LET, 100 ns hold, extracted window", fontsize=9)
     let.legend(fontsize=7)
     figure.tight_layout()
     figure.savefig(out, dpi=110)

@@ -243,3 +243,40 @@ def test_balance_level_refuses_a_latched_or_missing_point(capsys):
         model_run.balance_level("v(xcb.xn) = 1.19e+00\nv(xcb.xp) = 2.0e-02\n")
     with pytest.raises(model_run.BenchError, match="no balance level"):
         model_run.balance_level("v(xcb.xn) = 5.968e-01\n")
+
+
+def test_fine_staircase_spans_every_sample():
+    coarse = {"v0": 0.5, "dv": 0.025, "nstep": 14}
+    values = model_run.fine_staircase(coarse, [5, 3, 4], dv=0.008)
+    levels = [values["v0"] + k * values["dv"] for k in range(values["nstep"])]
+    assert levels[0] < 0.5 + 2 * 0.025 <= levels[1]
+    assert levels[-1] >= 0.5 + 5 * 0.025 + 0.008
+    assert values["nstep"] == 13
+
+
+def test_fine_staircase_refuses_a_spread_past_its_limit():
+    with pytest.raises(model_run.BenchError, match="more than"):
+        model_run.fine_staircase({"v0": 0.5, "dv": 0.025, "nstep": 14}, [1, 13], dv=0.008, limit=30)
+
+
+WINDOW = """.subckt window wbl0 wbl1 wbl2 wwlb0 wwlb1 wwlb2 rbl0 rbl1 rbl2 rsl0 rsl1 rsl2 vdd vss
+{body}
+.ends window
+"""
+
+
+@pytest.mark.parametrize("body, flat", [("Xr1c1 wbl1 wwlb1 rbl1 rsl1 vdd vss cell", False),
+                                        ("X3 vss xr1c1_sn cap_cmim l=1.145u w=1.145u", True)])
+def test_flat_window(body, flat):
+    assert model_run.flat_window(WINDOW.format(body=body)) is flat
+
+
+@pytest.mark.parametrize("text", ["", WINDOW.format(body="Xr0c1 wbl1 wwlb0 rbl1 rsl0 vdd vss cell")])
+def test_flat_window_refuses_a_netlist_without_the_struck_cell(text):
+    with pytest.raises(model_run.BenchError):
+        model_run.flat_window(text)
+
+
+def test_flatten_renames_only_window_nodes():
+    text = ".save v(xw.xr1c1.sn) v(xs.sn) v(xcs.xn)\nIsub strike xw.xr1c0.sn PWL(0 0)"
+    assert model_run.flatten(text) == ".save v(xw.xr1c1_sn) v(xs.sn) v(xcs.xn)\nIsub strike xw.xr1c0_sn PWL(0 0)"

@@ -74,3 +74,21 @@ def test_current_plot_draws_both_scans(tmp_path):
 def test_current_plot_refuses_a_missing_block(tmp_path, missing):
     with pytest.raises(plot_datasheet.PlotError):
         plot_datasheet.plot_current(power_log(tmp_path / "run", missing), tmp_path / "current.png")
+
+
+def test_array_points_take_both_parities_at_every_corner(tmp_path):
+    for index, corner in enumerate(plot_datasheet.CORNERS):
+        folder = tmp_path / "spec" / "qcrit" / corner
+        folder.mkdir(parents=True)
+        (folder / "post.log").write_text(f"qcrit_fc = 9\nqcrit_even_fc = {1 + index}\nqcrit_odd_fc = {2 + index}\n")
+    points = plot_datasheet.array_points(tmp_path)
+    assert points["tt"] == (1.0, 2.0)
+    assert points["fs_hot"] == (5.0, 6.0)
+
+
+def test_array_points_refuse_a_missing_corner(tmp_path):
+    folder = tmp_path / "spec" / "qcrit" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "post.log").write_text("qcrit_even_fc = 1\nqcrit_odd_fc = 2\n")
+    with pytest.raises(plot_datasheet.PlotError):
+        plot_datasheet.array_points(tmp_path)
