@@ -21,3 +21,16 @@ Each storage node faced the plates of its four neighbours across 0.24 um, about 
 | 1.0 um plate gap, 16 um RSL pull-down | 0.94 / 1.34 | 1.19 / 1.50 | `qcrit`, extracted array (build/s2/qcrit_tt, build/s2/qcrit_sf) |
 
 Ladder steps are 7% apart, and every run here had a ladder disorder of 0 or 1. The odd rows still need about 40% more charge than the even rows, so the split is smaller but not gone.
+
+## Write order
+
+The rest of the split came from the order of the write, not from the layout. The pattern step selected every row, and the odd rows were then rewritten with the inverse, so the two odd-row neighbours of every even-row '0' still rose from '0' to '1' after that '0' was written.
+
+The controller now writes pattern A on the even rows only and then its inverse on the odd rows, after the step that writes '1' everywhere. A cell next to an even-row '0' in its column is already '1' from the first step and does not move. The only cells that change after that '0' is written are its diagonal neighbours, which fall to '0', and the extracted array shows no coupling between diagonal plates (doc/layout.md). Every '0' is still reached from VDD, and the write keeps its 12 cycles. The macro model in the logic bench counts any cell that rises beside a written '0' of an unselected row as a write-order error, and the planted fault tests/faults/write_order_lifts_even_rows.patch restores the old pattern step and fails it.
+
+| write | tt even / odd (fC) | ff_hot even / odd (fC) | run |
+|---|---|---|---|
+| pattern on every row, inverse on odd rows | 0.94 / 1.34 | 1.42 / 1.68 | CI of commit 28f0010, extracted array |
+| pattern A on even rows, inverse on odd rows | 1.26 / 1.26 | 1.59 / 1.68 | `signoff sim signoff/ketrad.toml qcrit --corner tt,ff_hot` on commit 04f5c6f (build/wo/qcrit), extracted array |
+
+The parities now lie within one ladder step of each other. The odd rows at tt came down by one step, and the worse parity at ff_hot is unchanged.
