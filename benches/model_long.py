@@ -26,6 +26,11 @@ CURVE = np.geomspace(0.1 * US, 100 * US, 31)
 SAFE_GRID = np.linspace(0, 100 * US, 1001)
 SAFE_SIGMAS = 6.0
 
+# DROOP OF THE '1' CELLS
+# The row's '1' cells droop over a hot hold, draw less current through RSL at the read and so lower the trip.
+# A second trip staircase with every '1' written this much under VDD gives the trip's slope against that droop.
+DROOP_PROBE = 0.15     # V
+
 # BREAKPOINT GRID
 # ngspice has one maximum step for a whole run, so a dummy source with a corner every 0.1 ns forces short steps
 # through the write and the read, and the quiet hold between them takes steps of MAX_STEP.
@@ -110,6 +115,16 @@ def transistor_point(measure, guess):
     return model_run.search(measure, model_run.TOP_FC, guess if guess and guess > 0 else None)
 
 
+def trip_after_droop(v_trip, slope, droop):
+    """The trip once the '1' cells have drooped by droop volts, for a trip that falls by slope volts a volt."""
+    for name, value in (("trip", v_trip), ("slope", slope), ("droop", droop)):
+        if not math.isfinite(value):
+            raise BenchError(f"the {name} is not finite: {value!r}")
+    if abs(slope) >= 1:
+        raise BenchError(f"a trip that moves {slope:.3g} V for each volt of droop is outside -1 to 1")
+    return v_trip - slope * max(droop, 0.0)
+
+
 def model_charge(levels, caps, v_trip, v_zero):
     """The model's Q_crit for a '0' read at v_zero, and 0 where that level already reads '1'."""
     if v_zero >= v_trip:
@@ -144,7 +159,9 @@ def main():
         # BLOCK PARAMETERS
         hold = model_run.hold_levels(runner, SPAN, MAX_STEP)
         floating = model_run.trip(runner, vdd)
+        drooped = model_run.trip(runner, vdd, one_level=vdd - DROOP_PROBE)
         v_trip = floating["trip"]
+        slope = (floating["trip"] - drooped["trip"]) / DROOP_PROBE
         levels, caps, coupling = model_run.capacitance(runner)
         read_noise, comparator_noise, _ = model_run.noise_sigma(runner, v_trip, vdd)
         sigma_noise = model.qcrit.storage_node_noise(read_noise, comparator_noise, floating["gain"])
@@ -158,12 +175,18 @@ def main():
             return model.read_zero_level(time, run["times"], run[name], run["times"], run[f"{name}_bitline"], vdd,
                                          share, model_run.LEAD, model_run.PRECHARGE_LEAD)
 
+        fresh_one = read_level(0.0, "one")
+
+        def trip_at(time):
+            return trip_after_droop(v_trip, slope, fresh_one - read_level(time, "one"))
+
         def model_qcrit(time):
-            return model_charge(levels, caps, v_trip, read_level(time, "zero"))
+            return model_charge(levels, caps, trip_at(time), read_level(time, "zero"))
 
         zeros = [read_level(time, "zero") for time in SAFE_GRID]
         ones = [read_level(time, "one") for time in SAFE_GRID]
-        safe, bound = model.safe_hold(SAFE_GRID, zeros, ones, v_trip, sigma, SAFE_SIGMAS)
+        trips = [trip_at(time) for time in SAFE_GRID]
+        safe, bound = model.safe_hold(SAFE_GRID, zeros, ones, trips, sigma, SAFE_SIGMAS)
 
         # TRANSISTORS
         # Each search is seeded with the model's figure, and a cell that reads '1' with no strike is an upset.
@@ -204,9 +227,11 @@ def main():
                     raise BenchError(f"{name} is {checks[name]:.3g} mV, over {CHECK_LIMIT * 1e3:g} mV")
 
         # FIGURES
-        figures = {"vtrip_floating_mv": v_trip * 1e3}
+        figures = {"vtrip_floating_mv": v_trip * 1e3, "vtrip_drooped_mv": drooped["trip"] * 1e3,
+                   "vtrip_droop_slope": slope}
         for time in HOLDS:
             name = label(time)
+            figures[f"vtrip_{name}_mv"] = trip_at(time) * 1e3
             figures[f"qcrit_model_{name}_fc"] = model_qcrit(time) * 1e15
             figures[f"v0_read_{name}_mv"] = read_level(time, "zero") * 1e3
             figures[f"v1_read_{name}_mv"] = read_level(time, "one") * 1e3

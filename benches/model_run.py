@@ -190,7 +190,17 @@ class Runner:
         self.folder, self.header, self.netlist = folder, header, netlist
         self.fixture = (BENCHES / "model_window.sp").read_text().split("\n", 1)[1]
         self.flat = flat_window(Path(netlist).read_text())
+        self.one_level = None
         self.counts = {}
+
+    def fixture_text(self):
+        """The fixture, with the '1' columns' drivers writing one_level when it is set."""
+        if self.one_level is None:
+            return self.fixture
+        text, count = re.subn(r"(?m)^Vone vone 0 \{vdd\}", f"Vone vone 0 {self.one_level:.6g}", self.fixture)
+        if count != 1:
+            raise BenchError("the fixture has no single Vone source to set the '1' level on")
+        return text
 
     def probe(self, node):
         """The voltage vector of a fixture node as the run writes it."""
@@ -204,7 +214,7 @@ class Runner:
         if fixture and self.flat:
             body = flatten(body)
         text = f"ketrad model {name}\n{header or self.header}\n.include {self.netlist}\n"
-        text += (self.fixture if fixture else "") + "\n" + body
+        text += (self.fixture_text() if fixture else "") + "\n" + body
         (self.folder / f"{name}.sp").write_text(text)
         done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=self.folder, capture_output=True, text=True)
         log = done.stdout + done.stderr
@@ -230,17 +240,28 @@ def hold_levels(runner, span=None, max_step=None, name="hold"):
     return found
 
 
-def trip(runner, vdd, forced=False):
-    """Pre-read SN level at which xs reads '1': a coarse staircase, then a fine one over its last '0' step."""
+def trip(runner, vdd, forced=False, one_level=None):
+    """Pre-read SN level at which xs reads '1': a coarse staircase, then a fine one over its last '0' step.
+
+    With one_level, every '1' of the fixture is written at that level instead of VDD.
+    """
     name = "forced" if forced else "floating"
     edit = (lambda body: body.replace("Rwbl wbl_src wbl_a 1k", f"Rwbl wbl_src wbl_a 1k\nRforce wbl_src {STRUCK} 100")) \
         if forced else None
-    runner.run(f"trip_{name}_coarse", "model_trip.sp", COARSE, edit=edit)
-    table = read_table(runner.folder / "trip.txt")
-    _, bits, _ = staircase_reads(table, runner.probe(STRUCK), "v(q)", COARSE["nstep"], vdd)
-    index = first_one(bits)
-    fine = {"v0": COARSE["v0"] + (index - 1) * COARSE["dv"], "dv": FINE_DV, "nstep": FINE_STEPS}
-    runner.run(f"trip_{name}", "model_trip.sp", fine, edit=edit)
+    extra = {}
+    if one_level is not None:
+        name += f"_one_{one_level * 1e3:.0f}mv"
+        extra = {"v_one": one_level}
+    runner.one_level = one_level
+    try:
+        runner.run(f"trip_{name}_coarse", "model_trip.sp", {**COARSE, **extra}, edit=edit)
+        table = read_table(runner.folder / "trip.txt")
+        _, bits, _ = staircase_reads(table, runner.probe(STRUCK), "v(q)", COARSE["nstep"], vdd)
+        index = first_one(bits)
+        fine = {"v0": COARSE["v0"] + (index - 1) * COARSE["dv"], "dv": FINE_DV, "nstep": FINE_STEPS}
+        runner.run(f"trip_{name}", "model_trip.sp", {**fine, **extra}, edit=edit)
+    finally:
+        runner.one_level = None
     table = read_table(runner.folder / "trip.txt")
     levels, bits, bitlines = staircase_reads(table, runner.probe(STRUCK), "v(q)", FINE_STEPS, vdd, rbl="v(rbl_a)")
     index = first_one(bits)

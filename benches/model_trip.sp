@@ -4,6 +4,7 @@ ketrad model: pre-read level at which the floating cell xw.xr1c1 reads '1', from
 .param v0=0.5
 .param dv=20m
 .param nstep=30
+.param v_one={vdd}
 .csparam t_stop={t0+nstep*30n+5n}
 
 * INITIAL WRITE
@@ -27,7 +28,7 @@ Vclk clk_src 0 PULSE(0 {vdd} {t0+29.9n} 200p 200p 4.8n 30n)
 
 * WBL OF THE STRUCK COLUMN
 * The pattern of the initial write, a ramp to the first level, then a climb of dv in the first 2 ns of each step.
-Vwbl_init wbl_src wbl_stair PWL(0 {vdd} 40n {vdd} 40.2n 0 80n 0 80.2n {vdd} 120n {vdd} 120.2n 0)
+Vwbl_init wbl_src wbl_stair PWL(0 {v_one} 40n {v_one} 40.2n 0 80n 0 80.2n {v_one} 120n {v_one} 120.2n 0)
 Bwbl_stair wbl_stair 0 V = time < {t0-10n} ? 0 : time < {t0-5n} ? {v0-dv}*(time-{t0-10n})/5n :
 + {v0} + {dv}*(floor((time-{t0})/30n) - 1 + min(1, 15*((time-{t0})/30n - floor((time-{t0})/30n))))
 Rwbl wbl_src wbl_a 1k

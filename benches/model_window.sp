@@ -96,7 +96,8 @@ XNE wbl_n wwlb_e rbl_n rsl_e vdd 0 cell m=56
 Cne_wiring xne.sn 0 93f  ; array_cell's 1.66 fF for each of the 56
 Cw_rbl_n rbl_n 0 160f
 Cw_rbl_z rbl_z 0 180f
-XCDN wdata_n wen wbl_n vdd 0 column_driver m=8
-XCDZ wdata_z wen wbl_z vdd 0 column_driver m=7
+XCDN wdata_n wen wbl_n vone 0 column_driver m=8
+XCDZ wdata_z wen wbl_z vone 0 column_driver m=7
+Vone vone 0 {vdd}  ; the level these drivers write as '1', lowered only to stand for '1' cells that drooped in a long hold
 XRPN rbl_n pre_b ren pbias vdd 0 read_path m=8
 XRPZ rbl_z pre_b ren pbias vdd 0 read_path m=7

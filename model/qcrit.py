@@ -129,15 +129,20 @@ def storage_node_noise(read_sigma, comparator_sigma, bitline_gain):
 def safe_hold(holds, zero_levels, one_levels, v_trip, sigma, sigmas=6.0):
     """Shortest hold at which the '0' or the '1' comes within sigmas times sigma of the trip at the read.
 
-    Returns the hold and whether it is only a lower bound. When neither margin falls that far within the holds
-    given, the hold is the last one and the bound is True. The crossing is interpolated between two holds.
+    v_trip is one level or one for each hold. Returns the hold and whether it is only a lower bound. When
+    neither margin falls that far within the holds given, the hold is the last one and the bound is True. The
+    crossing is interpolated between two holds.
     """
     holds = np.asarray(holds, dtype=float)
     zero_levels, one_levels = np.asarray(zero_levels, dtype=float), np.asarray(one_levels, dtype=float)
-    v_trip, sigma, sigmas = _finite("V_trip", v_trip), _finite("sigma", sigma), _finite("sigmas", sigmas)
+    sigma, sigmas = _finite("sigma", sigma), _finite("sigmas", sigmas)
     if holds.ndim != 1 or holds.size < 2 or holds.shape != zero_levels.shape or holds.shape != one_levels.shape:
         raise ModelError("the holds need two or more points, each with its '0' and '1' level")
-    if not (np.all(np.isfinite(holds)) and np.all(np.isfinite(zero_levels)) and np.all(np.isfinite(one_levels))):
+    try:
+        v_trip = np.broadcast_to(np.asarray(v_trip, dtype=float), holds.shape)
+    except (TypeError, ValueError):
+        raise ModelError("V_trip must be one level or one for each hold") from None
+    if not all(np.all(np.isfinite(x)) for x in (holds, zero_levels, one_levels, v_trip)):
         raise ModelError("a hold or a level is not finite")
     if np.any(np.diff(holds) <= 0) or holds[0] < 0:
         raise ModelError("the holds must rise from zero or more")

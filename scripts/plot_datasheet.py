@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Draws the datasheet's plots from the run folder of one `signoff run signoff/ketrad.toml` (build/signoff/ketrad)."""
+"""Draws the datasheet's plots from the run folder of one `signoff run signoff/ketrad.toml` (build/signoff/ketrad) and of `make longhold`."""
 import argparse
 import csv
 import re
@@ -225,13 +225,50 @@ def plot_model(run, out):
     plt.close(figure)
 
 
+def long_curves(path):
+    """The long-hold bench's rows: {source: [(hold_us, qcrit_fc), ...]} in the order written."""
+    path = Path(path)
+    if not path.is_file():
+        raise PlotError(f"{path} is missing")
+    curves = {}
+    with path.open() as handle:
+        for line in csv.DictReader(handle):
+            curves.setdefault(line["source"], []).append((float(line["hold_us"]), float(line["qcrit_fc"])))
+    if "model" not in curves:
+        raise PlotError(f"{path} holds no model curve")
+    return curves
+
+
+def plot_long_holds(run, out):
+    """Critical charge against hold to 100 us from the folder of `make longhold` (build/longhold)."""
+    folder = Path(run) / "spec" / "model_long"
+    figure, axis = plt.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        curves = long_curves(folder / corner / "long_curves.csv")
+        line, = axis.plot(*zip(*curves["model"]), label=f"model {corner}")
+        points = curves.get("transistor", []) + curves.get("transistor_upset", [])
+        if points:
+            axis.plot(*zip(*points), "o", color=line.get_color(), markersize=4)
+    axis.plot([], [], "ko", markersize=4, label="window cell")
+    axis.set_xscale("log")
+    axis.xaxis.set_major_formatter(matplotlib.ticker.ScalarFormatter())
+    axis.set_xlabel("hold time (us)")
+    axis.set_ylabel("critical charge (fC)")
+    axis.set_title("extracted window, hold to 100 us", fontsize=9)
+    axis.legend(fontsize=6, ncol=2)
+    figure.tight_layout()
+    figure.savefig(out, dpi=110)
+    plt.close(figure)
+
+
 PLOTS = {"corners": plot_corners, "offset": plot_offset, "vref_loop": plot_vref_loop, "current": plot_current,
-         "model": plot_model}
+         "model": plot_model, "long_holds": plot_long_holds}
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", help="run folder of signoff/ketrad.toml, for example build/signoff/ketrad")
+    parser.add_argument("--longhold", default="build/longhold", help="run folder of `make longhold`")
     parser.add_argument("--out", default="doc/plots")
     parser.add_argument("--only", nargs="*", choices=sorted(PLOTS))
     options = parser.parse_args()
@@ -239,7 +276,8 @@ def main():
     status = 0
     for name in options.only or PLOTS:
         try:
-            PLOTS[name](options.run, Path(options.out) / f"{name}.png")
+            run = options.longhold if name == "long_holds" else options.run
+            PLOTS[name](run, Path(options.out) / f"{name}.png")
             print(f"{name}.png drawn")
         except (PlotError, KeyError, ValueError) as error:
             print(f"ERROR {name}: {error}")

@@ -197,3 +197,17 @@ def test_safe_hold_refuses_a_margin_short_from_the_start():
 def test_safe_hold_refuses_a_garbled_input(holds, zero, one, sigma):
     with pytest.raises(model.ModelError):
         model.qcrit.safe_hold(holds, zero, one, 0.64, sigma)
+
+
+def test_safe_hold_follows_a_trip_that_falls_with_the_hold():
+    holds = [0.0, 1.0, 2.0, 3.0]
+    zeros, ones = [0.40] * 4, [1.2] * 4
+    fixed = model.qcrit.safe_hold(holds, zeros, ones, 0.60, 0.01, 6.0)
+    falling = model.qcrit.safe_hold(holds, zeros, ones, [0.60, 0.55, 0.50, 0.45], 0.01, 6.0)
+    assert fixed == (3.0, True)
+    assert falling[0] == pytest.approx(2.8) and falling[1] is False
+
+
+def test_safe_hold_refuses_a_trip_list_of_the_wrong_length():
+    with pytest.raises(model.ModelError):
+        model.qcrit.safe_hold([0.0, 1.0, 2.0], [0.4] * 3, [1.2] * 3, [0.6, 0.6], 0.01)

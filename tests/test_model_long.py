@@ -139,3 +139,18 @@ def test_missing_environment_fails(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     assert model_long.main() == 1
     assert capsys.readouterr().out.startswith("ERROR")
+
+
+def test_trip_after_droop_falls_with_the_ones():
+    assert model_long.trip_after_droop(0.66, 0.2, 0.15) == pytest.approx(0.63)
+    assert model_long.trip_after_droop(0.66, 0.2, 0.0) == pytest.approx(0.66)
+
+
+def test_trip_after_droop_ignores_a_one_that_rose():
+    assert model_long.trip_after_droop(0.66, 0.2, -0.01) == pytest.approx(0.66)
+
+
+@pytest.mark.parametrize("slope, droop", [(1.2, 0.1), (float("nan"), 0.1), (0.2, float("inf"))])
+def test_trip_after_droop_refuses_a_broken_slope_or_droop(slope, droop):
+    with pytest.raises(model_long.BenchError):
+        model_long.trip_after_droop(0.66, slope, droop)

@@ -92,3 +92,23 @@ def test_array_points_refuse_a_missing_corner(tmp_path):
     (folder / "post.log").write_text("qcrit_even_fc = 1\nqcrit_odd_fc = 2\n")
     with pytest.raises(plot_datasheet.PlotError):
         plot_datasheet.array_points(tmp_path)
+
+
+def test_long_curves_keep_each_source_apart(tmp_path):
+    path = tmp_path / "long_curves.csv"
+    path.write_text("source,hold_us,qcrit_fc,bracket_low_fc,bracket_high_fc,v0_read_mv,v1_read_mv\n"
+                    "model,0.1,1.4,,,450,1160\nmodel,100,0.2,,,700,1100\n"
+                    "transistor,10,1.1,1.09,1.11,500,\ntransistor_upset,40,0,,,760,\n")
+    curves = plot_datasheet.long_curves(path)
+    assert curves["model"] == [(0.1, 1.4), (100.0, 0.2)]
+    assert curves["transistor"] == [(10.0, 1.1)]
+    assert curves["transistor_upset"] == [(40.0, 0.0)]
+
+
+@pytest.mark.parametrize("text", [None, "source,hold_us,qcrit_fc\ntransistor,10,1.1\n"])
+def test_long_curves_refuse_a_missing_file_or_model(tmp_path, text):
+    path = tmp_path / "long_curves.csv"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(plot_datasheet.PlotError):
+        plot_datasheet.long_curves(path)

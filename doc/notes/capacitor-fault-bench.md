@@ -1,6 +1,6 @@
 # Capacitor fault on a short bench
 
-The planted fault cell_capacitor_ten_times draws the storage-node MIM at ten times its area, in the cell netlist and in the drawn array. In the first release it was caught by the qcrit row, which reruns the whole-macro qcrit deck at five corners, about 32 CPU-minutes of CI. We tried to move it to a short bench of its own: one '0' cell struck 100 ns after its write in the schematic column of the model bench (benches/model_strike.sp and model_column.sp), bisected on the latched read, with a project row of at most 2 fC.
+The planted fault cell_capacitor_ten_times draws the storage-node MIM at ten times its area, in the cell netlist and in the drawn array. In the first release it was caught by the qcrit row, which reruns the whole-macro qcrit deck at five corners, about 32 CPU-minutes of CI. We tried to move it to a short bench of its own: one '0' cell struck 100 ns after its write in the schematic column that the model bench used then (benches/model_strike.sp and its column fixture), bisected on the latched read, with a project row of at most 2 fC.
 
 ## What was seen
 
