@@ -1,7 +1,6 @@
 """Critical charge and read margins of the '0' cell over holds to 100 us, by the model and on transistors."""
 import csv
 import math
-import os
 import re
 import resource
 import sys
@@ -149,11 +148,7 @@ def largest_change(first, second, name, holds):
 
 def main():
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        corner = os.environ["SIGNOFF_CORNER"]
+        folder, header, netlist, vdd, corner = model_run.signoff_run()
         runner = GridRunner(folder, header, netlist)
 
         # BLOCK PARAMETERS

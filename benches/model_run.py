@@ -473,13 +473,16 @@ def transistor_qcrit(runner, label, hold, depth_um, vdd, guess=None):
     return search(measure, TOP_FC, guess)
 
 
+def signoff_run():
+    """Run folder, header text, netlist path, VDD and corner that signoff hands a command bench."""
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    return folder, header, os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_VDD"]), os.environ["SIGNOFF_CORNER"]
+
+
 def main():
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        corner = os.environ["SIGNOFF_CORNER"]
+        folder, header, netlist, vdd, corner = signoff_run()
         runner = Runner(folder, header, netlist)
 
         # BLOCK PARAMETERS

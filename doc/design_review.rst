@@ -5,7 +5,7 @@ The plan was reviewed before design work by reviewers who had no part in it, and
 
 The review of the first circuit added R14 to R19, the review of the first release R20 to R25, and the review of the second-release plan R26 to R30. Rows whose status is *open* belong to parts of the second release that are not built yet.
 
-Two changes came after the review and have not been reviewed yet: the MIM on every storage node (doc/notes/rsl-coupling.md) and the controller's clock made in the event domain of the benches (doc/notes/cosim-clock.md).
+Three changes came after the review and have not been reviewed yet: the MIM on every storage node (doc/notes/rsl-coupling.md), the controller's clock made in the event domain of the benches (doc/notes/cosim-clock.md) and the bitlines precharged from the start of the write until row 0's read (doc/notes/bitline-precharge-hold.md).
 
 .. list-table::
    :header-rows: 1
@@ -144,8 +144,8 @@ Two changes came after the review and have not been reviewed yet: the MIM on eve
    * - R20
      - The critical-charge model is fitted on one schematic column (C_SN about 3.5 fF) while the qcrit row is taken on the extracted array (5.2 fF), so the model is 19 to 44% below the row's figures and has no term for the two row parities.
      - serious
-     - The model takes its terms from a drawn and extracted window of the cell, and the write order or the model carries the parity.
-     - *open*: the model bench is still the schematic column.
+     - The model takes its terms from a drawn and extracted window of the cell. The write puts pattern A on the even rows only and its inverse on the odd rows, so no '0' sees a neighbour rise, and the bitlines stay precharged from the write into the read, so no '0' sees a bitline step.
+     - ``model`` on the extracted window at all five corners in CI (commit f4d38eb): 0.2 to 3.1% from the window's strikes, 3.4 to 10.2% below the whole array's ``qcrit`` of either parity, parities within one ladder step (doc/model.md). ``logic`` counts a cell rising beside a written '0' and a write with the precharge off, with a planted fault for each: run.
    * - R21
      - The controller spent about 1.96 pJ a hold cycle and EN kept the VREF buffer on through the hold, so the supply-current row failed from a hold of about 230 cycles.
      - serious
@@ -189,8 +189,8 @@ Two changes came after the review and have not been reviewed yet: the MIM on eve
    * - R29
      - The model bench cannot take its terms from the whole extracted array within its budget.
      - serious
-     - A small drawn window of the cell, extracted by signoff.
-     - *open*: the window is not drawn.
+     - A small drawn window of the cell, extracted by signoff; the capacitor fault has its own row, sn_capacitance.
+     - layout/array.py draws the 3 by 3 window in its dummy ring, DRC clean and LVS matched in ``signoff run signoff/array.toml`` (doc/layout.md). ``model`` costs 13.2 CPU-minutes of analysis over the five corners in CI (scripts/cpu_time.py, commit f4d38eb): run.
    * - R30
      - HOLD = 0 as the selector of host-timed holds collides with HOLD_FOUND = 0 written back.
      - moderate

@@ -169,15 +169,21 @@ def plot_current(run, out):
     plt.close(figure)
 
 
-def model_curves(path):
-    """The model bench's curves: {(axis, source): [(x, value), ...]} in the order written."""
+def csv_curves(path, key, x, y):
+    """{key of a row: [(x, y), ...]} of a bench's CSV, in the order written."""
     path = Path(path)
     if not path.is_file():
         raise PlotError(f"{path} is missing")
     curves = {}
     with path.open() as handle:
         for line in csv.DictReader(handle):
-            curves.setdefault((line["axis"], line["source"]), []).append((float(line["x"]), float(line["value"])))
+            curves.setdefault(key(line), []).append((float(line[x]), float(line[y])))
+    return curves
+
+
+def model_curves(path):
+    """The model bench's curves: {(axis, source): [(x, value), ...]} in the order written."""
+    curves = csv_curves(path, lambda line: (line["axis"], line["source"]), "x", "value")
     if not curves:
         raise PlotError(f"{path} holds no curves")
     return curves
@@ -196,10 +202,12 @@ def plot_model(run, out):
     folder = Path(run) / "spec" / "model"
     array = array_points(run)
     figure, (hold, let) = plt.subplots(1, 2, figsize=(8, 3.2))
-    for corner in CORNERS:
+    # The array's marks sit a little apart about 100 ns, so equal figures of two corners stay visible.
+    for index, corner in enumerate(CORNERS):
         curve = sorted(model_curves(folder / corner / "model_curves.csv")[("hold_ns", "model")])
         line, = hold.plot([x for x, _ in curve], [value for _, value in curve], label=f"model {corner}")
-        hold.plot([100, 100], array[corner], "_", color=line.get_color(), markersize=12, markeredgewidth=2)
+        mark = 60 + 20 * index
+        hold.plot([mark, mark], array[corner], "_", color=line.get_color(), markersize=10, markeredgewidth=2)
     typical = model_curves(folder / "tt" / "model_curves.csv")
     points = sorted(typical[("hold_ns", "transistor")])
     hold.plot([x for x, _ in points], [value for _, value in points], "ko", markersize=4, label="window cell tt")
@@ -207,10 +215,12 @@ def plot_model(run, out):
     hold.set_xlabel("hold time (ns)")
     hold.set_ylabel("critical charge (fC)")
     hold.set_title("extracted window, array at 100 ns", fontsize=9)
-    hold.legend(fontsize=6, ncol=2)
-    model = sorted(typical[("depth_um", "model_let")])
+    low, high = hold.get_ylim()
+    hold.set_ylim(low, high + 0.3 * (high - low))
+    hold.legend(fontsize=6, ncol=3, loc="upper right")
+    curve = sorted(typical[("depth_um", "model_let")])
     points = sorted(typical[("depth_um", "transistor_let")])
-    let.loglog([x for x, _ in model], [value for _, value in model], label="model tt")
+    let.loglog([x for x, _ in curve], [value for _, value in curve], label="model tt")
     let.loglog([x for x, _ in points], [value for _, value in points], "ko", markersize=4, label="window cell tt")
     let.loglog([1.0], [model.let_crit(max(array["tt"]), 1.0)], "k_", markersize=12, markeredgewidth=2, label="array tt, worse parity")
     for axis in (let.xaxis, let.yaxis):
@@ -227,13 +237,7 @@ def plot_model(run, out):
 
 def long_curves(path):
     """The long-hold bench's rows: {source: [(hold_us, qcrit_fc), ...]} in the order written."""
-    path = Path(path)
-    if not path.is_file():
-        raise PlotError(f"{path} is missing")
-    curves = {}
-    with path.open() as handle:
-        for line in csv.DictReader(handle):
-            curves.setdefault(line["source"], []).append((float(line["hold_us"]), float(line["qcrit_fc"])))
+    curves = csv_curves(path, lambda line: line["source"], "hold_us", "qcrit_fc")
     if "model" not in curves:
         raise PlotError(f"{path} holds no model curve")
     return curves

@@ -28,33 +28,34 @@ Each cell holds one storage node SN. A PMOS write device MW passes the column's 
 
 ## Results
 
-The array is drawn (doc/layout.md), and every bench that places it simulates the netlist that Magic extracts from build/layout/array.gds, beside the periphery's schematics. The offset, VREF and model benches use schematic blocks only. The table is that of `signoff run signoff/ketrad.toml` in `.ci/run` on a clean clone of commit bea084b (build/signoff/ketrad/spec/table.md), which ended in SIGNOFF PASS for both configurations in 25.7 minutes of wall time on 8 cores, with 142.9 CPU-minutes of ngspice analysis. The clean-clone run of commit 28f0010, after a change to the logic bench's host task, the power bench's figure module and the documents, gave the same figures and SIGNOFF PASS in 23.1 minutes with 125.2 CPU-minutes. doc/datasheet.md gives the figures with their plots.
+The array is drawn (doc/layout.md), and every bench that places it simulates the netlist that Magic extracts from build/layout/array.gds, beside the periphery's schematics. The model bench takes its cell from a drawn 3 by 3 window of the array, extracted the same way (build/layout/window.gds). The offset and VREF benches use schematic blocks only. The table is that of `signoff run signoff/ketrad.toml` in `.ci/run` on a clean clone of commit f4d38eb (build/signoff/ketrad/spec/table.md), which ended in SIGNOFF PASS for both configurations in 24.9 minutes of wall time on 8 cores, with 128.2 CPU-minutes of ngspice analysis, while a hold search ran beside it on one core. doc/datasheet.md gives the figures with their plots.
 
 | row | limit | figure | corners | source |
 |---|---|---|---|---|
 | function_typical, function | 0 misread cells | 0 at every corner, UPSETS = 1 at (9, 5) | all five | extracted array, `scan` |
-| qcrit | at most 2 fC | 1.34 fC tt, 1.00 ss_cold, 1.50 sf_cold, 1.68 ff_hot, 1.19 fs_hot, the worse of even and odd rows, each the least charge above which every cell of the row parity flipped (ladder steps of 6%) | all five | extracted array, `qcrit` |
-| qcrit_ratio (stretch 10) | at least 4 | 24.4 tt, 24.7 ss_cold, 16.5 sf_cold, 22.3 ff_hot, 31.6 fs_hot, the minimum 6T cell's ladder running to 100 fC in steps of 15% | all five | extracted array and the 6T cell on transistors, `qcrit` |
+| qcrit | at most 2 fC | 1.50 fC tt, 1.26 ss_cold, 1.78 sf_cold, 1.78 ff_hot, 1.42 fs_hot, the worse of even and odd rows, each the least charge above which every cell of the row parity flipped (ladder steps of 6%) | all five | extracted array, `qcrit` |
+| qcrit_ratio (stretch 10) | at least 4 | 21.8 tt, 19.6 ss_cold, 13.8 sf_cold, 21.1 ff_hot, 26.5 fs_hot, the minimum 6T cell's ladder running to 100 fC in steps of 15% | all five | extracted array and the 6T cell on transistors, `qcrit` |
 | offset | 3 sigma at most 50 mV | sigma 10.7 mV, band -29.3 to +35.0 mV | tt, 30 samples | schematic, `offset` |
 | read_time | at most 50 ns | 10.26 ns tt, 10.45 ss_cold, 10.34 sf_cold, 10.19 ff_hot, 10.23 fs_hot | all five | extracted array, `read` |
 | vref_pm | at least 60 deg | 100 tt, 75 ss_cold, 91 sf_cold, 81 ff_hot, 91 fs_hot | all five | schematic, `vref_loop` |
-| avg_current | at most 10 uA | 7.08 uA for a scan of HOLD = 10 (4.06 uA on the analog macro, 3.02 uA for the controller), 5.92 uA for a host-timed hold that fills the period (2.69 and 3.23 uA); the figure is the larger | tt | extracted array, `power`; the controller's share is a gate-level estimate (doc/power.md) |
-| model_qcrit | within 15% | 0.26% tt, 0.51 ss_cold, 0.04 ff_hot, 0.67 sf_cold, 0.57 fs_hot | all five | model against one struck cell on the schematic, `model` (doc/model.md) |
-| hold_found (stretch) | at least 300 ns | 360 ns (36 cycles), CEILING set at 64 cycles | ff_hot | extracted array, `make holdsearch` outside CI (sweeps/holdsearch_ff_hot.txt) |
+| avg_current | at most 10 uA | 6.57 uA for a scan of HOLD = 10 (3.58 uA on the analog macro, 3.00 uA for the controller), 5.57 uA for a host-timed hold that fills the period (2.36 and 3.21 uA); the figure is the larger | tt | extracted array, `power`; the controller's share is a gate-level estimate (doc/power.md) |
+| model_qcrit | within 15% | 2.2% tt, 1.7 ss_cold, 0.2 ff_hot, 2.0 sf_cold, 3.1 fs_hot | all five | model against the struck cell of the extracted window, `model` (doc/model.md) |
+| hold_found (stretch) | at least 300 ns | 360 ns (36 cycles), CEILING set at 64 cycles | ff_hot | extracted array, `make holdsearch` outside CI with the RTL of commit b4f50d6 (sweeps/holdsearch_ff_hot.txt) |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | RTL | Icarus, `logic` |
 | flow_violations | 0 | 0 DRC and antenna violations | slow and fast | stock ORFS flow on rtl/scan_ctrl.sv, `flow` (doc/controller.md) |
-| flow_setup_slack, flow_hold_slack | at least 0 ns | 0.72 ns setup at the slow corner, 0.18 ns hold at the fast corner, 5% derate | slow and fast | OpenSTA on the routed controller, `flow` |
+| flow_setup_slack, flow_hold_slack | at least 0 ns | 0.75 ns setup at the slow corner, 0.17 ns hold at the fast corner, 5% derate | slow and fast | OpenSTA on the routed controller, `flow` |
 
 The schematic figures before the array was drawn, from the CI run of the first circuit, were qcrit 1.10 to 1.45 fC and read_time 0.27 to 0.65 ns. That read_time left out the cycle between the bitline crossing and the strobe, and the present figure runs from RSL at 50% to the last q at 50% with the controller's timing.
 
 Other figures:
 - Offset at ss_cold and fs_hot (30 samples each, outside CI, schematic, `signoff sim signoff/ketrad.toml offset --corner ss_cold,fs_hot --samples 30`): sigma 10.7 and 10.9 mV, bands -28.7 to +35.8 and -28.9 to +36.5 mV (doc/notes/read-offset-load.md).
-- The odd rows need more charge than the even rows: 1.34 against 0.94 fC at tt (doc/notes/plate-coupling.md).
-- At the rows' strobes (RSL low) in the `scan` run at tt on the extracted array (build/s2/scan_tt), the lowest '1' was 0.96 V in even rows and 0.99 V in odd rows, and the highest '0' 0.43 V in even rows and 0.36 V in odd rows.
+- The model lies 3.4 to 10.2% under the qcrit row's figure of either row parity at every corner, and both parities need the same charge within one ladder step (doc/model.md).
+- At the rows' strobes (RSL low) in the `scan` run at tt, the lowest '1' was 0.90 V in even rows and 0.94 V in odd rows, and the highest '0' 0.31 V in both.
+- Longest safe hold, where a read margin falls to 6 sigma of the read's error (model on the extracted window with strikes at 10 and 40 us, `make longhold` outside CI, doc/model.md): 77.1 us at ff_hot and 76.2 us at fs_hot, at least 100 us at tt, ss_cold and sf_cold. A host-timed wait should stay under 74 us at 125 C.
 - The strobe leads the RSL release by half a cycle. With RSL released about 1 ns ahead of the strobe every read was still right, with the '1' bitlines 50 mV under VREF at fs_hot and 31 mV at fs, 125 C, 1.08 V (`read`, doc/notes/read-release.md, doc/crossings.md).
 - VREF sits within 0.4 mV of VREF_IN before the first strobe (`read`), and up to 4.5 mV above it before later strobes, which moves the trip by about 1.1 mV (doc/notes/vref-strobe-ripple.md).
 - Each block's shortest bench was run at the crossings of supply, temperature and passives (doc/crossings.md), and every one passed.
-- Internal holds stay under 10 uA up to 590 cycles (gate-level estimate with the analog part of the HOLD = 10 scan, doc/power.md). Longer holds are host-timed (MODE = 2).
+- Internal holds stay under 10 uA up to 678 cycles (gate-level estimate with the analog part of the HOLD = 10 scan, doc/power.md). Longer holds are host-timed (MODE = 2).
 - The storage-node capacitance of the drawn array is 4.97 to 5.37 fF over the corners, against a project row of 6 fF in signoff/array.toml (`array_loads`).
 
 ![Whole-macro scan at tt](doc/scan_tt.png)
@@ -100,25 +101,25 @@ A host that gates CLK with BUSY can never start a scan, because the controller n
 ## Operation
 
 - Wake. EN enables the VREF buffer and the read bias. It rises exactly 128 cycles before row 0's strobe, so for a hold of 116 cycles or less it rises at START and the write waits, and for a longer hold the write starts at once and EN stays low through most of the hold. A short hold is never stretched to cover the wake.
-- Write. Every cell is first written '1', then every row takes the even-row pattern, then the odd rows take its inverse, so that every '0' is reached from VDD. Each step selects rows for two cycles. WWLB rises a full cycle before WDATA or WEN change, and WDATA settles a cycle before a row is selected.
-- Hold. WWLB and RSL stay at VDD and every WBL is parked at VSS. Row r is strobed HOLD + 3r cycles after the last write step ends. The hold, the settle and the wake are counted by a 4-bit prescaler, and the rest of the controller is clocked once every 16 cycles of a wait, so an internal hold costs about 0.7 pJ a cycle (doc/notes/controller-wait-energy.md).
-- Host-timed hold. With MODE = 2 the controller writes, parks every analog control and drops BUSY with HOLDING raised on the same edge. The host may then stop CLK for as long as it wants. Once START has been seen low, the next START (with CLK running) raises BUSY and EN, and row 0 is strobed 128 cycles later. That START latches nothing, so INVERT and MODE keep the values of the first one. HOLDING falls as DONE rises. Row 0's hold is the host's wait plus the wake, at least 128 cycles.
-- Read. Each row takes three cycles: RBL precharge, RSL low with the mirror loads on, and the strobe. RSL and the loads are released, and the strobe ends, on the falling edge half a cycle after the strobe rises, so the comparators have latched before the unselected '1' cells can pull a bitline back up (doc/notes/read-release.md). A cell that sinks more than the load pulls RBL under VREF and reads '1'.
+- Write. Every cell is first written '1', then the even rows take pattern A and then the odd rows its inverse, so that every '0' is reached from VDD and no cell rises beside a '0' that is already written (doc/notes/plate-coupling.md). Each step selects rows for two cycles. WWLB rises a full cycle before WDATA or WEN change, and WDATA settles a cycle before a row is selected.
+- Hold. WWLB and RSL stay at VDD and every WBL is parked at VSS. Every RBL is precharged from the start of the write until row 0's RSL falls, so no '0' sees a bitline step after its own write, whatever the bitline held before (doc/notes/bitline-precharge-hold.md). Row r is strobed HOLD + 3r cycles after the last write step ends. The hold, the settle and the wake are counted by a 4-bit prescaler, and the rest of the controller is clocked once every 16 cycles of a wait, so an internal hold costs about 0.7 pJ a cycle (doc/notes/controller-wait-energy.md).
+- Host-timed hold. With MODE = 2 the controller writes, parks every analog control with the bitlines precharged and drops BUSY with HOLDING raised on the same edge. The host may then stop CLK for as long as it wants. Once START has been seen low, the next START (with CLK running) raises BUSY and EN, and row 0 is strobed 128 cycles later. That START latches nothing, so INVERT and MODE keep the values of the first one. HOLDING falls as DONE rises. Row 0's hold is the host's wait plus the wake, at least 128 cycles.
+- Read. Each row takes three cycles: RBL precharge (for row 0 the last cycle of the hold's), RSL low with the mirror loads on, and the strobe. RSL and the loads are released, and the strobe ends, on the falling edge half a cycle after the strobe rises, so the comparators have latched before the unselected '1' cells can pull a bitline back up (doc/notes/read-release.md). A cell that sinks more than the load pulls RBL under VREF and reads '1'.
 - Hold search. The hold doubles from 8 cycles to the ceiling on HOLD, and each trial scans both checkerboards. After the first failing trial the controller bisects to one cycle. HOLD_FOUND = floor(0.75 (H + 45)) - 45, where H is the longest clean hold, because row 15 floats H + 45 cycles. FAIL_FIRST is set when that is not positive, and CEILING when the ceiling itself was clean. EN stays high from one trial into the next when the next hold is at most 128 cycles, and otherwise falls until 128 cycles before the next trial's first strobe. HOLD = 0 is the shortest hold, 3 cycles, in a scan and as a ceiling.
 
 ## Layout of the project
 
 | folder | contents |
 |---|---|
-| circuits/ | one ngspice subcircuit per block; array.spice (the array's schematic) and periphery.spice (every block but the array, with the array's 64 lines as ports) are written by scripts/gen_array.py and scripts/gen_top.py |
-| layout/ | array.py, the gdstk script that draws the array (`make layout`), and rules.py, the project's own LU.b and wide-line spacing check |
+| circuits/ | one ngspice subcircuit per block; array.spice and window.spice (the array's and the window's schematics) and periphery.spice (every block but the array, with the array's 64 lines as ports) are written by scripts/gen_array.py and scripts/gen_top.py |
+| layout/ | array.py, the gdstk script that draws the array and a 3 by 3 window of it for the model bench (`make layout`), and rules.py, the project's own LU.b and wide-line spacing check |
 | rtl/ | scan_ctrl.sv, its d_cosim wrapper, and the logic testbench with its model of the macro |
 | flow/ | run.sh, the `flow` bench that takes scan_ctrl.sv through the kit's stock OpenROAD flow, with its configuration, constraints and slack scripts |
 | model/ | the critical-charge model (doc/model.md), fed by the `model` bench, benches/model_run.py |
 | benches/ | ngspice decks and their measurement scripts; rig*.spice are written by scripts/gen_rig.py |
 | scripts/ | netlist generators, sizing tables (scripts/sizing_tables.py, `make tables`), CPU-time report, the datasheet's plots (scripts/plot_datasheet.py) |
 | signoff/ | the sign-off configurations (ketrad.toml for the macro, array.toml for the drawn array alone), the locked limits and the pending list |
-| sweeps/ | runs outside CI: the hold search at ff_hot (`make holdsearch`), the row reads (`make read_row`), the crossings of the ranges (`make crossings`), and the qcrit deck with a finer step and with RSL's resistance (`make qcrit_checks`) |
+| sweeps/ | runs outside CI: the hold search at ff_hot (`make holdsearch`), the row reads (`make read_row`), the crossings of the ranges (`make crossings`), the qcrit deck with a finer step and with RSL's resistance (`make qcrit_checks`), and the model's holds to 100 us (`make longhold`) |
 | doc/ | datasheet, design review table, notes on the model, the controller and the supply current, and design notes |
 | tests/ | tests of the measurement scripts, and the planted faults |
 

@@ -23,7 +23,7 @@ With MODE = 2 the write ends in PARK instead of HOLD. The edge after the write e
 
 Each group's always_ff block assigns its registers only in the states that its enable covers. A new assignment in another state needs the enable widened too, or the register will not load there. The release flop samples on the falling edge of the gated read clock, which still pulses on the edge that ends the read.
 
-The controller's current comes from the gate-level estimate in the power bench (doc/power.md). `python3 benches/controller_power.py FOLDER --hold N` runs the same estimate for another HOLD of the plain scan. It gave 338 pJ for the scan of HOLD = 10 and 382 pJ for the host-timed scan, 993 pJ at HOLD = 1010 and 1716 pJ at HOLD = 2010, so a long internal hold costs about 0.72 pJ a cycle (doc/notes/controller-wait-energy.md).
+The controller's current comes from the gate-level estimate in the power bench (doc/power.md). `python3 benches/controller_power.py FOLDER --hold N` runs the same estimate for another HOLD of the plain scan. It gave 338 pJ for the scan of HOLD = 10 and 382 pJ for the host-timed scan, 993 pJ at HOLD = 1010 and 1716 pJ at HOLD = 2010, so a long internal hold costs about 0.72 pJ a cycle (doc/notes/controller-wait-energy.md). With the precharge held from the start of the write, the CI run of commit f4d38eb gave 336 and 361 pJ.
 
 ## Simulation models
 
@@ -33,14 +33,14 @@ The whole macro was run once with the gated controller in d_cosim, `signoff sim 
 
 ## Logic bench
 
-The bench runs its cases around rtl/macro_model.sv, among them never-fails, first-fails, START while BUSY, a stopped clock, a cell that fails in one polarity only, holds on both sides of each block of 16 up to 2047 cycles, MODE = 1 with HOLD = 0, HOLD_FOUND = 0 written back as HOLD, a second scan after an idle window with CLK stopped, and host-timed scans (CLK stopped for 20 and 30 us in the hold, START held high through the write, and a retention failure). Each case checks that DONE rises, and every scan's settle is checked at 128 cycles. A monitor also checks every strobe of every scan. Row r must be the row after the last one strobed, and it must be strobed exactly HOLD + 3r cycles after the write end (the last fall of wsel). A plain scan takes HOLD from the host (at least 3), and a search takes row 0's own hold, which run_search compares with the reference trial. Each miss counts into `failures`.
+The bench runs its cases around rtl/macro_model.sv, among them never-fails, first-fails, START while BUSY, a stopped clock, a cell that fails in one polarity only, holds on both sides of each block of 16 up to 2047 cycles, MODE = 1 with HOLD = 0, HOLD_FOUND = 0 written back as HOLD, a second scan after an idle window with CLK stopped, and host-timed scans (CLK stopped for 20 and 30 us in the hold, START held high through the write, and a retention failure). Each case checks that DONE rises, and every scan's settle is checked at 128 cycles. A monitor also checks every strobe of every scan. Row r must be the row after the last one strobed, and it must be strobed exactly HOLD + 3r cycles after the write end (the last fall of wsel). A plain scan takes HOLD from the host (at least 3), and a search takes row 0's own hold, which run_search compares with the reference trial. The macro model also counts a cell that rises beside a written '0' of an unselected row, a write step that starts with the precharge off, and a read of row 0 whose precharge began after the write end. Each miss counts into `failures`.
 
 | figure | value | run |
 |---|---|---|
 | logic.failures | 0 (3008 strobes checked) | `bash benches/logic.sh` |
 | logic.unknown_outputs | 0 | same run |
 
-The planted fault tests/faults/hold_count_one_late.patch loads the hold wait with one cycle too many. Applied to a copy of the tree, the bench printed failures = 1168.
+The planted fault tests/faults/hold_count_one_late.patch loads the hold wait with one cycle too many, write_order_lifts_even_rows.patch selects every row for the pattern step again, and precharge_only_before_read.patch leaves the bitlines floating until the cycle before row 0's read. In the CI run of commit f4d38eb the bench printed failures = 1168, 34 and 71 under them.
 
 ## Flow
 
@@ -66,8 +66,7 @@ Synthesis gives 133 flip-flops, 5 clock gates and 2,388 cells in all.
 | figure | value |
 |---|---|
 | flow.violations | 0 |
-| flow.setup_slack_ns (slow, 5% derate) | 0.724 |
-| flow.hold_slack_ns (fast, 5% derate) | 0.176 |
-| wall time on 2 cores | 7 min 33 s |
+| flow.setup_slack_ns (slow, 5% derate) | 0.748 |
+| flow.hold_slack_ns (fast, 5% derate) | 0.166 |
 
-The figures are those of `bash flow/run.sh` with SIGNOFF_DIR=build/lead/flow on the controller with prescaled waits and the host-timed mode. The first release's controller gave 0.712 and 0.176 ns. The worst setup path runs from the falling-edge flop `released` to an rsel output, which has half a cycle less the output delay.
+The figures are those of the `flow` bench in the CI run of commit f4d38eb. The controller with prescaled waits and the host-timed mode, before the write order and the precharge changed, gave 0.724 and 0.176 ns (`bash flow/run.sh` with SIGNOFF_DIR=build/lead/flow, 7 min 33 s of wall time on 2 cores), and the first release's controller 0.712 and 0.176 ns. The worst setup path runs from the falling-edge flop `released` to an rsel output, which has half a cycle less the output delay.

@@ -1,10 +1,10 @@
 # ketrad datasheet
 
-ketrad counts particle upsets in a 16 by 16 array of two-transistor floating-node cells on IHP SG13G2. A scan writes a checkerboard, leaves every storage node floating for a hold time set by the host, reads every cell back and reports how many cells changed and where the first one is. Nothing restores a written node, so a '0' cell is upset by about a femtocoulomb on its storage node, a small fraction of what a minimum 6T cell needs. The macro runs from one 1.08 to 1.32 V supply from -40 to 125 C, with a 1 uA master current and a 100 MHz clock from outside, and draws about 7 uA on average at one scan every 100 us.
+ketrad counts particle upsets in a 16 by 16 array of two-transistor floating-node cells on IHP SG13G2. A scan writes a checkerboard, leaves every storage node floating for a hold time set by the host, reads every cell back and reports how many cells changed and where the first one is. Nothing restores a written node, so a '0' cell is upset by about a femtocoulomb on its storage node, a small fraction of what a minimum 6T cell needs. The macro runs from one 1.08 to 1.32 V supply from -40 to 125 C, with a 1 uA master current and a 100 MHz clock from outside, and draws about 6.6 uA on average at one scan every 100 us.
 
 Each cell is a PMOS write device MW and an NMOS read device MR on one storage node SN, with the kit's smallest MIM stacked over it. A '1' is written as VDD and a '0' as the degraded level that MW passes (about 0.45 V at tt). At read, RSL of the selected row falls, a mirror load sources 5 uA into each bitline, and a StrongARM comparator per column decides against VREF one clock cycle later. A cell whose MR sinks more than the load reads '1'. A SystemVerilog scan controller sequences the array and also searches for the longest hold that still reads clean.
 
-Figures in this sheet come from the CI run of `signoff run signoff/ketrad.toml` on a clean clone of commit bea084b, unless a line names another run. The plots in doc/plots/ are drawn from that run's folder (build/signoff/ketrad) by scripts/plot_datasheet.py, and the layout picture by scripts/plot_layout.py. Each figure says whether it comes from the extracted array (Magic, capacitance only, beside the periphery's schematics), the schematic, the model or a gate-level estimate.
+Figures in this sheet come from the CI run of `signoff run signoff/ketrad.toml` on a clean clone of commit f4d38eb, unless a line names another run. The plots in doc/plots/ are drawn from that run's folder (build/signoff/ketrad) by scripts/plot_datasheet.py, and the layout picture by scripts/plot_layout.py. Each figure says whether it comes from the extracted array (Magic, capacitance only, beside the periphery's schematics), the schematic, the model or a gate-level estimate.
 
 ## Ports
 
@@ -32,13 +32,13 @@ All times are in cycles of CLK (10 ns).
 | phase | length | what happens |
 |---|---|---|
 | wake | 128 cycles from EN rising to row 0's strobe | EN enables the VREF buffer and the read bias. For a hold of 116 cycles or less EN rises at START and the write waits. For a longer hold the write starts at START and EN stays low until 128 cycles before the strobe. |
-| write | 3 steps of 2 cycles | every cell '1', then pattern A on every row, then its inverse on the odd rows, so every '0' is reached from VDD |
-| hold | HOLD cycles to row 0's strobe | WWLB and RSL at VDD, every WBL at VSS |
+| write | 3 steps of 2 cycles | every cell '1', then pattern A on the even rows, then its inverse on the odd rows, so every '0' is reached from VDD and no cell rises beside a written '0' |
+| hold | HOLD cycles to row 0's strobe | WWLB and RSL at VDD, every WBL at VSS, every RBL precharged to VDD from the start of the write |
 | read | 3 cycles a row | precharge, RSL low with the loads on, strobe; RSL and the loads are released half a cycle after the strobe rises |
 
 Row r is strobed exactly HOLD + 3r cycles after the write ends, which the logic bench checks on every strobe. HOLD = 0 is the shortest hold, 3 cycles.
 
-In a host-timed scan (MODE = 2) the controller writes, parks every analog control and drops BUSY with HOLDING raised on the same edge, 13 cycles after the edge that takes START. The host may then stop CLK. With CLK running again, the next START that follows a low START raises BUSY and EN, and row 0 is strobed 128 cycles later, so row 0's hold is the host's wait plus at least 128 cycles. That START latches nothing, and INVERT and MODE keep the values of the first. HOLDING falls as DONE rises. A scan with HOLD = 10 takes 1.80 us from START to DONE at tt (`power`). Read time, from the selected RSL at 50% to the last q at 50% with the controller's timing, is 10.19 to 10.45 ns over the corners against the specification's 50 ns (`read`, extracted array). The bitline crosses VREF within about 1 ns, so the clock cycle, not the cell, sets it.
+In a host-timed scan (MODE = 2) the controller writes, parks every analog control with the bitlines precharged and drops BUSY with HOLDING raised on the same edge, 13 cycles after the edge that takes START. The host may then stop CLK. With CLK running again, the next START that follows a low START raises BUSY and EN, and row 0 is strobed 128 cycles later, so row 0's hold is the host's wait plus at least 128 cycles. That START latches nothing, and INVERT and MODE keep the values of the first. HOLDING falls as DONE rises. At 125 C the host's wait should stay under 74 us, set by retention (Long holds, below), and at room temperature it may fill the 100 us period. A scan with HOLD = 10 takes 1.80 us from START to DONE at tt (`power`). Read time, from the selected RSL at 50% to the last q at 50% with the controller's timing, is 10.19 to 10.45 ns over the corners against the specification's 50 ns (`read`, extracted array). The bitline crosses VREF within about 1 ns, so the clock cycle, not the cell, sets it.
 
 In a hold search the hold doubles from 8 cycles up to the ceiling on HOLD, each trial scanning both checkerboards, and then bisects to one cycle. HOLD_FOUND = floor(0.75 (H + 45)) - 45, where H is the longest clean hold, because row 15 floats H + 45 cycles. At ff_hot the search on transistors found 36 cycles (360 ns) with CEILING set at 64 cycles (`make holdsearch`, sweeps/holdsearch_ff_hot.txt, extracted array), against the stretch goal of 300 ns.
 
@@ -47,37 +47,51 @@ In a hold search the hold doubles from 8 cycles up to the ceiling on HOLD, each 
 | row | limit | figure | corners | source |
 |---|---|---|---|---|
 | function_typical, function | 0 misread cells | 0 at every corner, one upset counted at (9, 5) | all five | extracted array, `scan` |
-| qcrit | at most 2 fC | 1.34 tt, 1.00 ss_cold, 1.68 ff_hot, 1.50 sf_cold, 1.19 fs_hot | all five | extracted array, `qcrit` |
-| qcrit_ratio (stretch 10) | at least 4 | 16.5 (sf_cold) to 31.6 (fs_hot) | all five | extracted array and the 6T cell on transistors, `qcrit` |
+| qcrit | at most 2 fC | 1.50 tt, 1.26 ss_cold, 1.78 ff_hot, 1.78 sf_cold, 1.42 fs_hot | all five | extracted array, `qcrit` |
+| qcrit_ratio (stretch 10) | at least 4 | 13.8 (sf_cold) to 26.5 (fs_hot) | all five | extracted array and the 6T cell on transistors, `qcrit` |
 | offset | 3 sigma within 50 mV | sigma 10.7 mV, band -29.3 to +35.0 mV | tt, 30 samples | schematic, `offset` |
 | read_time | at most 50 ns | 10.19 (ff_hot) to 10.45 ns (ss_cold) | all five | extracted array, `read` |
 | vref_pm | at least 60 deg | 75 (ss_cold) to 100 deg (tt) | all five | schematic, `vref_loop` |
-| avg_current | at most 10 uA | 7.08 uA (HOLD = 10), 5.92 uA (host-timed hold of the whole period) | tt | extracted array and schematic periphery, controller as a gate-level estimate, `power` |
-| model_qcrit | within 15% | 0.04 (ff_hot) to 0.67% (sf_cold) | all five | model against the schematic, `model` |
-| hold_found (stretch) | at least 300 ns | 360 ns, CEILING set at 64 cycles | ff_hot | extracted array, `make holdsearch` outside CI |
+| avg_current | at most 10 uA | 6.57 uA (HOLD = 10), 5.57 uA (host-timed hold of the whole period) | tt | extracted array and schematic periphery, controller as a gate-level estimate, `power` |
+| model_qcrit | within 15% | 0.2 (ff_hot) to 3.1% (fs_hot) | all five | model against the extracted window's cell, `model` |
+| hold_found (stretch) | at least 300 ns | 360 ns, CEILING set at 64 cycles | ff_hot | extracted array, `make holdsearch` outside CI, RTL of commit b4f50d6 |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | RTL | Icarus, `logic` |
 | flow_violations | 0 | 0 | slow and fast | stock ORFS flow, `flow` |
-| flow_setup_slack, flow_hold_slack | at least 0 ns | 0.72 ns setup (slow, 1.08 V, 125 C), 0.18 ns hold (fast, 1.32 V, -40 C), 5% derate | slow and fast | OpenSTA on the routed controller, `flow` |
+| flow_setup_slack, flow_hold_slack | at least 0 ns | 0.75 ns setup (slow, 1.08 V, 125 C), 0.17 ns hold (fast, 1.32 V, -40 C), 5% derate | slow and fast | OpenSTA on the routed controller, `flow` |
 
 ## Critical charge
 
 ![Critical charge against hold time and collection depth](plots/model.png)
 
-The model states the critical charge as Q_crit(t) = C_SN (V_trip - V_0(t)), with V_trip the pre-read level at which a floating node reads '1' and V_0(t) the '0' level at the read after a hold t (doc/model.md). Every term comes from short runs of one column on the schematic at the same corner, and the same bench strikes the cell on transistors and bisects the charge that flips it. LET_crit = Q_crit / (15 d_s), because the strike's total charge is 1.5 Q with Q = 10 LET d_s (fC, MeV cm²/mg, um).
+The model states the critical charge as Q_crit(t) = C_SN (V_trip - V_0(t)), with V_trip the pre-read level at which a floating node reads '1' and V_0(t) the '0' level at the read after a hold t (doc/model.md). Every term comes from short runs at the same corner of the centre cell of a drawn 3 by 3 window of the array, extracted like the array, with the rest of its row and column around it, and the same bench strikes that cell on transistors and bisects the charge that flips it. LET_crit = Q_crit / (15 d_s), because the strike's total charge is 1.5 Q with Q = 10 LET d_s (fC, MeV cm²/mg, um). The plot sets the model's curves beside the window cell's strikes and the whole array's qcrit row of both row parities.
 
-| corner | model (fC) | transistors (fC) | error | C_SN (fF) | V_0 at read (mV) | V_trip floating (mV) | V_trip forced (mV) | LET_crit at 1 um | offset sigma (mV) |
+| corner | model (fC) | window cell (fC) | error | array, even / odd rows (fC) | C_SN (fF) | V_0 at read (mV) | V_trip floating (mV) | LET_crit at 1 um | offset sigma (mV) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.897 | 0.895 | 0.26% | 3.53 | 473 | 727 | 488 | 0.060 | 14.0 |
-| ss_cold | 0.806 | 0.802 | 0.51% | 3.75 | 581 | 796 | | 0.054 | 13.2 |
-| ff_hot | 0.998 | 0.999 | 0.04% | 3.31 | 334 | 636 | | 0.067 | 11.3 |
-| sf_cold | 1.153 | 1.145 | 0.67% | 3.54 | 459 | 785 | | 0.077 | 12.7 |
-| fs_hot | 0.666 | 0.670 | 0.57% | 3.51 | 456 | 646 | 388 | 0.044 | 11.3 |
+| tt | 1.449 | 1.482 | 2.2% | 1.50 / 1.50 | 5.19 | 454 | 733 | 0.097 | 12.8 |
+| ss_cold | 1.174 | 1.194 | 1.7% | 1.26 / 1.26 | 5.40 | 570 | 788 | 0.078 | 13.2 |
+| ff_hot | 1.718 | 1.721 | 0.2% | 1.78 / 1.78 | 4.97 | 315 | 661 | 0.115 | 13.1 |
+| sf_cold | 1.697 | 1.731 | 2.0% | 1.78 / 1.78 | 5.19 | 444 | 771 | 0.113 | 14.5 |
+| fs_hot | 1.271 | 1.311 | 3.1% | 1.42 / 1.34 | 5.18 | 432 | 677 | 0.085 | 12.8 |
 
-The forced trip, with SN held by a source, sits 240 to 260 mV below the floating one, because the fall of RSL pulls a floating node down through MR's gate. A model on the forced trip would give 0.05 fC at tt, and at fs_hot it would call a '0' upset with no strike. The offset sigma here is the model bench's own eight-sample estimate, and the row's figure is the offset bench's 30 samples.
+The model lies 3.4 to 10.2% under the array's figure of either parity, within about one step of the array's 6% ladder, whose figure is the first step above the highest charge that held. Both parities need the same charge within one ladder step, because the write puts pattern A on the even rows and its inverse on the odd rows, so no '0' sees a neighbour rise after its own write, and the bitlines stay precharged from the start of the write until row 0's read (doc/notes/plate-coupling.md, doc/notes/bitline-precharge-hold.md). The forced trip, with SN held by a source, sits about 190 mV below the floating one at tt and fs_hot, because the fall of RSL pulls a floating node down through MR's gate. The offset sigma here is the model bench's own eight-sample estimate, and the row's figure is the offset bench's 30 samples.
 
-The false-upset probability of one scan follows from the margins to V_trip and the read path's offset and noise. It is below 1e-57 at every corner (8e-72 at tt, 1e-61 at fs_hot), so a made array is not expected to hold a cell that reads wrong with no strike. The offset is fixed for each cell, and only the noise draws again at every read. The noise at the storage node, an estimate from .noise that includes the comparator referred through its regeneration and the bitline's gain, is 0.22 mV (sf_cold) to 0.91 mV (ff_hot), 0.27 mV at tt (`signoff sim signoff/ketrad.toml model` at all five corners, with the noise deck of this sheet's commit), 12 to 60 times below the offset.
+The false-upset probability of one scan follows from the margins to V_trip and the read path's offset and noise. It is below 1e-58 at every corner at a hold of 100 ns, so a made array is not expected to hold a cell that reads wrong with no strike. The offset is fixed for each cell, and only the noise draws again at every read. The noise at the storage node, an estimate from .noise that includes the comparator referred through its regeneration and the bitline's gain, is 0.18 mV (sf_cold) to 0.75 mV (ff_hot), 17 to 80 times below the offset.
 
-The model's column is the schematic cell with estimated wire loads, whose C_SN is about 3.5 fF. The qcrit row takes the drawn array, whose extracted C_SN is 5.2 fF at tt with the plates' wiring, so the row's figure is larger than the model bench's.
+### Long holds
+
+![Critical charge against hold to 100 us](plots/long_holds.png)
+
+A host-timed hold may last the whole scan period. At 125 C the floating '0' rises through MW's n-well junction and the '1' cells droop, which lowers the trip, so the critical charge falls and the '0' margin closes. The model carries V_0, V_1 and V_trip to 100 us on the same window, and the window cell is struck at holds of 10 and 40 us (`make longhold`, build/longhold, outside CI). The safe hold is where a read margin falls to 6 sigma of the read's error (doc/model.md).
+
+| corner | Q_crit at 10 us, model / strikes (fC) | at 40 us (fC) | at 100 us, model (fC) | safe hold (us) | longest safe host wait (us) |
+|---|---|---|---|---|---|
+| tt | 1.444 / 1.470 | 1.437 / 1.456 | 1.420 | 100 or more | 98 or more |
+| ss_cold | 1.183 / 1.199 | 1.215 / 1.231 | 1.278 | 100 or more | 98 or more |
+| ff_hot | 1.480 / 1.475 | 0.936 / 0.949 | 0.102 | 77.1 | 75 |
+| sf_cold | 1.695 / 1.725 | 1.693 / 1.723 | 1.690 | 100 or more | 98 or more |
+| fs_hot | 1.143 / 1.139 | 0.783 / 0.783 | 0.168 | 76.2 | 74 |
+
+The host's wait excludes the 128-cycle wake and row 15's 45 cycles, 1.73 us together. Over the whole temperature range a host-timed wait should therefore stay under 74 us, and at room temperature the whole 100 us period is safe. A hold near the limit at 125 C still reads right, but its cells need much less charge to flip (0.10 to 0.17 fC at 100 us), so counts from such holds over-count against the 100 ns figures.
 
 ![Critical charge and storage-node levels over the corners](plots/corners.png)
 
@@ -105,21 +119,21 @@ The power bench runs two whole-macro scans at tt side by side, a plain scan of t
 |---|---|---|---|
 | master current and bias mirror | 1.02 | 1.02 | transistors |
 | VREF buffer | 0.09 | 0.09 | transistors |
-| read paths and array | 0.15 | 0.21 | transistors, extracted array |
-| row and column drivers, with the '1' cells' read current through the RSL pull-ups | 2.66 | 1.24 | transistors |
+| read paths and array | 0.15 | 0.19 | transistors, extracted array |
+| row and column drivers, with the '1' cells' read current through the RSL pull-ups | 2.18 | 0.94 | transistors |
 | comparators | 0.14 | 0.13 | transistors |
-| scan controller | 3.02 | 3.23 | gate-level estimate |
-| total | 7.08 | 5.92 | against at most 10 |
+| scan controller | 3.00 | 3.21 | gate-level estimate |
+| total | 6.57 | 5.57 | against at most 10 |
 
 The controller's share comes from its netlist synthesised on the kit's cells, the activity of the same scans in Icarus and OpenSTA's power at the typical Liberty. Its registers are clock-gated in five groups with the kit's sg13g2_lgcp_1, and every wait runs on a 4-bit prescaler (doc/controller.md).
 
-An internal hold costs the controller about 0.72 pJ a cycle, while EN stays low through it. With the analog part of the HOLD = 10 scan the average stays under 10 uA for internal holds up to 590 cycles (5.9 us, gate-level estimate at tt). A longer hold should be timed by the host in a host-timed scan, whose average does not grow with the hold, because CLK is stopped and the macro draws its idle current of about 1.04 uA. How long a host-timed hold may be is set by retention at the hot corners, not by current, and is not characterised here.
+An internal hold costs the controller about 0.72 pJ a cycle, while EN stays low through it. With the analog part of the HOLD = 10 scan the average stays under 10 uA for internal holds up to 678 cycles (6.8 us, gate-level estimate at tt). A longer hold should be timed by the host in a host-timed scan, whose average does not grow with the hold, because CLK is stopped and the macro draws its idle current of about 1.03 uA. How long a host-timed hold may be is set by retention at the hot corners, not by current (Long holds, above).
 
 ## Layout
 
 ![Lower left corner of the drawn array](layout_array.png)
 
-The array and its dummy ring are drawn by layout/array.py at a pitch of 3.345 um, 3842 um² in all, with DRC clean on the kit's KLayout deck and LVS matched (`signoff run signoff/array.toml`). doc/layout.md describes the cell, the lines and the ties. The periphery and the controller are not drawn. The controller goes through the kit's stock OpenROAD flow on its own (doc/controller.md): 133 flip-flops and 5 clock gates, routed with no DRC or antenna violation, 0.72 ns of setup slack at the slow corner and 0.18 ns of hold slack at the fast corner with a 5% derate.
+The array and its dummy ring are drawn by layout/array.py at a pitch of 3.345 um, 3842 um² in all, with DRC clean on the kit's KLayout deck and LVS matched (`signoff run signoff/array.toml`). doc/layout.md describes the cell, the lines and the ties. The same script draws a 3 by 3 window of the array in its own dummy ring (323 um², 75 devices, DRC clean and LVS matched in the same run), whose centre cell the model bench takes extracted. The periphery and the controller are not drawn. The controller goes through the kit's stock OpenROAD flow on its own (doc/controller.md): 133 flip-flops and 5 clock gates, routed with no DRC or antenna violation, 0.75 ns of setup slack at the slow corner and 0.17 ns of hold slack at the fast corner with a 5% derate.
 
 ## Planted faults
 
@@ -130,15 +144,17 @@ Each fault is a designer's slip kept as a patch in tests/faults/. `signoff run` 
 | cell_capacitor_ten_times | the storage-node MIM drawn at ten times its area, in the netlist and in the array (signoff/array.toml) | sn_capacitance of the drawn array, at most 6 fF | 22.6 to 26.6 fF |
 | comparator_pair_minimum | the comparator's input pair left at the kit's minimum device | offset | 3 sigma band -45.8 to +56.3 mV |
 | hold_count_one_late | the hold wait loaded one cycle late, so every row is strobed late | logic_bench | 1168 failures |
+| write_order_lifts_even_rows | the pattern step selects every row again, so the odd rows' inverse lifts the even rows' '0' cells | logic_bench | 34 failures |
+| precharge_only_before_read | the bitlines float through the write and the hold and are precharged only before row 0's read | logic_bench | 71 failures |
 | middle_tap_column_dropped | the array's middle tap column left out (signoff/array.toml) | DRC of the array | caught |
 
 The comparator's pair also moves the model, which takes the read path's offset. Under that patch the model bench at tt (`signoff sim signoff/ketrad.toml model --corner tt` on a patched copy of commit cf1d156) gave an offset sigma of 15.2 mV against 14.0, a floating trip of 741 mV against 727 and a model charge of 0.940 fC against 0.897, with the model still within 0.4% of the transistors.
 
 ## Not covered
 
-- The model and the offset row are schematic. The read path's offset is judged at tt in CI, and at ss_cold and fs_hot outside it (doc/notes/read-offset-load.md).
+- The offset row and the model's offset samples are schematic, and the model's window is the only drawn part of its fixture. The read path's offset is judged at tt in CI, and at ss_cold and fs_hot outside it (doc/notes/read-offset-load.md).
 - Comparator noise is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient.
 - The controller's current is a gate-level estimate at tt only, with a wire-load model and one port buffer for the clock tree.
 - The hold search at ff_hot was cut by its ceiling of 64 cycles, so the longest safe hold there was not searched.
 - The controller's `make lvs` in the stock flow fails as installed and is not run.
-- The safe length of a host-timed hold at the hot corners is not characterised, and internal holds past 590 cycles are estimated only for the controller's share.
+- The safe length of a host-timed hold comes from the model with transistor points at 10 and 40 us, outside CI, and internal holds past 678 cycles are estimated only for the controller's share.

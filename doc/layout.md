@@ -41,7 +41,7 @@ Figures from the extracted array come from Magic's extraction in `signoff run si
 | C_RBL, column 5 | 25.1 fF at tt, 24.7 to 25.5 fF over the five corners (schematic estimate 12.9 fF) | `array_loads` in the same run, extracted |
 | C_WBL, column 5 | 11.6 fF at tt (schematic estimate 2.5 fF) | same, extracted |
 | C_SN, cell (9, 5) at 0.45 V in hold | 5.17 fF at tt, 4.97 to 5.37 fF over the corners (schematic 3.51 fF) | same, extracted |
-| qcrit, worse row parity | 1.34 fC at tt (even rows 0.94), 1.50 fC at sf_cold (even rows 1.19) | `signoff sim` of `qcrit` with the extracted array (build/s2/qcrit_tt, build/s2/qcrit_sf) |
+| qcrit, worse row parity | 1.50 fC at tt, 1.78 fC at sf_cold, the same in even and odd rows | `qcrit` in the CI run of commit f4d38eb, extracted array (doc/notes/plate-coupling.md for the earlier split) |
 | LU.b, worst N+ area | 15.2 um | layout/rules.py |
 | space beside a wide line | no wide line has a run above 1 um within 0.48 um of another shape | layout/rules.py |
 

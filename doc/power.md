@@ -46,25 +46,27 @@ What is left out:
 
 ## Results at tt
 
-Run: `signoff sim signoff/ketrad.toml power --corner tt --out build/lead/power2`, with the controller of prescaled waits. The analog figures are from the transistor-level runs with the extracted array and the periphery's schematics. The controller is a gate-level estimate.
+Run: the `power` bench in the CI run of commit f4d38eb (build/signoff/ketrad/spec/power/tt). The analog figures are from the transistor-level runs with the extracted array and the periphery's schematics. The controller is a gate-level estimate.
 
 | part | plain scan, HOLD = 10 (uA) | host-timed scan (uA) | source |
 |---|---|---|---|
-| master current, bias mirror | 1.020 | 1.017 | transistor level |
+| master current, bias mirror | 1.020 | 1.015 | transistor level |
 | VREF buffer | 0.088 | 0.087 | transistor level |
-| read paths and array | 0.154 | 0.214 | transistor level, extracted array |
-| row and column drivers | 2.662 | 1.243 | transistor level |
-| comparators | 0.138 | 0.133 | transistor level |
-| analog part | 4.062 | 2.695 | transistor level |
-| scan controller | 3.019 | 3.226 | gate-level estimate |
-| total | 7.081 | 5.921 | against at most 10 |
+| read paths and array | 0.150 | 0.188 | transistor level, extracted array |
+| row and column drivers | 2.183 | 0.936 | transistor level |
+| comparators | 0.136 | 0.133 | transistor level |
+| analog part | 3.577 | 2.359 | transistor level |
+| scan controller | 2.997 | 3.208 | gate-level estimate |
+| total | 6.574 | 5.567 | against at most 10 |
 
-The plain scan's window was 1800.1 ns with 304.1 pC, and the idle current was 1.039 uA. The host-timed window was 3010.1 ns with 168.7 pC, and the hold current with CLK stopped was 1.039 uA. Both scans read back right. avg_current is 7.08 uA, from the plain scan. The controller has 133 flip-flops and 5 clock gates, used 338 pJ in the plain scan's window and 363 pJ in the host-timed one (with CLK stopped for two periods), and leaks 245 nW.
+The plain scan's window was 1800.1 ns with 255.8 pC, and the idle current was 1.037 uA. The host-timed window was 3010.1 ns with 136.2 pC, and the hold current with CLK stopped was 1.028 uA. Both scans read back right. avg_current is 6.57 uA, from the plain scan. The controller has 133 flip-flops and 5 clock gates, used 336 pJ in the plain scan's window and 361 pJ in the host-timed one (with CLK stopped for two periods), and leaks 244 nW.
 
-The host-timed scan's read drew 153 pC from 2.54 to 3.06 us, against 289 pC for the plain scan's read and for the `scan` bench's (build/lead/scan_tt), which both follow a hold of 10 cycles. Most of the difference is in the row drivers, which carry the read current of the '1' cells, so a '1' read after a hold of about 2.4 us sinks less charge. In a first version with both scans in one deck, the host-timed read after a hold of about 2 us drew 251 pC.
+The drivers draw less than in the first CI run of the microwatt hold (2.66 and 1.24 uA, commit bea084b). Between the two runs the bitlines came to stay precharged from the write into the read (doc/notes/bitline-precharge-hold.md). A bitline that floats below VDD can be charged up through the '1' cells from RSL, whose pull-ups the drivers' meter carries, but we did not trace the difference further.
 
-A longer internal hold adds about 0.72 pJ a cycle in the controller, and EN stays low through it. With the analog part of the HOLD = 10 scan, which was not simulated at longer holds, the estimate (`python3 benches/controller_power.py build/lead/ctl_h --hold N`) crosses 10 uA between HOLD = 590 (5.938 uA for the controller, 9.9995 uA in all) and HOLD = 591 (10.01 uA). The longest internal hold under 10 uA is therefore 590 cycles, 5.9 us. Longer holds are timed by the host with CLK stopped, at about 6 uA whatever their length.
+The host-timed scan's read drew less charge than the plain scan's. The row drivers carry the read current of the '1' cells, so a '1' read after a hold of about 2.4 us, which has drooped, sinks less charge.
+
+A longer internal hold adds about 0.72 pJ a cycle in the controller, and EN stays low through it. With the analog part of the HOLD = 10 scan, which was not simulated at longer holds, the estimate (`python3 benches/controller_power.py build/lead/ctl_h --hold N`) crosses 10 uA between HOLD = 678 (6.419 uA for the controller, 9.996 uA in all) and HOLD = 679 (10.007 uA). The longest internal hold under 10 uA is therefore 678 cycles, 6.8 us. Longer holds are timed by the host with CLK stopped, at about 5.6 uA whatever their length.
 
 The first release's controller, ungated through the hold and with EN high from START, used 459 pJ for the scan of HOLD = 10 (4.01 uA, CI run of commit 4fa36bb).
 
-ngspice's analysis took 389 s for the plain deck and 429 s for the host-timed deck, which run at the same time. Synthesis, the two gate-level simulations and OpenSTA together take about 5 s.
+ngspice's analysis took 337 s for the plain deck and 379 s for the host-timed deck in the same CI run, which run at the same time. Synthesis, the two gate-level simulations and OpenSTA together take about 5 s.

@@ -55,3 +55,9 @@ The clean-clone `.ci/run` of commit bea084b, with an empty HOME and nothing else
 The clean-clone run of commit 28f0010, with the same benches, gave the same figures and SIGNOFF PASS in 23.1 minutes of wall time and 125.2 CPU-minutes (qcrit 35.9, scan 32.9, power 14.6, read 13.7), so the CPU of one run varies by about an eighth on this machine.
 
 A clean clone held to two cores was not run. At 143 CPU-minutes of ngspice it needs at least 72 minutes there, and more with the flow beside it.
+
+## Model of the drawn array
+
+The model bench now takes its cell from the extracted window and runs two offset staircases and more cells around the window, and three faults of the logic bench cost seconds each. The clean-clone `.ci/run` of commit f4d38eb ended in SIGNOFF PASS for both configurations, exit 0, in 24.9 minutes of wall time, with the spec rows at 19.1 minutes and the faults at 5.3 minutes. A hold search ran beside it on one core for its first 20 minutes, and a long-hold model run on another for its first 9. `scripts/cpu_time.py` printed 128.2 CPU-minutes of ngspice analysis: qcrit 35.8, scan 35.8, model 13.2, read 13.2, power 11.9, the comparator fault's offset 9.8, offset 8.2, and 0.2 for the array's configuration. The model bench's share is inside the plan's 15 CPU-minutes.
+
+A clean clone held to two cores was not run. At 128 CPU-minutes of ngspice it needs at least 64 minutes there, and more with the flow beside it.
