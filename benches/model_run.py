@@ -241,7 +241,7 @@ def hold_levels(runner, span=None, max_step=None, name="hold"):
 
 
 def trip(runner, vdd, forced=False, one_level=None):
-    """Pre-read SN level at which xs reads '1': a coarse staircase, then a fine one over its last '0' step.
+    """Pre-read SN level at which the struck cell reads '1': a coarse staircase, then a fine one over its last '0' step.
 
     With one_level, every '1' of the fixture is written at that level instead of VDD.
     """

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Draws the datasheet's plots from the run folder of one `signoff run signoff/ketrad.toml` (build/signoff/ketrad) and of `make longhold`."""
+"""Draws the datasheet's plots from the run folders of `signoff run signoff/ketrad.toml` and of `make longhold`."""
 import argparse
 import csv
 import re
@@ -222,7 +222,8 @@ def plot_model(run, out):
     points = sorted(typical[("depth_um", "transistor_let")])
     let.loglog([x for x, _ in curve], [value for _, value in curve], label="model tt")
     let.loglog([x for x, _ in points], [value for _, value in points], "ko", markersize=4, label="window cell tt")
-    let.loglog([1.0], [model.let_crit(max(array["tt"]), 1.0)], "k_", markersize=12, markeredgewidth=2, label="array tt, worse parity")
+    worst = model.let_crit(max(array["tt"]), 1.0)
+    let.loglog([1.0], [worst], "k_", markersize=12, markeredgewidth=2, label="array tt, worse parity")
     for axis in (let.xaxis, let.yaxis):
         axis.set_minor_formatter(matplotlib.ticker.NullFormatter())
         axis.set_major_formatter(matplotlib.ticker.ScalarFormatter())

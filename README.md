@@ -28,7 +28,7 @@ Each cell holds one storage node SN. A PMOS write device MW passes the column's 
 
 ## Results
 
-The array is drawn (doc/layout.md), and every bench that places it simulates the netlist that Magic extracts from build/layout/array.gds, beside the periphery's schematics. The model bench takes its cell from a drawn 3 by 3 window of the array, extracted the same way (build/layout/window.gds). The offset and VREF benches use schematic blocks only. The table is that of `signoff run signoff/ketrad.toml` in `.ci/run` on a clean clone of commit f4d38eb (build/signoff/ketrad/spec/table.md), which ended in SIGNOFF PASS for both configurations in 24.9 minutes of wall time on 8 cores, with 128.2 CPU-minutes of ngspice analysis, while a hold search ran beside it on one core. doc/datasheet.md gives the figures with their plots.
+The array is drawn (doc/layout.md), and every bench that places it simulates the netlist that Magic extracts from build/layout/array.gds, beside the periphery's schematics. The model bench takes its cell from a drawn 3 by 3 window of the array, extracted the same way (build/layout/window.gds). The offset and VREF benches use schematic blocks only. The table is that of `signoff run signoff/ketrad.toml` in `.ci/run` on a clean clone of commit f4d38eb (build/signoff/ketrad/spec/table.md), which ended in SIGNOFF PASS for both configurations in 24.9 minutes of wall time on 8 cores, with 128.2 CPU-minutes of ngspice analysis, while a hold search ran beside it on one core. The clean-clone run of commit 85a0c2d, after changes to documents and the model scripts' reading of signoff's environment, gave the same figures and SIGNOFF PASS in 27.2 minutes with 143.6 CPU-minutes, with nothing else running. doc/datasheet.md gives the figures with their plots.
 
 | row | limit | figure | corners | source |
 |---|---|---|---|---|

@@ -60,4 +60,6 @@ A clean clone held to two cores was not run. At 143 CPU-minutes of ngspice it ne
 
 The model bench now takes its cell from the extracted window and runs two offset staircases and more cells around the window, and three faults of the logic bench cost seconds each. The clean-clone `.ci/run` of commit f4d38eb ended in SIGNOFF PASS for both configurations, exit 0, in 24.9 minutes of wall time, with the spec rows at 19.1 minutes and the faults at 5.3 minutes. A hold search ran beside it on one core for its first 20 minutes, and a long-hold model run on another for its first 9. `scripts/cpu_time.py` printed 128.2 CPU-minutes of ngspice analysis: qcrit 35.8, scan 35.8, model 13.2, read 13.2, power 11.9, the comparator fault's offset 9.8, offset 8.2, and 0.2 for the array's configuration. The model bench's share is inside the plan's 15 CPU-minutes.
 
+The clean-clone run of commit 85a0c2d, which changed only documents and the two model scripts' reading of signoff's environment, ran with nothing else on the machine. It gave the same figures and SIGNOFF PASS for both configurations in 27.2 minutes of wall time (spec rows 21.4, faults 5.1) with 143.6 CPU-minutes of ngspice analysis: qcrit 41.7, scan 35.6, read 16.9, model 14.6, power 14.3, offset 11.0, the comparator fault's offset 9.4. Between these two runs the same benches differ by an eighth in CPU, as between the runs of bea084b and 28f0010, so the model bench stands within about 0.4 CPU-minutes of the plan's 15 and the whole check within 17 of its 160.
+
 A clean clone held to two cores was not run. At 128 CPU-minutes of ngspice it needs at least 64 minutes there, and more with the flow beside it.
