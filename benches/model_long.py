@@ -165,10 +165,7 @@ def main():
 
         # MODEL
         def read_level(time, name, run=hold):
-            floating_level = float(np.interp(time + model_run.LEAD, run["times"], run[name]))
-            share = float(np.interp(floating_level, levels, coupling))
-            return model.read_zero_level(time, run["times"], run[name], run["times"], run[f"{name}_bitline"], vdd,
-                                         share, model_run.LEAD, model_run.PRECHARGE_LEAD)
+            return model_run.level_at_read(run, levels, coupling, vdd, time, name)[0]
 
         fresh_one = read_level(0.0, "one")
 

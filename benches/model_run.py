@@ -240,6 +240,15 @@ def hold_levels(runner, span=None, max_step=None, name="hold"):
     return found
 
 
+def level_at_read(hold, levels, coupling, vdd, time, name):
+    """Level of the struck '0' (name "zero") or its '1' neighbour ("one") just before RSL falls, for a strike at the
+    end of a hold of this time, and the share of the bitline's step that reaches SN there."""
+    floating = float(np.interp(time + LEAD, hold["times"], hold[name]))
+    share = float(np.interp(floating, levels, coupling))
+    return model.read_zero_level(time, hold["times"], hold[name], hold["times"], hold[f"{name}_bitline"], vdd,
+                                 share, LEAD, PRECHARGE_LEAD), share
+
+
 def trip(runner, vdd, forced=False, one_level=None):
     """Pre-read SN level at which the struck cell reads '1': a coarse staircase, then a fine one over its last '0' step.
 
@@ -496,10 +505,7 @@ def main():
 
         # MODEL
         def read_level(time, name):
-            floating = float(np.interp(time + LEAD, hold["times"], hold[name]))
-            share = float(np.interp(floating, levels, coupling))
-            return model.read_zero_level(time, hold["times"], hold[name], hold["times"], hold[f"{name}_bitline"],
-                                         vdd, share, LEAD, PRECHARGE_LEAD), share
+            return level_at_read(hold, levels, coupling, vdd, time, name)
 
         def model_qcrit(time):
             v_zero, _ = read_level(time, "zero")

@@ -280,3 +280,17 @@ def test_flat_window_refuses_a_netlist_without_the_struck_cell(text):
 def test_flatten_renames_only_window_nodes():
     text = ".save v(xw.xr1c1.sn) v(xs.sn) v(xcs.xn)\nIsub strike xw.xr1c0.sn PWL(0 0)"
     assert model_run.flatten(text) == ".save v(xw.xr1c1_sn) v(xs.sn) v(xcs.xn)\nIsub strike xw.xr1c0_sn PWL(0 0)"
+
+
+def test_level_at_read_adds_the_bitline_step_at_the_level_20_ns_after_the_strike():
+    hold = {"times": np.array([0.0, 1e-6]), "zero": np.array([0.40, 0.50]), "zero_bitline": np.array([1.0, 1.0])}
+    levels, coupling = np.array([0.0, 1.2]), np.array([0.10, 0.10])
+    level, share = model_run.level_at_read(hold, levels, coupling, 1.2, 0.5e-6, "zero")
+    assert share == pytest.approx(0.10)
+    assert level == pytest.approx(0.40 + 0.10 * (0.5e-6 + model_run.LEAD) / 1e-6 + 0.10 * 0.2)
+
+
+def test_level_at_read_refuses_a_hold_past_the_run():
+    hold = {"times": np.array([0.0, 1e-6]), "one": np.array([1.1, 1.0]), "one_bitline": np.array([1.2, 1.2])}
+    with pytest.raises(model_run.model.ModelError, match="does not cover"):
+        model_run.level_at_read(hold, np.array([0.0, 1.2]), np.array([0.1, 0.1]), 1.2, 2e-6, "one")
