@@ -24,7 +24,7 @@ Vclk clk_src 0 0
 Vsn xw.xr1c1.sn 0 dc 0 ac 1
 Vrbl rbl_a 0 dc {vdd} ac 0
 
-* The idle cells' storage nodes float at DC, and at ss_cold every operating point fell back to a transient
+* The idle cells' storage nodes float at DC, and at ss_cold most operating points fell back to a transient
 * start after gmin and source stepping failed. 1 Tohm from each node settles them and moves C(V) by 1e-5.
 .options method=gear reltol=1e-4 rshunt=1e12
 .control

@@ -190,7 +190,7 @@ Three changes came after the review and have not been reviewed yet: the MIM on e
      - The model bench cannot take its terms from the whole extracted array within its budget.
      - serious
      - A small drawn window of the cell, extracted by signoff; the capacitor fault has its own row, sn_capacitance.
-     - layout/array.py draws the 3 by 3 window in its dummy ring, DRC clean and LVS matched in ``signoff run signoff/array.toml`` (doc/layout.md). ``model`` costs 13.2 CPU-minutes of analysis over the five corners in CI (scripts/cpu_time.py, commit f4d38eb): run.
+     - layout/array.py draws the 3 by 3 window in its dummy ring, DRC clean and LVS matched in ``signoff run signoff/array.toml`` (doc/layout.md). ``model`` costs 13.2 CPU-minutes of analysis over the five corners in CI (scripts/cpu_time.py, commit f4d38eb), and 16.5 in the run of cd7b5e8, over its 15 (ci_time in signoff/pending): run.
    * - R30
      - HOLD = 0 as the selector of host-timed holds collides with HOLD_FOUND = 0 written back.
      - moderate

@@ -28,7 +28,7 @@ Each cell holds one storage node SN. A PMOS write device MW passes the column's 
 
 ## Results
 
-The array is drawn (doc/layout.md), and every bench that places it simulates the netlist that Magic extracts from build/layout/array.gds, beside the periphery's schematics. The model bench takes its cell from a drawn 3 by 3 window of the array, extracted the same way (build/layout/window.gds). The offset and VREF benches use schematic blocks only. The table is that of `signoff run signoff/ketrad.toml` in `.ci/run` on a clean clone of commit f4d38eb (build/signoff/ketrad/spec/table.md), which ended in SIGNOFF PASS for both configurations in 24.9 minutes of wall time on 8 cores, with 128.2 CPU-minutes of ngspice analysis, while a hold search ran beside it on one core. The clean-clone run of commit 85a0c2d, after changes to documents and the model scripts' reading of signoff's environment, gave the same figures and SIGNOFF PASS in 27.2 minutes with 143.6 CPU-minutes, with nothing else running. doc/datasheet.md gives the figures with their plots.
+The array is drawn (doc/layout.md), and every bench that places it simulates the netlist that Magic extracts from build/layout/array.gds, beside the periphery's schematics. The model bench takes its cell from a drawn 3 by 3 window of the array, extracted the same way (build/layout/window.gds). The offset and VREF benches use schematic blocks only. The table is that of `signoff run signoff/ketrad.toml` in `.ci/run` on a clean clone of commit f4d38eb (build/signoff/ketrad/spec/table.md), which ended in SIGNOFF PASS for both configurations in 24.9 minutes of wall time on 8 cores, with 128.2 CPU-minutes of ngspice analysis, while a hold search ran beside it on one core. The clean-clone run of commit 85a0c2d, after changes to documents and the model scripts' reading of signoff's environment, gave the same figures and SIGNOFF PASS in 27.2 minutes with 143.6 CPU-minutes, with nothing else running. The run of commit cd7b5e8 gave the same figures and SIGNOFF PASS, but took 31.8 minutes and 167.5 CPU-minutes, over the plan's 30 and 160, so the budget stands in signoff/pending (doc/notes/ci-time.md). doc/datasheet.md gives the figures with their plots.
 
 | row | limit | figure | corners | source |
 |---|---|---|---|---|
@@ -75,7 +75,7 @@ The Makefile builds the project's own Python environment in build/venv from requ
 
 `make scan` prints `upsets = 1`, `upset_row = 9` and `upset_column = 5` for the strike that the scan bench injects, and `misreads = 0` when every other cell reads its written value.
 
-The project needs `signoff`, the sign-off tool installed on this machine, and ngspice 45 with d_cosim, Icarus Verilog 13, Yosys, OpenROAD with OpenSTA (`sta`), OpenROAD-flow-scripts at $FLOW_HOME (/opt/orfs/flow unless set) and the IHP SG13G2 kit at $PDK_ROOT. Only a last line of `SIGNOFF PASS` from `signoff run signoff/ketrad.toml` is signed off. An item not met stands in signoff/pending with its reason, and CI prints that list. It now holds one row, reference_row: the hardened reference row of the specification's roadmap is not built yet.
+The project needs `signoff`, the sign-off tool installed on this machine, and ngspice 45 with d_cosim, Icarus Verilog 13, Yosys, OpenROAD with OpenSTA (`sta`), OpenROAD-flow-scripts at $FLOW_HOME (/opt/orfs/flow unless set) and the IHP SG13G2 kit at $PDK_ROOT. Only a last line of `SIGNOFF PASS` from `signoff run signoff/ketrad.toml` is signed off. An item not met stands in signoff/pending with its reason, and CI prints that list. It now holds two rows: reference_row, the hardened reference row of the specification's roadmap, which is not built yet, and ci_time, because one clean-clone run went over the plan's CPU and wall-time budget.
 
 ## Ports
 

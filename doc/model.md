@@ -36,7 +36,7 @@ Every parameter comes from a deck that benches/model_run.py writes into the run 
 | V_float(t), V_1(t), V_RBL(t) | model_hold.sp | the write, then 1.2 us of hold, SN of the struck '0' and of its '1' neighbour in the window, and both bitlines |
 | V_trip (floating) | model_trip.sp | staircase of written levels on the struck column's WBL, each step written, precharged and read with the controller's timing; a 50 mV coarse run and a 4.5 mV fine run; the trip is the mean of the pre-read levels of the last '0' and the first '1' |
 | V_trip (forced) | model_trip.sp | the same staircase with SN held through 100 ohm, at tt and fs_hot only (design review R3) |
-| C(V), k_RBL | model_cv.sp | .ac at 1 MHz with SN held at levels from 0 V to VDD in 50 mV steps, every line at its hold level; a second source on the bitline gives k_RBL as the ratio of the two capacitances. 1 Tohm from every node (rshunt) settles the idle cells' floating nodes, which otherwise sent every operating point at ss_cold to a transient start |
+| C(V), k_RBL | model_cv.sp | .ac at 1 MHz with SN held at levels from 0 V to VDD in 50 mV steps, every line at its hold level; a second source on the bitline gives k_RBL as the ratio of the two capacitances. 1 Tohm from every node (rshunt) settles the idle cells' floating nodes, which otherwise sent most operating points at ss_cold to a transient start |
 | sigma_offset | model_offset.sp | eight columns on one row, each with its own schematic cell, bias, read path and comparator, from the corner's mismatch libraries at the header's fixed seed; a 25 mV coarse staircase finds the samples' trips and an 8 mV staircase spans them; the sample sigma less the 8 mV step's variance (Sheppard) |
 | sigma_read | model_noise.sp | .noise of the read path at the read's operating point with SN at V_trip, referred to SN and integrated from 1 kHz to 50 MHz, the band of the 10 ns from RSL falling to the strobe |
 | sigma_comparator, G_BL | model_noise.sp, model_trip.sp | .noise of a StrongARM at its balance point and one strobe of a second copy with a 1 mV input (below); G_BL = dV_RBL/dV_SN just before the strobe, from the two steps of the fine staircase either side of the trip |
@@ -115,7 +115,7 @@ Each run writes model_curves.csv into its folder: the model's Q_crit against hol
 | fs_hot | 151 |
 | total | 829 (13.8 minutes) |
 
-These are the children's user and system time that the bench prints as cpu_s, in the CI run. scripts/cpu_time.py counts 13.2 minutes of ngspice analysis for it there, against the plan's 15, and 12.2 minutes in build/pc2/model, which ran with fewer simulations beside it. Each corner pays for the two floating staircases, the two offset staircases, the hold run, the C(V) loop and 11 strikes of about 4 s each.
+These are the children's user and system time that the bench prints as cpu_s, in the CI run. scripts/cpu_time.py counts 13.2 minutes of ngspice analysis for it there, against the plan's 15, and 12.2 minutes in build/pc2/model, which ran with fewer simulations beside it. The same bench took 14.6 and 16.5 minutes in the clean-clone runs of 85a0c2d and cd7b5e8, the last over the 15 (signoff/pending, doc/notes/ci-time.md). Each corner pays for the two floating staircases, the two offset staircases, the hold run, the C(V) loop and 11 strikes of about 4 s each.
 
 ## Long holds
 
@@ -130,7 +130,7 @@ The longest safe hold is the shortest hold at which either read margin, V_trip(t
 
 ### Results
 
-Extracted window with schematic blocks around it, as above. Run: `make longhold` on commit f4d38eb (build/longhold, spec/model_long/CORNER/command.log and long_curves.csv).
+Extracted window with schematic blocks around it, as above. Run: `make longhold` on commit f4d38eb (build/longhold, spec/model_long/CORNER/command.log and long_curves.csv). Its ff_hot, sf_cold and fs_hot corners started after the bench's reading of signoff's environment moved into model_run.py (commit 85a0c2d), which computes the same.
 
 | corner | Q_crit at 1 us (fC) | at 10 us (fC) | at 50 us (fC) | at 100 us (fC) | V_0 at 100 us (mV) | V_trip at 100 us (mV) | 6 sigma (mV) | safe hold (us) |
 |---|---|---|---|---|---|---|---|---|

@@ -62,4 +62,6 @@ The model bench now takes its cell from the extracted window and runs two offset
 
 The clean-clone run of commit 85a0c2d, which changed only documents and the two model scripts' reading of signoff's environment, ran with nothing else on the machine. It gave the same figures and SIGNOFF PASS for both configurations in 27.2 minutes of wall time (spec rows 21.4, faults 5.1) with 143.6 CPU-minutes of ngspice analysis: qcrit 41.7, scan 35.6, read 16.9, model 14.6, power 14.3, offset 11.0, the comparator fault's offset 9.4. Between these two runs the same benches differ by an eighth in CPU, as between the runs of bea084b and 28f0010, so the model bench stands within about 0.4 CPU-minutes of the plan's 15 and the whole check within 17 of its 160.
 
+The clean-clone run of commit cd7b5e8, which moved one function of the model scripts and gave the same figures, ran alone on the machine too. It ended in SIGNOFF PASS for both configurations, exit 0, but took 31.8 minutes of wall time (spec rows 24.7, faults 6.4) and 167.5 CPU-minutes: qcrit 47.9, scan 44.6, read 19.3, model 16.5, power 15.8, the comparator fault's offset 11.8, offset 11.4. Every bench took 15 to 25% more than in the run of 85a0c2d, with the same decks, so the spread is the machine's. It is over the plan's 30 minutes and 160 CPU-minutes, and the model bench over its 15, so the budget stands in signoff/pending as ci_time until the benches' simulated time or solver give back a margin of about a third.
+
 A clean clone held to two cores was not run. At 128 CPU-minutes of ngspice it needs at least 64 minutes there, and more with the flow beside it.
