@@ -12,8 +12,8 @@ set_input_transition 0.1 [all_inputs]
 proc pin_cap {cell} {
   return [get_property [get_lib_pins */$cell/A] capacitance]
 }
-set_load [pin_cap sg13g2_buf_1] [get_ports {wsel[*] wdata[*] en}]
-set_load [pin_cap sg13g2_buf_4] [get_ports {rsel[*] wen pre_b ren}]
+set_load [pin_cap sg13g2_buf_1] [get_ports {wsel[*] wsel_ref wdata[*] en}]
+set_load [pin_cap sg13g2_buf_4] [get_ports {rsel[*] rsel_ref wen pre_b ren}]
 set_load [pin_cap sg13g2_buf_8] [get_ports strobe]
 
 # ACTIVITY AND POWER

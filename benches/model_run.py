@@ -4,7 +4,6 @@ import math
 import os
 import re
 import resource
-import subprocess
 import sys
 from pathlib import Path
 
@@ -12,7 +11,10 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 import model  # noqa: E402
+import readout  # noqa: E402
+from readout import BenchError  # noqa: E402
 
 BENCHES = ROOT / "benches"
 
@@ -69,10 +71,6 @@ DEPTH_POINTS = (0.5, 2.0)
 # STRUCK CELL AND ITS '1' NEIGHBOUR IN THE DRAWN WINDOW
 STRUCK = "xw.xr1c1.sn"
 NEIGHBOUR = "xw.xr1c0.sn"
-
-
-class BenchError(Exception):
-    pass
 
 
 def read_table(path):
@@ -216,15 +214,7 @@ class Runner:
         text = f"ketrad model {name}\n{header or self.header}\n.include {self.netlist}\n"
         text += (self.fixture_text() if fixture else "") + "\n" + body
         (self.folder / f"{name}.sp").write_text(text)
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=self.folder, capture_output=True, text=True)
-        log = done.stdout + done.stderr
-        (self.folder / f"{name}.log").write_text(log)
-        if done.returncode:
-            raise BenchError(f"ngspice exited with {done.returncode} on {name}")
-        failed = re.search(r"(?mi)^.*(\berror\b|aborted|timestep too small).*$", log)
-        if failed:
-            raise BenchError(f"{name}: {failed.group(0).strip()}")
-        return log
+        return readout.run_deck(self.folder, name)
 
 
 def hold_levels(runner, span=None, max_step=None, name="hold"):

@@ -109,10 +109,13 @@ def scan_figures(table, span, controller, period=PERIOD):
 
 
 def readback(table, vdd, invert):
-    """Cells of one run read other than its checkerboard, and the UPSETS it reported."""
+    """Cells of one run read other than its checkerboard, the reference row's too, and the UPSETS and REF_UPSETS
+    it reported."""
     rows, _ = readout.latched_rows(table, vdd, strobe="xtop.strobe_b")
     wrong = len(readout.mismatches(rows, readout.checkerboard(invert)))
-    return wrong + readout.word(table, "upsets", 9, done_edge(table, vdd) + 2e-9, vdd)
+    at = done_edge(table, vdd) + 2e-9
+    reference_wrong, reference_upsets = readout.reference_readback(table, vdd, invert, at)
+    return wrong + readout.word(table, "upsets", 9, at, vdd) + reference_wrong + reference_upsets
 
 
 def figures(tables, vdd, settings, controllers, period=PERIOD):

@@ -30,6 +30,15 @@ def six_transistor(table, vdd):
     return readout.critical_charge(ladder, lambda index: final[index] > vdd / 2, 0)
 
 
+def reference_row(table, vdd):
+    """The reference row, in the plain checkerboard here and in the inverted one in the scan bench, read after DONE."""
+    done = readout.rising_edges(readout.column(table, "time"), readout.column(table, "done"), vdd / 2)
+    if not done:
+        raise readout.BenchError("DONE never rose")
+    wrong, upsets = readout.reference_readback(table, vdd, 0, done[0] + 2e-9)
+    return wrong + upsets
+
+
 def figures(table, vdd):
     found = two_transistor(table, vdd)
     reference, _ = six_transistor(table, vdd)
@@ -39,7 +48,8 @@ def figures(table, vdd):
     return {"qcrit_fc": qcrit * 1e15, "qcrit_even_fc": found["even"][0] * 1e15,
             "qcrit_odd_fc": found["odd"][0] * 1e15,
             "ladder_disorder": sum(disorder for _, disorder in found.values()),
-            "qcrit_6t_fc": reference * 1e15, "qcrit_ratio": reference / qcrit}
+            "qcrit_6t_fc": reference * 1e15, "qcrit_ratio": reference / qcrit,
+            "reference_misreads": reference_row(table, vdd)}
 
 
 def main():

@@ -2,6 +2,7 @@ ketrad read: far row 15 of the checkerboard with the controller's timing, real V
 .include $ROOT/circuits/array.spice
 .include $ROOT/circuits/vref_buffer.spice
 .include $ROOT/circuits/periphery.spice
+.include $ROOT/circuits/reference_row.spice
 
 * SUPPLY, MASTER CURRENT AND REFERENCE
 Vsupply vsupply 0 PWL(0 0 10n {vdd})
@@ -14,9 +15,11 @@ Vref_host vref_host 0 {vdd - 0.3}
 Rref_host vref_host vref_in 10k
 
 * WRITE
-* The controller's order: every cell '1', the even rows their pattern, then the odd rows theirs. The
-* bitlines are precharged from a cycle before the write until the first read's RSL falls.
+* The controller's order: the reference row, every cell '1', the even rows their pattern, then the odd rows
+* theirs. The bitlines are precharged from the write's start until the first read's RSL falls.
 * Row 15 ends with '1' in the even columns, so each of them has seven unselected '1' cells (rows 1 to 13).
+* The reference row takes '1' in the same columns, which the controller's checkerboard never does. Its
+* read gate sits at full VDD, so it is the strongest unselected '1' that a bitline can carry.
 * EN rises 50 ns after power-up and the first strobe comes 128 cycles later, as in the controller's
 * first scan, so VREF starts cold.
 .param tr=100p t0=1130n  ; the measures below are written for t0 = 1130 ns
@@ -24,10 +27,11 @@ Vwsel_even wsel_even 0 PWL(0 0 {t0+20n} 0 {t0+20n+tr} {vdd} {t0+40n} {vdd} {t0+4
 + {t0+60n+tr} {vdd} {t0+80n} {vdd} {t0+80n+tr} 0)
 Vwsel_odd wsel_odd 0 PWL(0 0 {t0+20n} 0 {t0+20n+tr} {vdd} {t0+40n} {vdd} {t0+40n+tr} 0
 + {t0+100n} 0 {t0+100n+tr} {vdd} {t0+120n} {vdd} {t0+120n+tr} 0)
-Vwdata_even wdata_even 0 PWL(0 0 {t0+10n} 0 {t0+10n+tr} {vdd} {t0+50n} {vdd} {t0+50n+tr} 0 {t0+90n} 0
+Vwdata_even wdata_even 0 PWL(0 0 {t0-30n} 0 {t0-30n+tr} {vdd} {t0+50n} {vdd} {t0+50n+tr} 0 {t0+90n} 0
 + {t0+90n+tr} {vdd} {t0+130n} {vdd} {t0+130n+tr} 0)
 Vwdata_odd wdata_odd 0 PWL(0 0 {t0+10n} 0 {t0+10n+tr} {vdd} {t0+90n} {vdd} {t0+90n+tr} 0)
-Vwen wen_src 0 PWL(0 0 {t0+10n} 0 {t0+10n+tr} {vdd} {t0+130n} {vdd} {t0+130n+tr} 0)
+Vwen wen_src 0 PWL(0 0 {t0-30n} 0 {t0-30n+tr} {vdd} {t0+130n} {vdd} {t0+130n+tr} 0)
+Vwsel_ref wsel_ref_src 0 PWL(0 0 {t0-20n} 0 {t0-20n+tr} {vdd} {t0} {vdd} {t0+tr} 0)
 
 * READS
 * Row 15 is read five times, 110 ns after the write end and then every 60 ns. Each read is a row of the
@@ -38,7 +42,7 @@ Vwen wen_src 0 PWL(0 0 {t0+10n} 0 {t0+10n+tr} {vdd} {t0+130n} {vdd} {t0+130n+tr}
 * set 0.1 ns further out to keep at least 1 ns there. The leads printed are those measured inside.
 .param ts0={t0+230n} ts1={ts0+60n} ts2={ts1+60n} ts3={ts2+60n} ts4={ts3+60n}
 .param lag0=5n lag1=-1.1n lag2=-0.75n lag3=-0.5n lag4=-0.25n
-Vpre pre_src 0 PWL(0 {vdd} {t0+10n} {vdd} {t0+10n+tr} 0 {ts0-40n} 0 {ts0-40n+tr} {vdd}
+Vpre pre_src 0 PWL(0 {vdd} {t0-30n} {vdd} {t0-30n+tr} 0 {ts0-40n} 0 {ts0-40n+tr} {vdd}
 + {ts0-20n} {vdd} {ts0-20n+tr} 0 {ts0-10n} 0 {ts0-10n+tr} {vdd}
 + {ts1-50n} {vdd} {ts1-50n+tr} 0 {ts1-40n} 0 {ts1-40n+tr} {vdd}
 + {ts1-20n} {vdd} {ts1-20n+tr} 0 {ts1-10n} 0 {ts1-10n+tr} {vdd}
@@ -128,21 +132,29 @@ Rpre_b pre_src pre_b 200
 Rren ren_src ren 200
 Rstrobe strobe_src strobe 200
 Ren en_src en 200
+Rwsel_ref wsel_ref_src wsel_ref 200
+Rrsel_ref 0 rsel_ref 200
 
 * MACRO
 * The array sits beside the periphery at the top level, so that its nets keep their names once it is extracted.
 Xtop vdd 0 ibias vref_in wsel0 wsel1 wsel2 wsel3 wsel4 wsel5 wsel6 wsel7 wsel8 wsel9 wsel10 wsel11 wsel12 wsel13 wsel14 wsel15
 + wdata0 wdata1 wdata2 wdata3 wdata4 wdata5 wdata6 wdata7 wdata8 wdata9 wdata10 wdata11 wdata12 wdata13 wdata14 wdata15 wen
 + rsel0 rsel1 rsel2 rsel3 rsel4 rsel5 rsel6 rsel7 rsel8 rsel9 rsel10 rsel11 rsel12 rsel13 rsel14 rsel15 pre_b ren strobe en
++ wsel_ref rsel_ref
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 + wbl0 wbl1 wbl2 wbl3 wbl4 wbl5 wbl6 wbl7 wbl8 wbl9 wbl10 wbl11 wbl12 wbl13 wbl14 wbl15
 + wwlb0 wwlb1 wwlb2 wwlb3 wwlb4 wwlb5 wwlb6 wwlb7 wwlb8 wwlb9 wwlb10 wwlb11 wwlb12 wwlb13 wwlb14 wwlb15
 + rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15
-+ rsl0 rsl1 rsl2 rsl3 rsl4 rsl5 rsl6 rsl7 rsl8 rsl9 rsl10 rsl11 rsl12 rsl13 rsl14 rsl15 periphery
++ rsl0 rsl1 rsl2 rsl3 rsl4 rsl5 rsl6 rsl7 rsl8 rsl9 rsl10 rsl11 rsl12 rsl13 rsl14 rsl15
++ wl_ref rsl_ref wblb0 wblb1 wblb2 wblb3 wblb4 wblb5 wblb6 wblb7 wblb8 wblb9 wblb10 wblb11 wblb12 wblb13 wblb14 wblb15
++ periphery
 Xarray wbl0 wbl1 wbl2 wbl3 wbl4 wbl5 wbl6 wbl7 wbl8 wbl9 wbl10 wbl11 wbl12 wbl13 wbl14 wbl15
 + wwlb0 wwlb1 wwlb2 wwlb3 wwlb4 wwlb5 wwlb6 wwlb7 wwlb8 wwlb9 wwlb10 wwlb11 wwlb12 wwlb13 wwlb14 wwlb15
 + rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15
 + rsl0 rsl1 rsl2 rsl3 rsl4 rsl5 rsl6 rsl7 rsl8 rsl9 rsl10 rsl11 rsl12 rsl13 rsl14 rsl15 vdd 0 array
+Xrefrow wl_ref rsl_ref wbl0 wbl1 wbl2 wbl3 wbl4 wbl5 wbl6 wbl7 wbl8 wbl9 wbl10 wbl11 wbl12 wbl13 wbl14 wbl15
++ wblb0 wblb1 wblb2 wblb3 wblb4 wblb5 wblb6 wblb7 wblb8 wblb9 wblb10 wblb11 wblb12 wblb13 wblb14 wblb15
++ rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15 vdd 0 reference_row
 * Each comparator output drives the controller's input pin, about 5 fF.
 Cq0 q0 0 5f
 Cq1 q1 0 5f
@@ -162,7 +174,7 @@ Cq14 q14 0 5f
 Cq15 q15 0 5f
 
 .options method=gear reltol=1e-4
-.save v(vdd) v(vref_in) v(xtop.vref) v(xtop.strobe_b) v(rsl15) v(xarray.xr15c0.sn)
+.save v(vdd) v(vref_in) v(xtop.vref) v(xtop.strobe_b) v(rsl15) v(xarray.xr15c0.sn) v(xrefrow.xc0.q) v(xrefrow.xc1.q)
 + v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 + v(rbl0) v(rbl1) v(rbl2) v(rbl3) v(rbl4) v(rbl5) v(rbl6) v(rbl7)
 + v(rbl8) v(rbl9) v(rbl10) v(rbl11) v(rbl12) v(rbl13) v(rbl14) v(rbl15)
@@ -279,6 +291,11 @@ meas tran one_sn_hold find v(xarray.xr15c0.sn) at=$&t_now
 let t_now = t_strobe0 - 0.5n
 meas tran one_sn_read find v(xarray.xr15c0.sn) at=$&t_now
 
+* REFERENCE ROW
+* Column 0 of the reference row must hold the '1' that loads the read, and column 1 its '0'.
+meas tran reference_one find v(xrefrow.xc0.q) at=$&t_now
+meas tran reference_zero find v(xrefrow.xc1.q) at=$&t_now
+
 * FIGURES
 let early_misreads = wrong1
 let early_one_margin_mv = one_margin1 * 1000
@@ -315,9 +332,20 @@ echo "vref_next_mv = $&vref_next_mv"
 echo "vref_worst_mv = $&vref_worst_mv"
 echo "one_sn_hold_v = $&one_sn_hold"
 echo "one_sn_read_v = $&one_sn_read"
+echo "reference_one_v = $&reference_one"
+echo "reference_zero_v = $&reference_zero"
+* Without the reference '1' on its bitlines the read is not the worst, so the read time is not printed.
+let reference_held = 1
+if reference_one < 0.9*supply | reference_zero > 0.1*supply
+  let reference_held = 0
+end
 if wrong0 > 0
   echo "ERROR read: row 15 read wrong in $&wrong0 columns with the controller's timing"
-else
+end
+if wrong0 eq 0 & reference_held eq 0
+  echo "ERROR read: the reference row does not hold the pattern written into it"
+end
+if wrong0 eq 0 & reference_held eq 1
   let t_read_ns = (t_q_last - t_rsl) * 1e9
   let t_select_ns = (t_cross_last - t_rsl) * 1e9
   let t_strobe_q_ns = (t_q_last - t_strobe0) * 1e9

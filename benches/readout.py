@@ -1,15 +1,32 @@
 """Reading ngspice wrdata tables of the array benches: strobe edges, latched rows and critical-charge ladders."""
 import math
 import re
+import subprocess
 from pathlib import Path
 
 import numpy as np
 
 ROWS = COLUMNS = 16
+REFERENCE_ROW = 16      # the hardened row, read after row 15
 
 
 class BenchError(Exception):
     """A table or a bracket that can't give a figure."""
+
+
+# RUNS
+def run_deck(folder, name):
+    """Runs name.sp in folder with ngspice and keeps its output in name.log. A non-zero exit, an error line, an
+    aborted run or a time step too small fails the run."""
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (Path(folder) / f"{name}.log").write_text(log)
+    if done.returncode:
+        raise BenchError(f"ngspice exited with {done.returncode} on {name}")
+    failed = re.search(r"(?mi)^.*(\berror\b|aborted|timestep too small).*$", log)
+    if failed:
+        raise BenchError(f"{name}: {failed.group(0).strip()}")
+    return log
 
 
 # TABLES
@@ -80,6 +97,14 @@ def storage_node(table, row, col):
     raise BenchError(f"the table has no storage node of cell ({row}, {col})")
 
 
+def reference_node(table, col):
+    """Q of one cell of the reference row."""
+    for name in (f"xrefrow.xc{col}.q", f"xrefrow.xc{col}_q"):
+        if name in table:
+            return table[name]
+    raise BenchError(f"the table has no Q of reference cell {col}")
+
+
 # EDGES AND SAMPLES
 def rising_edges(time, value, level):
     """Times at which value crosses level going up, interpolated."""
@@ -128,6 +153,18 @@ def word(table, prefix, bits, at, vdd):
 # PATTERNS
 def checkerboard(invert=0):
     return [[((row ^ column_index) & 1) ^ invert for column_index in range(COLUMNS)] for row in range(ROWS)]
+
+
+def reference_pattern(invert=0):
+    """Row 16 is written with row 0's data."""
+    return checkerboard(invert)[0]
+
+
+def reference_readback(table, vdd, invert, at, strobe="xtop.strobe_b"):
+    """Cells of the reference row read other than its data, and REF_UPSETS at time at."""
+    rows, _ = latched_rows(table, vdd, strobe=strobe, first=REFERENCE_ROW, count=1)
+    wrong = sum(1 for bit, want in zip(rows[0], reference_pattern(invert)) if bit != want)
+    return wrong, word(table, "ref_upsets", 5, at, vdd)
 
 
 def mismatches(read, expected):

@@ -37,9 +37,11 @@ module tb_controller_power;
 
   logic        busy, done, fail_first, ceiling, holding;
   logic [8:0]  upsets;
+  logic [4:0]  ref_upsets;
   logic [7:0]  upset_addr;
   logic [15:0] hold_found;
   logic [15:0] wsel, wdata, rsel;
+  logic        wsel_ref, rsel_ref;
   logic        wen, pre_b, ren, strobe, en;
 
   bit      clock_on = 1'b1;
@@ -47,12 +49,12 @@ module tb_controller_power;
 
   scan_ctrl dut (
     .clk, .rst_n, .start, .mode, .hold, .invert, .q,
-    .busy, .done, .upsets, .upset_addr, .hold_found, .fail_first, .ceiling, .holding,
-    .wsel, .wdata, .wen, .rsel, .pre_b, .ren, .strobe, .en
+    .busy, .done, .upsets, .upset_addr, .hold_found, .fail_first, .ceiling, .holding, .ref_upsets,
+    .wsel, .wsel_ref, .wdata, .wen, .rsel, .rsel_ref, .pre_b, .ren, .strobe, .en
   );
 
   macro_model model (
-    .wsel, .wdata, .wen, .rsel, .pre_b, .ren, .strobe, .en, .q
+    .wsel, .wsel_ref, .wdata, .wen, .rsel, .rsel_ref, .pre_b, .ren, .strobe, .en, .q
   );
 
   // CLOCK
@@ -127,13 +129,17 @@ module tb_controller_power;
       $display("t_done_ns = %.3f", done_at);
       $display("t_window_ns = %.3f", $realtime - t_start);
       $display("upsets = %0d", upsets);
+      $display("ref_upsets = %0d", ref_upsets);
       $display("strobes = %0d", model.strobe_count);
-      if (mode_value != 1 && model.strobe_count != 16)
-        $display("ERROR the gate-level scan strobed %0d rows, not 16", model.strobe_count);
+      if (mode_value != 1 && model.strobe_count != 17)
+        $display("ERROR the gate-level scan strobed %0d rows, not 17 with the reference row", model.strobe_count);
       if (model.order_errors != 0 || model.read_errors != 0)
         $display("ERROR the gate-level scan broke the macro's protocol (%0d write, %0d read errors)",
                  model.order_errors, model.read_errors);
-      if ($isunknown({upsets, busy, holding, wsel, wdata, rsel, wen, pre_b, ren, strobe, en}))
+      // Icarus reports a wider concatenation as unknown when it is not, so the reference row's
+      // outputs are checked on their own.
+      if ($isunknown({upsets, busy, holding, wsel, wdata, rsel, wen, pre_b, ren, strobe, en}) || $isunknown(ref_upsets)
+          || $isunknown(wsel_ref) || $isunknown(rsel_ref))
         $display("ERROR the gate-level controller drives unknown outputs");
       $finish;
     end

@@ -8,9 +8,11 @@ module macro_model #(
   parameter int  VREF_SETTLE = 128
 ) (
   input  logic [15:0] wsel,
+  input  logic        wsel_ref,
   input  logic [15:0] wdata,
   input  logic        wen,
   input  logic [15:0] rsel,
+  input  logic        rsel_ref,
   input  logic        pre_b,
   input  logic        ren,
   input  logic        strobe,
@@ -20,21 +22,30 @@ module macro_model #(
 
   localparam int NEVER = 32'h3fff_ffff;
   localparam int MAX_SCANS = 256;
+  localparam int REFERENCE_ROW = 16;
 
   // CELL STATE
   logic    stored [256];
   logic    written_zero [256];   // written '0' since the cell's last '1'
   int      retain_one [256];     // cycles of hold before a '1' reads '0'
   int      retain_zero [256];    // cycles of hold before a '0' reads '1'
-  realtime float_start [16];     // per row, when its WWLB last rose
+  realtime float_start [17];     // per row, when its WWLB last rose or WL_REF fell
+
+  // The reference row's latch cells keep their data through any hold. A stuck cell reads its
+  // stuck value whatever was written.
+  logic    reference [16];
+  logic    reference_stuck [16];
+  logic    reference_stuck_value [16];
 
   // LOGS
   realtime write_end;            // last WWLB rise of any row
-  int      hold_cycles [16];     // write end to each row's strobe
-  int      float_cycles [16];    // each row's own floating time at its strobe
+  int      hold_cycles [17];     // write end to each row's strobe
+  int      float_cycles [17];    // each row's own floating time at its strobe
   int      scan_count;
   int      scan_holds [MAX_SCANS];
   logic    scan_inverts [MAX_SCANS];
+  logic [15:0] scan_references [MAX_SCANS];   // reference row as read in each scan
+  int      reference_writes;
   int      settle_cycles;        // en rise to the latest row-0 strobe
   int      strobe_count;
   int      strike_hits;
@@ -54,6 +65,18 @@ module macro_model #(
       retain_one[i]  = NEVER;
       retain_zero[i] = NEVER;
     end
+    for (int c = 0; c < 16; c++)
+      reference_stuck[c] = 1'b0;
+  endtask
+
+  task automatic stick_reference(input int column, input logic value);
+    reference_stuck[column]       = 1'b1;
+    reference_stuck_value[column] = value;
+  endtask
+
+  // An upset of a reference cell flips it whatever it holds.
+  task automatic upset_reference(input int column);
+    reference[column] = !reference[column];
   endtask
 
   task automatic set_retention(input int row, input int column, input int one_cycles, input int zero_cycles);
@@ -62,19 +85,22 @@ module macro_model #(
   endtask
 
   task automatic clear_logs();
-    scan_count    = 0;
-    strobe_count  = 0;
-    strike_hits   = 0;
-    strike_misses = 0;
-    order_errors  = 0;
-    read_errors   = 0;
-    settle_cycles = -1;
-    release_first = 1.0e18;
-    release_last  = -1.0e18;
-    for (int r = 0; r < 16; r++) begin
+    scan_count       = 0;
+    reference_writes = 0;
+    strobe_count     = 0;
+    strike_hits      = 0;
+    strike_misses    = 0;
+    order_errors     = 0;
+    read_errors      = 0;
+    settle_cycles    = -1;
+    release_first    = 1.0e18;
+    release_last     = -1.0e18;
+    for (int r = 0; r < 17; r++) begin
       hold_cycles[r]  = -1;
       float_cycles[r] = -1;
     end
+    for (int k = 0; k < MAX_SCANS; k++)
+      scan_references[k] = 'x;
   endtask
 
   initial begin
@@ -82,8 +108,10 @@ module macro_model #(
       stored[i]       = 1'b0;
       written_zero[i] = 1'b0;
     end
-    for (int r = 0; r < 16; r++)
+    for (int r = 0; r < 17; r++)
       float_start[r] = 0.0;
+    for (int c = 0; c < 16; c++)
+      reference[c] = 1'b0;
     clear_retention();
     clear_logs();
     write_end        = 0.0;
@@ -104,6 +132,8 @@ module macro_model #(
 
   function automatic logic reads_as(input int row, input int column, input realtime now);
     int elapsed;
+    if (row == REFERENCE_ROW)
+      return reference_stuck[column] ? reference_stuck_value[column] : reference[column];
     elapsed = cycles_between(float_start[row], now);
     if (stored[row * 16 + column] && elapsed >= retain_one[row * 16 + column])
       return 1'b0;
@@ -181,10 +211,49 @@ module macro_model #(
     end
   end
 
+  // REFERENCE ROW WRITE
+  // WL_REF opens the access pair, so it must never be high while WBL and WBLB are parked at VSS
+  // (wen low) or together with a 2T row.
+  logic reference_seen = 1'b0;
+
+  always @(wsel_ref or wsel or wen or wdata) begin
+    if (wsel_ref === 1'b1 && !$isunknown(wdata) && wen === 1'b1)
+      for (int c = 0; c < 16; c++)
+        reference[c] = wdata[c];
+    if (wsel_ref === 1'b1 && wen !== 1'b1) begin
+      order_errors++;
+      $display("MODEL reference write: WL_REF high at %0t with wen low", $realtime);
+    end
+    if (wsel_ref === 1'b1 && wsel !== '0) begin
+      order_errors++;
+      $display("MODEL reference write: WL_REF high at %0t together with a 2T row", $realtime);
+    end
+  end
+
+  always @(wsel_ref) begin
+    if (wsel_ref === 1'b1 && !reference_seen) begin
+      last_wsel_rise = $realtime;
+      reference_writes++;
+      if (pre_b !== 1'b0) begin
+        order_errors++;
+        $display("MODEL write order: WL_REF rose at %0t with the bitlines not precharged", $realtime);
+      end
+      if ($realtime - last_data_change < PERIOD_NS - 0.001) begin
+        order_errors++;
+        $display("MODEL write order: WL_REF rose %0t after a data change", $realtime - last_data_change);
+      end
+    end else if (wsel_ref === 1'b0 && reference_seen) begin
+      float_start[REFERENCE_ROW] = $realtime;
+      last_wsel_fall = $realtime;
+    end
+    if (!$isunknown(wsel_ref))
+      reference_seen = wsel_ref;
+  end
+
   // Data must stay put while any row is selected and for the cycle after it is released.
   always @(wdata or wen) begin
     if (!$isunknown(wdata) && !$isunknown(wen)) begin
-      if (wsel_seen != '0 || $realtime - last_wsel_fall < PERIOD_NS - 0.001) begin
+      if (wsel_seen != '0 || reference_seen || $realtime - last_wsel_fall < PERIOD_NS - 0.001) begin
         order_errors++;
         $display("MODEL write order: data moved at %0t with a row selected or just released", $realtime);
       end
@@ -210,14 +279,18 @@ module macro_model #(
     end
   endtask
 
-  always @(rsel) begin
-    if (!$isunknown(rsel)) begin
-      if (rsel == '0) begin
+  // RSL_REF is a seventeenth row select.
+  logic [16:0] read_lines;
+
+  always @(rsel or rsel_ref) begin
+    read_lines = {rsel_ref, rsel};
+    if (!$isunknown(rsel) && !$isunknown(rsel_ref)) begin
+      if (read_lines == '0) begin
         check_release("RSL");
-      end else if ($onehot(rsel)) begin
+      end else if ($onehot(read_lines)) begin
         last_rsel_rise = $realtime;
-        for (int r = 0; r < 16; r++)
-          if (rsel[r])
+        for (int r = 0; r < 17; r++)
+          if (read_lines[r])
             selected_row = r;
       end else begin
         read_errors++;
@@ -252,7 +325,7 @@ module macro_model #(
 
     edge_time = $realtime;
 
-    row_ok = $onehot(rsel) && selected_row >= 0;
+    row_ok = $onehot(read_lines) && selected_row >= 0;
     if (!row_ok) begin
       read_errors++;
       $display("MODEL read: strobe at %0t with no row selected", edge_time);
@@ -294,6 +367,8 @@ module macro_model #(
       end
       scan_count++;
     end
+    if (row == REFERENCE_ROW && scan_count > 0 && scan_count <= MAX_SCANS)
+      scan_references[scan_count - 1] = row_value;
 
     q <= #(LATCH_NS) row_value;
     selected_row = -1;

@@ -18,11 +18,14 @@ module scan_ctrl (
   output logic        fail_first,
   output logic        ceiling,
   output logic        holding,       // host-timed hold under way
+  output logic [4:0]  ref_upsets,    // reference row misreads
 
   output logic [15:0] wsel,
+  output logic        wsel_ref,
   output logic [15:0] wdata,
   output logic        wen,
   output logic [15:0] rsel,
+  output logic        rsel_ref,
   output logic        pre_b,
   output logic        ren,
   output logic        strobe,
@@ -33,14 +36,17 @@ module scan_ctrl (
   localparam int SETTLE_CYCLES = 128;
   localparam int MIN_HOLD      = 3;
   localparam int LAST_ROW_SPAN = 45;   // row 15 is strobed 3 * 15 cycles after row 0
-  localparam int WRITE_CYCLES  = 12;   // write start to write end
+  localparam int WRITE_CYCLES  = 16;   // write start to write end
+  localparam int WRITE_END     = WRITE_CYCLES - 1;   // step that ends the write
+
+  localparam logic [4:0] REFERENCE_ROW = 5'd16;   // hardened row, read after row 15
 
   typedef enum logic [2:0] {
     IDLE, SETTLE, WRITE, HOLD, PARK, READ, DECIDE, FINISH
   } state_t;
 
   state_t      state;
-  logic [5:0]  count;          // write step, or {row, phase} while reading
+  logic [6:0]  count;          // write step, or {row, phase} while reading
   logic [11:0] blocks;         // settle or hold wait in blocks of 16 cycles
   logic [3:0]  tick;           // wait prescaler
   logic        armed;          // START seen low since the host-timed hold began
@@ -60,13 +66,15 @@ module scan_ctrl (
   // VREF dips while the comparators evaluate and the buffer holds VREF's average, so a
   // shorter strobe leaves VREF closer to VREF_IN at the next one.
   logic [15:0] row_select;
+  logic        reference_select;
   logic        load_on;
   logic        strobe_on;
   logic        released;
 
-  assign rsel   = row_select & {16{!released}};
-  assign ren    = load_on & !released;
-  assign strobe = strobe_on & !released;
+  assign rsel     = row_select & {16{!released}};
+  assign rsel_ref = reference_select & !released;
+  assign ren      = load_on & !released;
+  assign strobe   = strobe_on & !released;
 
   // Row and column lines repeat in pairs, so one flop drives each half.
   logic wsel_even, wsel_odd;
@@ -114,25 +122,29 @@ module scan_ctrl (
 
   // VREF ENABLE
   // en rises exactly SETTLE_CYCLES before row 0's strobe and stays low through a longer hold.
-  // From a write step the strobe is 11 - step + trial cycles away, and from a hold edge that sees
+  // From a write step the strobe is 15 - step + trial cycles away, and from a hold edge that sees
   // the prescaler at 14 in block 7 it is 14 + 16 * 7 + 2 cycles away.
   logic write_wake, hold_wake, trial_short, trial_near;
-  assign write_wake  = !hosted && (16'(count[3:0]) + 16'(SETTLE_CYCLES - 11) >= trial_clamped);
+  assign write_wake  = !hosted && (16'(count[3:0]) + 16'(SETTLE_CYCLES - WRITE_END) >= trial_clamped);
   assign hold_wake   = (tick == 4'd14) && (blocks == 12'd7);
-  assign trial_short = trial_clamped <= 16'(SETTLE_CYCLES - 11);
+  assign trial_short = trial_clamped <= 16'(SETTLE_CYCLES - WRITE_END);
   assign trial_near  = trial_clamped <= 16'(SETTLE_CYCLES);
 
   // ROW COMPARE
-  logic [3:0]  row;
+  // The reference row holds row 0's pattern, which its even row number selects.
+  logic [4:0]  row;
   logic [1:0]  phase;
+  logic        reference_read;
   logic [15:0] expected;
   logic [15:0] mismatch;
   logic [4:0]  mismatch_count;
   logic [3:0]  first_column;
   logic [9:0]  upsets_sum;
+  logic [5:0]  ref_upsets_sum;
 
-  assign row   = count[5:2];
-  assign phase = count[1:0];
+  assign row            = count[6:2];
+  assign phase          = count[1:0];
+  assign reference_read = (row == REFERENCE_ROW);
 
   assign expected = (row[0] ? 16'h5555 : 16'haaaa) ^ {16{pass}};
   assign mismatch = q ^ expected;
@@ -150,7 +162,8 @@ module scan_ctrl (
         first_column = 4'(c);
   end
 
-  assign upsets_sum = {1'b0, upsets} + {5'd0, mismatch_count};
+  assign upsets_sum     = {1'b0, upsets} + {5'd0, mismatch_count};
+  assign ref_upsets_sum = {1'b0, ref_upsets} + {1'b0, mismatch_count};
 
   // SEARCH STEP
   logic        scan_failed;
@@ -208,7 +221,7 @@ module scan_ctrl (
   end
 
   assign result_enable = (state == IDLE && start) || state == DECIDE || state == FINISH
-                       || (row_done && row == 4'd15) || (state == PARK && busy) || wake_start;
+                       || (row_done && reference_read) || (state == PARK && busy) || wake_start;
   assign upset_enable  = (state == IDLE && start) || (state == SETTLE && wait_over) || row_done;
   assign read_enable   = (state == READ);
   assign write_enable  = (state == SETTLE && wait_over) || state == WRITE
@@ -226,7 +239,7 @@ module scan_ctrl (
       tick <= '0;
     else if (state == IDLE && start)
       tick <= (mode == 2'd2) ? 4'd0 : settle_wait[3:0];
-    else if (state == WRITE && count[3:0] == 4'd11)
+    else if (state == WRITE && count[3:0] == 4'(WRITE_END))
       tick <= hold_wait[3:0];
     else if (wake_start)
       tick <= wake_wait[3:0];
@@ -262,7 +275,7 @@ module scan_ctrl (
           if (wait_over) begin
             en    <= !hosted && (trial_short || (en && trial_near));
             pre_b <= 1'b0;
-            count <= 6'd1;
+            count <= 7'd1;
             state <= WRITE;
           end else begin
             blocks <= blocks - 12'd1;
@@ -271,7 +284,7 @@ module scan_ctrl (
 
         WRITE: begin
           en <= en || write_wake;
-          if (count[3:0] == 4'd11) begin
+          if (count[3:0] == 4'(WRITE_END)) begin
             // Write end. Row 0's strobe follows after exactly the trial hold.
             blocks <= hold_wait[15:4];
             armed  <= 1'b0;
@@ -280,7 +293,7 @@ module scan_ctrl (
             else
               state <= HOLD;
           end else begin
-            count <= count + 6'd1;
+            count <= count + 7'd1;
           end
         end
 
@@ -288,7 +301,7 @@ module scan_ctrl (
           en <= en || hold_wake;
           if (wait_over) begin
             pre_b <= 1'b0;
-            count <= 6'd1;
+            count <= 7'd1;
             state <= READ;
           end else if (tick == '0) begin
             blocks <= blocks - 12'd1;
@@ -307,7 +320,7 @@ module scan_ctrl (
           end
         end
 
-        // Three cycles a row: precharge, select, strobe.
+        // Three cycles a row: precharge, select, strobe. The reference row follows row 15.
         READ: begin
           case (phase)
             2'd1: begin
@@ -316,14 +329,14 @@ module scan_ctrl (
             end
             2'd2: count[1:0] <= 2'd0;
             default: begin
-              if (row == 4'd15 && search) begin
+              if (reference_read && search) begin
                 state <= DECIDE;
-              end else if (row == 4'd15) begin
+              end else if (reference_read) begin
                 en    <= 1'b0;
                 state <= IDLE;
               end else begin
                 pre_b <= 1'b0;
-                count <= {row + 4'd1, 2'd1};
+                count <= {row + 5'd1, 2'd1};
               end
             end
           endcase
@@ -402,7 +415,7 @@ module scan_ctrl (
         end
 
         READ: begin
-          if (row_done && row == 4'd15 && !search) begin
+          if (row_done && reference_read && !search) begin
             busy    <= 1'b0;
             done    <= 1'b1;
             holding <= 1'b0;
@@ -455,17 +468,27 @@ module scan_ctrl (
   end
 
   // UPSET COUNT
+  // UPSETS and UPSET_ADDR restart with every scan. REF_UPSETS restarts only with a run, so it
+  // sums every pass of a search.
   always_ff @(posedge upset_clk or negedge rst_n) begin
     if (!rst_n) begin
       upsets     <= '0;
       upset_addr <= '0;
-    end else if (state == IDLE || state == SETTLE) begin
-      upsets     <= '0;
-      upset_addr <= '0;
-    end else if (row_done) begin
-      upsets <= (upsets_sum > 10'd511) ? 9'd511 : upsets_sum[8:0];
-      if (upsets == '0 && mismatch != '0)
-        upset_addr <= {row, first_column};
+      ref_upsets <= '0;
+    end else begin
+      if (state == IDLE || state == SETTLE) begin
+        upsets     <= '0;
+        upset_addr <= '0;
+      end else if (row_done && !reference_read) begin
+        upsets <= (upsets_sum > 10'd511) ? 9'd511 : upsets_sum[8:0];
+        if (upsets == '0 && mismatch != '0)
+          upset_addr <= {row[3:0], first_column};
+      end
+
+      if (state == IDLE)
+        ref_upsets <= '0;
+      else if (row_done && reference_read)
+        ref_upsets <= (ref_upsets_sum > 6'd31) ? 5'd31 : ref_upsets_sum[4:0];
     end
   end
 
@@ -474,20 +497,23 @@ module scan_ctrl (
   // cells on a low bitline.
   always_ff @(posedge read_clk or negedge rst_n) begin
     if (!rst_n) begin
-      row_select <= '0;
-      load_on    <= 1'b0;
-      strobe_on  <= 1'b0;
+      row_select       <= '0;
+      reference_select <= 1'b0;
+      load_on          <= 1'b0;
+      strobe_on        <= 1'b0;
     end else begin
       case (phase)
         2'd1: begin
-          row_select <= 16'd1 << row;
-          load_on    <= 1'b1;
+          row_select       <= reference_read ? 16'd0 : 16'd1 << row[3:0];
+          reference_select <= reference_read;
+          load_on          <= 1'b1;
         end
         2'd2: strobe_on <= 1'b1;
         default: begin
-          strobe_on  <= 1'b0;
-          row_select <= '0;
-          load_on    <= 1'b0;
+          strobe_on        <= 1'b0;
+          row_select       <= '0;
+          reference_select <= 1'b0;
+          load_on          <= 1'b0;
         end
       endcase
     end
@@ -503,14 +529,17 @@ module scan_ctrl (
   end
 
   // WRITE DRIVERS
-  // Every '0' must be reached from VDD, so the first step writes '1' everywhere.
+  // The reference row is written first, with pattern A, so its bitline swing is over before any
+  // 2T cell is written and the array's steps keep their timing to the write end.
+  // Every '0' must be reached from VDD, so the array's first step writes '1' everywhere.
   // Pattern A then goes to the even rows only and its inverse to the odd rows,
   // so no cell rises beside a '0' that is already written: a rising plate would
   // lift that '0' and leave one row parity easier to upset.
-  // wdata settles a cycle before wsel rises, and wsel drops a cycle before
+  // wdata settles a cycle before a select rises, and the select drops a cycle before
   // wdata or wen moves, so driver skew cannot miswrite a cell.
   always_ff @(posedge write_clk or negedge rst_n) begin
     if (!rst_n) begin
+      wsel_ref   <= 1'b0;
       wsel_even  <= 1'b0;
       wsel_odd   <= 1'b0;
       wdata_even <= 1'b0;
@@ -522,32 +551,38 @@ module scan_ctrl (
         SETTLE: begin
           if (wait_over) begin
             wen        <= 1'b1;
-            wdata_even <= 1'b1;
-            wdata_odd  <= 1'b1;
+            wdata_even <= pass;
+            wdata_odd  <= !pass;
           end
         end
 
         WRITE: begin
           case (count[3:0])
-            4'd1: begin
+            4'd1: wsel_ref <= 1'b1;
+            4'd3: wsel_ref <= 1'b0;
+            4'd4: begin
+              wdata_even <= 1'b1;
+              wdata_odd  <= 1'b1;
+            end
+            4'd5: begin
               wsel_even <= 1'b1;
               wsel_odd  <= 1'b1;
             end
-            4'd5: wsel_even <= 1'b1;
-            4'd3, 4'd7: begin
+            4'd7, 4'd11: begin
               wsel_even <= 1'b0;
               wsel_odd  <= 1'b0;
             end
-            4'd4: begin
+            4'd8: begin
               wdata_even <= pass;
               wdata_odd  <= !pass;
             end
-            4'd8: begin
+            4'd9: wsel_even <= 1'b1;
+            4'd12: begin
               wdata_even <= !pass;
               wdata_odd  <= pass;
             end
-            4'd9: wsel_odd <= 1'b1;
-            4'd11: wsel_odd <= 1'b0;
+            4'd13: wsel_odd <= 1'b1;
+            4'd15: wsel_odd <= 1'b0;
             default: ;
           endcase
         end

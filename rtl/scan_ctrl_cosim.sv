@@ -9,11 +9,12 @@ module scan_ctrl_cosim (
   input  logic [32:38] din_1,
   output logic [0:31]  dout_0,
   output logic [32:63] dout_1,
-  output logic [64:90] dout_2
+  output logic [64:95] dout_2,
+  output logic [96:97] dout_3
 );
 
   logic [38:0] din;
-  logic [90:0] dout;
+  logic [97:0] dout;
 
   always_comb begin
     for (int k = 0; k < 32; k++)
@@ -24,8 +25,10 @@ module scan_ctrl_cosim (
       dout_0[k] = dout[k];
     for (int k = 32; k < 64; k++)
       dout_1[k] = dout[k];
-    for (int k = 64; k < 91; k++)
+    for (int k = 64; k < 96; k++)
       dout_2[k] = dout[k];
+    for (int k = 96; k < 98; k++)
+      dout_3[k] = dout[k];
   end
 
   // INPUT VECTOR
@@ -46,10 +49,12 @@ module scan_ctrl_cosim (
   // OUTPUT VECTOR
   logic        busy, done, fail_first, ceiling, holding;
   logic [8:0]  upsets;
+  logic [4:0]  ref_upsets;
   logic [7:0]  upset_addr;
   logic [15:0] hold_found;
   logic [15:0] wsel, wdata, rsel;
   logic        wen, pre_b, ren, strobe, en;
+  logic        wsel_ref, rsel_ref;
 
   assign dout[0]     = busy;
   assign dout[1]     = done;
@@ -67,11 +72,14 @@ module scan_ctrl_cosim (
   assign dout[88]    = strobe;
   assign dout[89]    = en;
   assign dout[90]    = holding;
+  assign dout[95:91] = ref_upsets;
+  assign dout[96]    = wsel_ref;
+  assign dout[97]    = rsel_ref;
 
   scan_ctrl controller (
     .clk, .rst_n, .start, .mode, .hold, .invert, .q,
-    .busy, .done, .upsets, .upset_addr, .hold_found, .fail_first, .ceiling, .holding,
-    .wsel, .wdata, .wen, .rsel, .pre_b, .ren, .strobe, .en
+    .busy, .done, .upsets, .upset_addr, .hold_found, .fail_first, .ceiling, .holding, .ref_upsets,
+    .wsel, .wsel_ref, .wdata, .wen, .rsel, .rsel_ref, .pre_b, .ren, .strobe, .en
   );
 
 endmodule

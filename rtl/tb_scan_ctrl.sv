@@ -16,9 +16,11 @@ module tb_scan_ctrl;
 
   logic        busy, done, fail_first, ceiling, holding;
   logic [8:0]  upsets;
+  logic [4:0]  ref_upsets;
   logic [7:0]  upset_addr;
   logic [15:0] hold_found;
   logic [15:0] wsel, wdata, rsel;
+  logic        wsel_ref, rsel_ref;
   logic        wen, pre_b, ren, strobe, en;
 
   // The clock keeps its phase while stopped. Restarts are made off its 5 ns grid, because a restart on
@@ -27,6 +29,8 @@ module tb_scan_ctrl;
   int cycle = 0;
   int failures = 0;
   realtime search_began;
+  realtime busy_rise = 0.0;
+  realtime done_rise = 0.0;
 
   always #5 if (clock_on) clk = !clk;
 
@@ -40,19 +44,23 @@ module tb_scan_ctrl;
 
   scan_ctrl dut (
     .clk, .rst_n, .start, .mode, .hold, .invert, .q,
-    .busy, .done, .upsets, .upset_addr, .hold_found, .fail_first, .ceiling, .holding,
-    .wsel, .wdata, .wen, .rsel, .pre_b, .ren, .strobe, .en
+    .busy, .done, .upsets, .upset_addr, .hold_found, .fail_first, .ceiling, .holding, .ref_upsets,
+    .wsel, .wsel_ref, .wdata, .wen, .rsel, .rsel_ref, .pre_b, .ren, .strobe, .en
   );
 
   macro_model model (
-    .wsel, .wdata, .wen, .rsel, .pre_b, .ren, .strobe, .en, .q
+    .wsel, .wsel_ref, .wdata, .wen, .rsel, .rsel_ref, .pre_b, .ren, .strobe, .en, .q
   );
 
+  always @(posedge busy) busy_rise = $realtime;
+  always @(posedge done) done_rise = $realtime;
+
   // WRITE TO STROBE
-  // Row r of every scan is strobed exactly HOLD + 3r cycles after the write end, the last fall
-  // of wsel. A plain scan takes HOLD from the host at its start (3 at least). A search or a
-  // host-timed scan takes row 0's hold as measured, and run_search compares that with its
-  // reference trial. The START that ends a host-timed hold raises BUSY again and changes nothing.
+  // Row r of every scan, the reference row as row 16, is strobed exactly HOLD + 3r cycles after
+  // the write end, the last fall of wsel. A plain scan takes HOLD from the host at its start (3 at
+  // least). A search or a host-timed scan takes row 0's hold as measured, and run_search compares
+  // that with its reference trial. The START that ends a host-timed hold raises BUSY again and
+  // changes nothing.
   localparam real PERIOD_NS = 10.0;
 
   realtime write_end_time = 0.0;
@@ -78,6 +86,8 @@ module tb_scan_ctrl;
     for (int r = 0; r < 16; r++)
       if (rsel[r] === 1'b1)
         row = r;
+    if (rsel_ref === 1'b1)
+      row = 16;
     held = $realtime - write_end_time;
     strobes_checked++;
 
@@ -93,7 +103,7 @@ module tb_scan_ctrl;
       $display("FAIL strobe at %0t: row %0d held %.3f ns after the write end, expected %0d cycles",
                $realtime, row, held, want);
     end
-    next_row = (row < 0 || row == 15) ? 0 : row + 1;
+    next_row = (row < 0 || row == 16) ? 0 : row + 1;
   end
 
   // CHECKS
@@ -113,6 +123,7 @@ module tb_scan_ctrl;
 
   task automatic expect_parked(input string what);
     check(wsel === '0 && wdata === '0 && wen === 1'b0 && rsel === '0, {what, ": write or row lines not parked"});
+    check(wsel_ref === 1'b0 && rsel_ref === 1'b0, {what, ": reference row lines not parked"});
     check(pre_b === 1'b1 && ren === 1'b0 && strobe === 1'b0 && en === 1'b0, {what, ": read controls not parked"});
     check(busy === 1'b0, {what, ": busy still high"});
     check(holding === 1'b0, {what, ": holding still high"});
@@ -122,19 +133,35 @@ module tb_scan_ctrl;
   task automatic expect_model_clean(input string what);
     expect_value({what, ": write order errors"}, model.order_errors, 0);
     expect_value({what, ": read protocol errors"}, model.read_errors, 0);
+    expect_value({what, ": reference row writes"}, model.reference_writes, model.scan_count);
     check(model.release_first > 4.999 && model.release_last < 5.001,
           $sformatf("%s: strobe to release from %.2f to %.2f ns, expected 5 ns", what, model.release_first,
                     model.release_last));
   endtask
 
-  // Row r of hold h is strobed h + 3r after the write end.
+  // Row r of hold h is strobed h + 3r after the write end. Even rows are released four cycles
+  // before the write end and the reference row twelve.
   task automatic expect_row_holds(input string what, input int hold_value);
     int held;
     held = (hold_value < 3) ? 3 : hold_value;
-    for (int r = 0; r < 16; r++) begin
+    for (int r = 0; r < 17; r++) begin
       expect_value($sformatf("%s: row %0d hold", what, r), model.hold_cycles[r], held + 3 * r);
       expect_value($sformatf("%s: row %0d floating time", what, r), model.float_cycles[r],
-                   held + 3 * r + ((r % 2 == 0) ? 4 : 0));
+                   held + 3 * r + ((r == 16) ? 12 : (r % 2 == 0) ? 4 : 0));
+    end
+  endtask
+
+  // Each scan reads the reference row with row 0's pattern of its own checkerboard.
+  task automatic expect_reference_rows(input string what);
+    logic [15:0] pattern;
+    check(model.scan_count > 0, {what, ": no scan to check the reference row in"});
+    for (int k = 0; k < model.scan_count && k < model.MAX_SCANS; k++) begin
+      pattern = model.scan_inverts[k] ? 16'h5555 : 16'haaaa;
+      if (model.scan_references[k] !== pattern) begin
+        failures++;
+        $display("FAIL %s: scan %0d read the reference row as %h, expected %h", what, k,
+                 model.scan_references[k], pattern);
+      end
     end
   endtask
 
@@ -192,12 +219,18 @@ module tb_scan_ctrl;
     #25 model.strike(row, column);
   endtask
 
+  task automatic upset_reference_after_write(input int column);
+    wait (wen === 1'b1);
+    @(negedge wen);
+    #25 model.upset_reference(column);
+  endtask
+
   // HOST-TIMED SCAN
   // The first START writes and parks. The host stops CLK for wait_ns, restarts it and gives the
   // START that wakes the read, with MODE, INVERT and HOLD changed, which must latch nothing.
   // held_start keeps the first START high until after HOLDING rises, which must not wake it.
   task automatic host_timed_scan(input int hold_value, input bit invert_value, input realtime wait_ns,
-                                 input bit held_start, input string what);
+                                 input bit held_start, input string what, input int reference_column = -1);
     int      waited;
     realtime woken;
     model.clear_logs();
@@ -210,8 +243,11 @@ module tb_scan_ctrl;
     end
     check(holding === 1'b1 && busy === 1'b0 && done === 1'b0, {what, ": no hold with BUSY low"});
     check(wsel === '0 && wdata === '0 && wen === 1'b0 && rsel === '0, {what, ": write or row lines not parked"});
+    check(wsel_ref === 1'b0 && rsel_ref === 1'b0, {what, ": reference row lines not parked"});
     check(pre_b === 1'b0 && ren === 1'b0 && strobe === 1'b0 && en === 1'b0, {what, ": read controls not parked"});
     check(model.strobe_count == 0, {what, ": read before the host's START"});
+    if (reference_column >= 0)
+      model.upset_reference(reference_column);
 
     repeat (20) @(negedge clk);
     check(holding === 1'b1 && busy === 1'b0, {what, ": woke without a new START"});
@@ -236,9 +272,12 @@ module tb_scan_ctrl;
     check(holding === 1'b0, {what, ": holding still high at DONE"});
 
     expect_value({what, ": scans"}, model.scan_count, 1);
-    expect_value({what, ": rows read"}, model.strobe_count, 16);
+    expect_value({what, ": rows read"}, model.strobe_count, 17);
     expect_value({what, ": settle"}, model.settle_cycles, 128);
     expect_value({what, ": checkerboard"}, model.scan_inverts[0], invert_value);
+    expect_value({what, ": reference upsets"}, ref_upsets, (reference_column >= 0) ? 1 : 0);
+    if (reference_column < 0)
+      expect_reference_rows(what);
     check(model.hold_cycles[0] > 128 + $rtoi(wait_ns / PERIOD_NS), {what, ": row 0 held less than the wait and wake"});
     check(model.hold_cycles[0] <= 128 + $rtoi((woken - write_end_time) / PERIOD_NS) + 1,
           {what, ": row 0 held longer than the host's wait and the wake"});
@@ -319,7 +358,7 @@ module tb_scan_ctrl;
   endtask
 
   task automatic run_search(input int limit, input string what,
-                            input int want_hold_found = -1, input int want_found = -1);
+                            input int want_hold_found = -1, input int want_found = -1, input int want_ref_upsets = 0);
     int found_hold, margin_hold, scans;
     bit first_failed, at_ceiling;
 
@@ -336,11 +375,14 @@ module tb_scan_ctrl;
     expect_value({what, ": hold_found"}, hold_found, margin_hold);
     expect_value({what, ": fail_first"}, fail_first, first_failed);
     expect_value({what, ": ceiling"}, ceiling, at_ceiling);
+    expect_value({what, ": reference upsets"}, ref_upsets, want_ref_upsets);
     expect_parked(what);
     expect_model_clean(what);
 
     scans = 2 * reference_trials.size();
     expect_value({what, ": scans"}, model.scan_count, scans);
+    if (want_ref_upsets == 0)
+      expect_reference_rows(what);
     if (model.scan_count == scans)
       for (int k = 0; k < scans; k++) begin
         expect_value($sformatf("%s: scan %0d hold", what, k), model.scan_holds[k],
@@ -352,11 +394,11 @@ module tb_scan_ctrl;
   // RESET TEST
   task automatic reset_test();
     int unknown;
-    logic [90:0] outputs;
+    logic [97:0] outputs;
     #1 rst_n = 1'b0;
     #1;
-    outputs = {busy, done, upsets, upset_addr, hold_found, fail_first, ceiling, holding,
-               wsel, wdata, wen, rsel, pre_b, ren, strobe, en};
+    outputs = {busy, done, upsets, upset_addr, hold_found, fail_first, ceiling, holding, ref_upsets,
+               wsel, wdata, wen, rsel, pre_b, ren, strobe, en, wsel_ref, rsel_ref};
     unknown = 0;
     foreach (outputs[i])
       if ($isunknown(outputs[i]))
@@ -375,7 +417,9 @@ module tb_scan_ctrl;
     #1 rst_n = 1'b0;
     #1;
     check({busy, done, upsets, upset_addr, hold_found, fail_first, ceiling, holding} === '0, "reset: status not cleared");
+    check(ref_upsets === '0, "reset: reference upsets not cleared");
     check({wsel, wdata, wen, rsel, ren, strobe, en} === '0 && pre_b === 1'b1, "reset: controls not idle");
+    check(wsel_ref === 1'b0 && rsel_ref === 1'b0, "reset: reference row lines not idle");
     #20;
     clock_on = 1'b1;
     do_reset();
@@ -385,7 +429,9 @@ module tb_scan_ctrl;
     run_scan(100, 1'b0, "plain scan");
     expect_value("plain scan: upsets", upsets, 0);
     expect_value("plain scan: upset_addr", upset_addr, 0);
-    expect_value("plain scan: rows read", model.strobe_count, 16);
+    expect_value("plain scan: rows read", model.strobe_count, 17);
+    expect_value("plain scan: reference upsets", ref_upsets, 0);
+    expect_reference_rows("plain scan");
     expect_value("plain scan: settle", model.settle_cycles, 128);
     expect_row_holds("plain scan", 100);
     expect_parked("plain scan");
@@ -401,6 +447,7 @@ module tb_scan_ctrl;
     expect_value("strike invert 0: hits", model.strike_hits, 1);
     expect_value("strike invert 0: upsets", upsets, 1);
     expect_value("strike invert 0: upset_addr", upset_addr, 8'h53);
+    expect_value("strike invert 0: reference upsets", ref_upsets, 0);
     expect_parked("strike invert 0");
     expect_model_clean("strike invert 0");
 
@@ -411,6 +458,8 @@ module tb_scan_ctrl;
     expect_value("strike invert 1: hits", model.strike_hits, 1);
     expect_value("strike invert 1: upsets", upsets, 1);
     expect_value("strike invert 1: upset_addr", upset_addr, 8'h96);
+    expect_value("strike invert 1: reference upsets", ref_upsets, 0);
+    expect_reference_rows("strike invert 1");
     expect_value("strike invert 1: checkerboard", model.scan_inverts[0], 1);
     expect_model_clean("strike invert 1");
 
@@ -424,6 +473,7 @@ module tb_scan_ctrl;
     expect_value("three strikes: hits", model.strike_hits, 3);
     expect_value("three strikes: upsets", upsets, 3);
     expect_value("three strikes: upset_addr", upset_addr, 8'h24);
+    expect_value("three strikes: reference upsets", ref_upsets, 0);
     expect_model_clean("three strikes");
 
     // a clean scan clears the last count
@@ -431,6 +481,49 @@ module tb_scan_ctrl;
     run_scan(100, 1'b1, "clean after strikes");
     expect_value("clean after strikes: upsets", upsets, 0);
     expect_value("clean after strikes: upset_addr", upset_addr, 0);
+
+    // reference row upsets, counted apart from the array's
+    model.clear_logs();
+    launch(0, 100, 1'b0, "reference upset invert 0");
+    upset_reference_after_write(6);
+    await_done(600, "reference upset invert 0");
+    expect_value("reference upset invert 0: reference upsets", ref_upsets, 1);
+    expect_value("reference upset invert 0: upsets", upsets, 0);
+    expect_value("reference upset invert 0: upset_addr", upset_addr, 0);
+    expect_value("reference upset invert 0: reference row read", model.scan_references[0], 16'haaaa ^ 16'h0040);
+    expect_parked("reference upset invert 0");
+    expect_model_clean("reference upset invert 0");
+
+    model.clear_logs();
+    launch(0, 100, 1'b1, "reference and 2T upsets invert 1");
+    strike_after_write(9, 6);
+    model.upset_reference(0);
+    model.upset_reference(15);
+    await_done(600, "reference and 2T upsets invert 1");
+    expect_value("reference and 2T upsets invert 1: reference upsets", ref_upsets, 2);
+    expect_value("reference and 2T upsets invert 1: upsets", upsets, 1);
+    expect_value("reference and 2T upsets invert 1: upset_addr", upset_addr, 8'h96);
+    expect_value("reference and 2T upsets invert 1: reference row read", model.scan_references[0],
+                 16'h5555 ^ 16'h8001);
+    expect_model_clean("reference and 2T upsets invert 1");
+
+    model.clear_logs();
+    launch(0, 30, 1'b1, "whole reference row upset");
+    wait (wen === 1'b1);
+    @(negedge wen);
+    for (int c = 0; c < 16; c++)
+      model.upset_reference(c);
+    await_done(600, "whole reference row upset");
+    expect_value("whole reference row upset: reference upsets", ref_upsets, 16);
+    expect_value("whole reference row upset: upsets", upsets, 0);
+    expect_value("whole reference row upset: upset_addr", upset_addr, 0);
+
+    // a new run clears the reference count, and the next write restores the row
+    model.clear_logs();
+    run_scan(100, 1'b0, "clean after reference upsets");
+    expect_value("clean after reference upsets: reference upsets", ref_upsets, 0);
+    expect_reference_rows("clean after reference upsets");
+    expect_model_clean("clean after reference upsets");
 
     // START while BUSY
     model.clear_logs();
@@ -458,8 +551,10 @@ module tb_scan_ctrl;
     // short and long holds
     model.clear_logs();
     run_scan(10, 1'b0, "hold 10");
+    expect_value("hold 10: clock edges from START to DONE", $rtoi((done_rise - busy_rise) / PERIOD_NS + 0.5), 177);
     expect_value("hold 10: row 0 hold", model.hold_cycles[0], 10);
     expect_value("hold 10: row 15 hold", model.hold_cycles[15], 55);
+    expect_value("hold 10: reference row hold", model.hold_cycles[16], 58);
     expect_value("hold 10: settle", model.settle_cycles, 128);
     expect_value("hold 10: upsets", upsets, 0);
     expect_row_holds("hold 10", 10);
@@ -471,6 +566,17 @@ module tb_scan_ctrl;
     expect_value("hold 0: settle", model.settle_cycles, 128);
     expect_value("hold 0: upsets", upsets, 0);
     expect_model_clean("hold 0");
+
+    // EN rises at START up to a hold of 112 and with the write's start at 113.
+    model.clear_logs();
+    run_scan(112, 1'b1, "hold 112");
+    expect_value("hold 112: settle", model.settle_cycles, 128);
+    expect_row_holds("hold 112", 112);
+
+    model.clear_logs();
+    run_scan(113, 1'b0, "hold 113");
+    expect_value("hold 113: settle", model.settle_cycles, 128);
+    expect_row_holds("hold 113", 113);
 
     model.clear_logs();
     run_scan(116, 1'b0, "hold 116");
@@ -499,6 +605,7 @@ module tb_scan_ctrl;
     run_scan(20, 1'b0, "retention scan");
     expect_value("retention scan: upsets", upsets, 1);
     expect_value("retention scan: upset_addr", upset_addr, 8'hc7);
+    expect_value("retention scan: reference upsets", ref_upsets, 0);
     model.clear_retention();
 
     // never-fails search
@@ -510,6 +617,16 @@ module tb_scan_ctrl;
     run_search(0, "search ceiling 0", 0, 0);
     check(ceiling === 1'b1 && fail_first === 1'b1, "search ceiling 0: both flags expected");
 
+    // A stuck reference cell misreads in one checkerboard of every trial and never fails one. A
+    // stuck row saturates the count.
+    model.stick_reference(3, 1'b1);
+    run_search(100, "reference cell stuck", 63, 100, 5);
+    model.clear_retention();
+    for (int c = 0; c < 16; c++)
+      model.stick_reference(c, 1'b1);
+    run_search(100, "reference row stuck", 63, 100, 31);
+    model.clear_retention();
+
     // first-fails search
     model.set_retention(0, 0, 5, NEVER);
     run_search(64, "first fails", 0);
@@ -519,7 +636,7 @@ module tb_scan_ctrl;
     // HOLD_FOUND = 0 written back as HOLD is the shortest internal hold
     model.clear_logs();
     run_scan(int'(hold_found), 1'b0, "hold_found written back");
-    expect_value("hold_found written back: rows read", model.strobe_count, 16);
+    expect_value("hold_found written back: rows read", model.strobe_count, 17);
     expect_row_holds("hold_found written back", 0);
     expect_value("hold_found written back: upsets", upsets, 0);
     expect_parked("hold_found written back");
@@ -571,6 +688,9 @@ module tb_scan_ctrl;
     expect_value("host-timed retention: upsets", upsets, 1);
     expect_value("host-timed retention: upset_addr", upset_addr, 8'h72);
     model.clear_retention();
+    host_timed_scan(10, 1'b0, 20000.0, 1'b0, "host-timed reference upset", 9);
+    expect_value("host-timed reference upset: upsets", upsets, 0);
+    expect_value("host-timed reference upset: upset_addr", upset_addr, 0);
 
     // second scan after an idle window with CLK stopped
     model.clear_logs();
@@ -623,6 +743,7 @@ module tb_scan_ctrl;
     #1;
     check({busy, done, upsets, upset_addr, hold_found, fail_first, ceiling, holding} === '0,
           "reset in read: status not cleared");
+    check(ref_upsets === '0 && wsel_ref === 1'b0 && rsel_ref === 1'b0, "reset in read: reference row not idle");
     check({wsel, wdata, wen, rsel, ren, strobe, en} === '0 && pre_b === 1'b1, "reset in read: controls not idle");
     @(negedge clk);
     rst_n = 1'b1;

@@ -59,8 +59,8 @@ def row_values(run, row):
 def levels(post):
     """The lowest '1' and the highest '0' over all rows at the strobes of one scan run."""
     found = figures(post)
-    ones = [value for name, value in found.items() if name.endswith("_lowest_one_v")]
-    zeros = [value for name, value in found.items() if name.endswith("_highest_zero_v")]
+    ones = [value for name, value in found.items() if re.fullmatch(r"row\d+_lowest_one_v", name)]
+    zeros = [value for name, value in found.items() if re.fullmatch(r"row\d+_highest_zero_v", name)]
     if len(ones) != 16 or len(zeros) != 16:
         raise PlotError(f"{post} lacks the levels of some rows")
     return min(ones), max(zeros)
@@ -266,8 +266,44 @@ def plot_long_holds(run, out):
     plt.close(figure)
 
 
+def reference_points(run):
+    """Critical charge of the reference cell's weaker node, with its lower-bound flag, the minimum 6T's and the
+    2T array's worse parity at each corner (fC)."""
+    points = {}
+    for corner in CORNERS:
+        cell = figures(Path(run) / "spec" / "reference_cell" / corner / "command.log")
+        array = figures(Path(run) / "spec" / "qcrit" / corner / "post.log")
+        points[corner] = {"reference": cell["qcrit_ref_fc"], "bound": bool(cell["qcrit_ref_lower_bound"]),
+                          "six": cell["qcrit_6t_fc"], "two": array["qcrit_fc"], "paper": cell["qcrit_paper_d_fc"]}
+    return points
+
+
+def plot_reference(run, out):
+    points = reference_points(run)
+    figure, axis = plt.subplots(figsize=SIZE)
+    positions = list(range(len(CORNERS)))
+    rows = (("reference", "reference cell, weaker node", "#4c72b0", "o"), ("six", "minimum 6T", "#55a868", "s"),
+            ("two", "2T array, qcrit row", "#c44e52", "D"), ("paper", "paper's 7T at D", "#8172b2", "v"))
+    for key, label, color, marker in rows:
+        axis.plot(positions, [points[corner][key] for corner in CORNERS], marker, color=color, label=label)
+    bounds = [index for index, corner in enumerate(CORNERS) if points[corner]["bound"]]
+    if bounds:
+        axis.plot(bounds, [points[CORNERS[index]]["reference"] for index in bounds], "^", color="#4c72b0",
+                  markersize=11, fillstyle="none", label="lower bound, search top held")
+    axis.plot(positions, [2 * points[corner]["six"] for corner in CORNERS], "--", color="#55a868", linewidth=1,
+              label="twice the 6T")
+    axis.set_yscale("log")
+    axis.set_xticks(positions, CORNERS, fontsize=8)
+    axis.set_ylabel("critical charge (fC)")
+    axis.set_title("reference cell against the 6T and the 2T, same strike", fontsize=9)
+    axis.legend(fontsize=6, loc="center right")
+    figure.tight_layout()
+    figure.savefig(out, dpi=110)
+    plt.close(figure)
+
+
 PLOTS = {"corners": plot_corners, "offset": plot_offset, "vref_loop": plot_vref_loop, "current": plot_current,
-         "model": plot_model, "long_holds": plot_long_holds}
+         "model": plot_model, "long_holds": plot_long_holds, "reference": plot_reference}
 
 
 def main():

@@ -1,7 +1,10 @@
+import re
+
 import pytest
 
 import controller_power
-from controller_power import EstimateError
+import gen_rig
+from controller_power import ROOT, EstimateError
 
 DECK = """ketrad supply current: a plain scan
 .include $ROOT/benches/rig.spice
@@ -249,3 +252,23 @@ def test_average_current_known_answer():
 def test_average_current_refuses_impossible_windows(window, period, vdd):
     with pytest.raises(EstimateError):
         controller_power.average_current({"total": 1e-4, "leakage": 1e-7}, window, period, vdd)
+
+
+# LOADS
+def loaded_ports(tcl):
+    ports = set()
+    for listed, single in re.findall(r"^set_load\s.*\[get_ports (?:\{([^}]*)\}|([^\s\]]+))\]", tcl, re.M):
+        ports |= {name.replace("[*]", "") for name in (listed or single).split()}
+    return ports
+
+
+def test_loaded_ports_known_answer():
+    tcl = "set_load 2 [get_ports {wsel[*] en}]\nset_load 3 [get_ports strobe]\n# set_load 1 [get_ports busy]\n"
+    assert loaded_ports(tcl) == {"wsel", "en", "strobe"}
+    assert loaded_ports("set_load 2 [all_outputs]\n") == set()
+
+
+def test_every_control_into_the_macro_is_loaded():
+    controls = {re.sub(r"\d+$", "", name) for name in gen_rig.CONTROLS}
+    assert {"wsel", "wsel_ref", "rsel", "rsel_ref", "strobe"} <= controls
+    assert loaded_ports((ROOT / "benches" / "controller_power.tcl").read_text()) == controls

@@ -25,6 +25,12 @@ def test_levels_take_the_lowest_one_and_the_highest_zero(tmp_path):
     assert plot_datasheet.levels(scan_log(tmp_path / "b.log", ones, zeros)) == (0.85, 0.45)
 
 
+def test_levels_leave_the_reference_row_out(tmp_path):
+    path = scan_log(tmp_path / "post.log", [1.0] * 16, [0.4] * 16)
+    path.write_text(path.read_text() + "reference_lowest_one_v = 0.2\nreference_highest_zero_v = 1.1\n")
+    assert plot_datasheet.levels(path) == (1.0, 0.4)
+
+
 def test_levels_refuse_a_missing_row(tmp_path):
     path = scan_log(tmp_path / "post.log", [1.0] * 15, [0.4] * 15)
     with pytest.raises(plot_datasheet.PlotError):
@@ -92,6 +98,34 @@ def test_array_points_refuse_a_missing_corner(tmp_path):
     (folder / "post.log").write_text("qcrit_even_fc = 1\nqcrit_odd_fc = 2\n")
     with pytest.raises(plot_datasheet.PlotError):
         plot_datasheet.array_points(tmp_path)
+
+
+def reference_run(tmp_path, skip=None):
+    for index, corner in enumerate(plot_datasheet.CORNERS):
+        if corner == skip:
+            continue
+        cell = tmp_path / "spec" / "reference_cell" / corner
+        cell.mkdir(parents=True)
+        bound = 1 if corner == "tt" else 0
+        (cell / "command.log").write_text(f"qcrit_ref_fc = {100 + index}\nqcrit_ref_lower_bound = {bound}\n"
+                                          f"qcrit_6t_fc = {20 + index}\nqcrit_paper_d_fc = 0.{index + 1}\n")
+        array = tmp_path / "spec" / "qcrit" / corner
+        array.mkdir(parents=True)
+        (array / "post.log").write_text(f"qcrit_fc = {1 + index}\n")
+    return tmp_path
+
+
+def test_reference_points_keep_each_cell_and_the_bound(tmp_path):
+    points = plot_datasheet.reference_points(reference_run(tmp_path))
+    assert points["tt"] == {"reference": 100, "bound": True, "six": 20, "two": 1, "paper": 0.1}
+    assert points["fs_hot"] == {"reference": 104, "bound": False, "six": 24, "two": 5, "paper": 0.5}
+    plot_datasheet.plot_reference(tmp_path, tmp_path / "reference.png")
+    assert (tmp_path / "reference.png").stat().st_size > 0
+
+
+def test_reference_points_refuse_a_missing_corner(tmp_path):
+    with pytest.raises(plot_datasheet.PlotError):
+        plot_datasheet.reference_points(reference_run(tmp_path, skip="sf_cold"))
 
 
 def test_long_curves_keep_each_source_apart(tmp_path):

@@ -150,26 +150,39 @@ def test_power_gate_level_done_must_match_its_own_deck():
 
 
 # READBACK
-def readback_table(rows, upsets=0):
-    table = strobed_table(rows)
+def readback_table(rows, upsets=0, reference=None, reference_upsets=0, invert=None):
+    """Rows 0 to 15, then the reference row with the data of the board's row 0 unless given."""
+    if reference is None:
+        reference = list(rows[0]) if invert is None else readout.reference_pattern(invert)
+    table = strobed_table(rows + [reference])
     time = table["time"]
-    done = 100e-9 + 15 * 30e-9 + 10e-9
+    done = 100e-9 + 16 * 30e-9 + 10e-9
     table["done"] = np.where(time >= done, VDD, 0.0)
     for bit in range(9):
         table[f"upsets{bit}"] = np.where(time >= done, VDD * ((upsets >> bit) & 1), 0.0)
+    for bit in range(5):
+        table[f"ref_upsets{bit}"] = np.where(time >= done, VDD * ((reference_upsets >> bit) & 1), 0.0)
     return table
 
 
 @pytest.mark.parametrize("invert", [0, 1])
 def test_readback_of_its_own_checkerboard(invert):
     assert power_post.readback(readback_table(readout.checkerboard(invert)), VDD, invert) == 0
-    assert power_post.readback(readback_table(readout.checkerboard(invert)), VDD, 1 - invert) == 256
+    assert power_post.readback(readback_table(readout.checkerboard(invert)), VDD, 1 - invert) == 256 + 16
 
 
 def test_readback_counts_cells_and_upsets():
     one_wrong = readout.checkerboard(1)
     one_wrong[4][7] ^= 1
-    assert power_post.readback(readback_table(one_wrong, upsets=1), VDD, 1) == 2
+    assert power_post.readback(readback_table(one_wrong, upsets=1, invert=1), VDD, 1) == 2
+
+
+def test_readback_counts_the_reference_row():
+    reference = readout.reference_pattern(1)
+    reference[3] ^= 1
+    table = readback_table(readout.checkerboard(1), reference=reference, reference_upsets=1)
+    assert power_post.readback(table, VDD, 1) == 2
+    assert power_post.readback(readback_table(readout.checkerboard(0), reference_upsets=4), VDD, 0) == 4
 
 
 def test_readback_needs_done_and_every_strobe():
@@ -179,6 +192,10 @@ def test_readback_needs_done_and_every_strobe():
         power_post.readback(table, VDD, 0)
     with pytest.raises(readout.BenchError):
         power_post.readback(readback_table(readout.checkerboard(0)[:15]), VDD, 0)
+    table = readback_table(readout.checkerboard(0))
+    del table["ref_upsets2"]
+    with pytest.raises(readout.BenchError):
+        power_post.readback(table, VDD, 0)
 
 
 # DECKS OF THE COMMAND BENCH

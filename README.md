@@ -12,19 +12,24 @@ Each cell holds one storage node SN. A PMOS write device MW passes the column's 
  +-v----v-----v----v-----v---------v-----+      +-----v------+ nbias  +----v-------+
  | scan_ctrl (rtl/scan_ctrl.sv)           | en   | bias       |------->| vref_buffer|
  | checkerboard, hold, row reads, upsets, |----->| mirror     | pbias  | 2-stage    |
- | hold search, VREF enable and settle    |      +------------+   |    | Miller     |
+ | reference row, hold search, VREF wake  |      +------------+   |    | Miller     |
  +--+--------+---------+----------+-------+                       |    +----+-------+
     |wsel    |wdata    |rsel      |pre_b, ren, strobe             |         | VREF
+    |wsel_ref|         |rsel_ref  |                               |         |
  +--v------+ +--v-----------+ +---v-------------------------+     |         |
  | row drv | | column drv   | | read_path x16: mirror load  |<----+         |
- | WWLB,RSL| | WBL          | | and precharge on RBL        |               |
- +--+------+ +--+-----------+ +---+-------------------------+               |
-    |           |                 | RBL[15:0]                               |
+ | WWLB,RSL| | WBL, and WBLB| | and precharge on RBL        |               |
+ | WL_REF, | | for row 16   | +---+-------------------------+               |
+ | RSL_REF | +--+-----------+     | RBL[15:0]                               |
+ +--+------+    |                 |                                         |
  +--v-----------v--------------+  +--v------------------------+             |
  | array 16x16 2T cells        |  | strongarm x16 with latch  |<------------+
  | with dummy ring             |  +--+------------------------+
- +-----------------------------+     | Q[15:0] to scan_ctrl
+ | row 16: 16 hardened 7T cells|     | Q[15:0] to scan_ctrl
+ +-----------------------------+
 ```
+
+Row 16, the reference row, holds sixteen delay-hardened 7T latch cells beside row 15 on the same WBL and RBL. It is written in its own step, read after row 15 through the same read paths with the polarity of a 2T '1', and its misreads are counted apart on REF_UPSETS. A reference cell needs over a hundred times the charge of a 2T '0', so a reference misread points at the read path or the write rather than at a strike.
 
 ## Results
 
@@ -73,7 +78,7 @@ bash .ci/run     # installs what is missing, runs the tests and the whole sign-o
 
 The Makefile builds the project's own Python environment in build/venv from requirements.txt on its first run, and every script and post script runs in it, so `make scan` needs no set-up of its own and works with an empty HOME.
 
-`make scan` prints `upsets = 1`, `upset_row = 9` and `upset_column = 5` for the strike that the scan bench injects, and `misreads = 0` when every other cell reads its written value.
+`make scan` prints `upsets = 1`, `upset_row = 9` and `upset_column = 4` for the strike that the scan bench injects into the inverted checkerboard, `ref_upsets = 0`, and `misreads = 0` when every other cell, the reference row's too, reads its written value.
 
 The project needs `signoff`, the sign-off tool installed on this machine, and ngspice 45 with d_cosim, Icarus Verilog 13, Yosys, OpenROAD with OpenSTA (`sta`), OpenROAD-flow-scripts at $FLOW_HOME (/opt/orfs/flow unless set) and the IHP SG13G2 kit at $PDK_ROOT. Only a last line of `SIGNOFF PASS` from `signoff run signoff/ketrad.toml` is signed off. An item not met stands in signoff/pending with its reason, and CI prints that list. It now holds two rows: reference_row, the hardened reference row of the specification's roadmap, which is not built yet, and ci_time, because one clean-clone run went over the plan's CPU and wall-time budget.
 
@@ -95,23 +100,24 @@ The project needs `signoff`, the sign-off tool installed on this machine, and ng
 | UPSET_ADDR[7:0] | out | row (high nibble) and column of the first upset |
 | HOLD_FOUND[15:0], FAIL_FIRST, CEILING | out | result of the hold search |
 | HOLDING | out | a host-timed hold is under way, from the edge that drops BUSY after the write until DONE rises |
+| REF_UPSETS[4:0] | out | reference-row cells that read other than written, summed over every scan of a run, saturating at 31 |
 
 A host that gates CLK with BUSY can never start a scan, because the controller needs a clock edge to see START. Every analog control is parked by the edge that clears BUSY, so the clock may stop after that.
 
 ## Operation
 
-- Wake. EN enables the VREF buffer and the read bias. It rises exactly 128 cycles before row 0's strobe, so for a hold of 116 cycles or less it rises at START and the write waits, and for a longer hold the write starts at once and EN stays low through most of the hold. A short hold is never stretched to cover the wake.
-- Write. Every cell is first written '1', then the even rows take pattern A and then the odd rows its inverse, so that every '0' is reached from VDD and no cell rises beside a '0' that is already written (doc/notes/plate-coupling.md). Each step selects rows for two cycles. WWLB rises a full cycle before WDATA or WEN change, and WDATA settles a cycle before a row is selected.
+- Wake. EN enables the VREF buffer and the read bias. It rises exactly 128 cycles before row 0's strobe, so for a hold of 112 cycles or less it rises at START and the write waits, and for a longer hold the write starts at once and EN stays low through most of the hold. A short hold is never stretched to cover the wake.
+- Write. The reference row is written first with pattern A, through its access pair on WL_REF with each column's WBL and a complementary WBLB. Then every 2T cell is written '1', the even rows take pattern A and the odd rows its inverse, so that every '0' is reached from VDD and no cell rises beside a '0' that is already written (doc/notes/plate-coupling.md). Each step selects rows for two cycles. WWLB rises a full cycle before WDATA or WEN change, and WDATA settles a cycle before a row is selected. WL_REF is high only in the reference step, so the access pair is never on while WBL and WBLB are parked at VSS.
 - Hold. WWLB and RSL stay at VDD and every WBL is parked at VSS. Every RBL is precharged from the start of the write until row 0's RSL falls, so no '0' sees a bitline step after its own write, whatever the bitline held before (doc/notes/bitline-precharge-hold.md). Row r is strobed HOLD + 3r cycles after the last write step ends. The hold, the settle and the wake are counted by a 4-bit prescaler, and the rest of the controller is clocked once every 16 cycles of a wait, so an internal hold costs about 0.7 pJ a cycle (doc/notes/controller-wait-energy.md).
 - Host-timed hold. With MODE = 2 the controller writes, parks every analog control with the bitlines precharged and drops BUSY with HOLDING raised on the same edge. The host may then stop CLK for as long as it wants. Once START has been seen low, the next START (with CLK running) raises BUSY and EN, and row 0 is strobed 128 cycles later. That START latches nothing, so INVERT and MODE keep the values of the first one. HOLDING falls as DONE rises. Row 0's hold is the host's wait plus the wake, at least 128 cycles.
-- Read. Each row takes three cycles: RBL precharge (for row 0 the last cycle of the hold's), RSL low with the mirror loads on, and the strobe. RSL and the loads are released, and the strobe ends, on the falling edge half a cycle after the strobe rises, so the comparators have latched before the unselected '1' cells can pull a bitline back up (doc/notes/read-release.md). A cell that sinks more than the load pulls RBL under VREF and reads '1'.
+- Read. Each row takes three cycles: RBL precharge (for row 0 the last cycle of the hold's), RSL low with the mirror loads on, and the strobe. RSL and the loads are released, and the strobe ends, on the falling edge half a cycle after the strobe rises, so the comparators have latched before the unselected '1' cells can pull a bitline back up (doc/notes/read-release.md). A cell that sinks more than the load pulls RBL under VREF and reads '1'. Row 16 is read last, through its own read device and RSL_REF, and compared with row 0's pattern.
 - Hold search. The hold doubles from 8 cycles to the ceiling on HOLD, and each trial scans both checkerboards. After the first failing trial the controller bisects to one cycle. HOLD_FOUND = floor(0.75 (H + 45)) - 45, where H is the longest clean hold, because row 15 floats H + 45 cycles. FAIL_FIRST is set when that is not positive, and CEILING when the ceiling itself was clean. EN stays high from one trial into the next when the next hold is at most 128 cycles, and otherwise falls until 128 cycles before the next trial's first strobe. HOLD = 0 is the shortest hold, 3 cycles, in a scan and as a ceiling.
 
 ## Layout of the project
 
 | folder | contents |
 |---|---|
-| circuits/ | one ngspice subcircuit per block; array.spice and window.spice (the array's and the window's schematics) and periphery.spice (every block but the array, with the array's 64 lines as ports) are written by scripts/gen_array.py and scripts/gen_top.py |
+| circuits/ | one ngspice subcircuit per block; array.spice and window.spice (the array's and the window's schematics), periphery.spice (every block but the array and the reference row, with their lines as ports) and reference_row.spice (row 16 of reference_cell) are written by scripts/gen_array.py and scripts/gen_top.py |
 | layout/ | array.py, the gdstk script that draws the array and a 3 by 3 window of it for the model bench (`make layout`), and rules.py, the project's own LU.b and wide-line spacing check |
 | rtl/ | scan_ctrl.sv, its d_cosim wrapper, and the logic testbench with its model of the macro |
 | flow/ | run.sh, the `flow` bench that takes scan_ctrl.sv through the kit's stock OpenROAD flow, with its configuration, constraints and slack scripts |
