@@ -5,7 +5,7 @@ The plan was reviewed before design work by reviewers who had no part in it, and
 
 The review of the first circuit added R14 to R19, the review of the first release R20 to R25, and the review of the second-release plan R26 to R30. Rows whose status is *open* belong to parts of the second release that are not built yet.
 
-Three changes came after the review and have not been reviewed yet: the MIM on every storage node (doc/notes/rsl-coupling.md), the controller's clock made in the event domain of the benches (doc/notes/cosim-clock.md) and the bitlines precharged from the start of the write until row 0's read (doc/notes/bitline-precharge-hold.md).
+Six changes came after the review and have not been reviewed yet: the MIM on every storage node (doc/notes/rsl-coupling.md), the controller's clock made in the event domain of the benches (doc/notes/cosim-clock.md), the bitlines precharged from the start of the write until row 0's read (doc/notes/bitline-precharge-hold.md), the reference row's write step placed first in the write (doc/controller.md), the scan bench moved to the inverse checkerboard with its strike at (9, 4), and `set xtrtol=7` for the benches with the controller in d_cosim (doc/notes/ci-time.md).
 
 .. list-table::
    :header-rows: 1
@@ -174,18 +174,18 @@ Three changes came after the review and have not been reviewed yet: the MIM on e
    * - R26
      - The delay-hardened 7T with an NMOS delay device has a floating delay node that flips at 0.04 to 0.33 fC.
      - serious
-     - A delay element with no floating junction (poly resistor and capacitance on D).
-     - *open*: the reference row is not built.
+     - A delay element with no floating junction: 86 squares of rhigh into a 29 fF MIM on D, so D is poly, gate and MIM only (circuits/reference_cell.spice, doc/notes/reference-cell.md).
+     - ``reference_cell`` at every corner in the CI run of af63636 (schematic): the weaker node needs 209 fC at ff_hot, 523 fC at fs_hot, 973 fC at sf_cold and more than the search's 1 pC at tt and ss_cold, 5.6 to over 40 times the minimum 6T, against the project row's 2. The paper's cell, struck at D in the same runs, flipped at 0.039 to 0.337 fC: run.
    * - R27
      - A read through the 7T cell's access pair destroys a stored '1'.
      - serious
      - Separate write wordline and a read device on its own source line.
-     - *open*: the reference row is not built.
+     - ``reference_cell`` reads a '1' and a '0' cell twice without a rewrite at every corner: 0 wrong reads and 0 lost cells (reference_cell_reads). The whole-macro ``scan`` (inverse checkerboard) and ``qcrit`` (plain) read the row right at every corner with REF_UPSETS = 0, in the CI run of af63636: run.
    * - R28
      - The second release's additions would take CI past its limit on 2 cores.
      - serious
      - A budget per bench, savings in simulated time and solver only.
-     - CPU total printed by CI: 142.9 CPU-minutes for commit bea084b, against 160 (doc/notes/ci-time.md). The model window, the reference row and the drawn read column are not built yet.
+     - CPU total printed by CI: 142.9 CPU-minutes for commit bea084b, 167.5 for cd7b5e8 and 134.7 for af63636 with the reference row and xtrtol = 7, against 160 (doc/notes/ci-time.md). The drawn read column is not built yet, and ci_time stays in signoff/pending.
    * - R29
      - The model bench cannot take its terms from the whole extracted array within its budget.
      - serious

@@ -296,7 +296,7 @@ def plot_reference(run, out):
     axis.set_xticks(positions, CORNERS, fontsize=8)
     axis.set_ylabel("critical charge (fC)")
     axis.set_title("reference cell against the 6T and the 2T, same strike", fontsize=9)
-    axis.legend(fontsize=6, loc="center right")
+    axis.legend(fontsize=6, loc="upper center", bbox_to_anchor=(0.5, -0.1), ncol=3)
     figure.tight_layout()
     figure.savefig(out, dpi=110)
     plt.close(figure)

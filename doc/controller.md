@@ -94,14 +94,14 @@ With MODE = 2 the write ends in PARK instead of HOLD. The edge after the write e
 
 Each group's always_ff block assigns its registers only in the states that its enable covers. A new assignment in another state needs the enable widened too, or the register will not load there. The release flop samples on the falling edge of the gated read clock, which still pulses on the edge that ends the read.
 
-The controller's current comes from the gate-level estimate in the power bench (doc/power.md). `python3 benches/controller_power.py FOLDER --hold N` runs the same estimate for another HOLD of the plain scan. It gave 338 pJ for the scan of HOLD = 10 and 382 pJ for the host-timed scan, 993 pJ at HOLD = 1010 and 1716 pJ at HOLD = 2010, so a long internal hold costs about 0.72 pJ a cycle (doc/notes/controller-wait-energy.md). With the precharge held from the start of the write, the CI run of commit f4d38eb gave 336 and 361 pJ.
+The controller's current comes from the gate-level estimate in the power bench (doc/power.md). `python3 benches/controller_power.py FOLDER --hold N` runs the same estimate for another HOLD of the plain scan. It gave 338 pJ for the scan of HOLD = 10 and 382 pJ for the host-timed scan, 993 pJ at HOLD = 1010 and 1716 pJ at HOLD = 2010, so a long internal hold costs about 0.72 pJ a cycle (doc/notes/controller-wait-energy.md). With the precharge held from the start of the write, the CI run of commit f4d38eb gave 336 and 361 pJ. The controller that reads the reference row gave 654 pJ at HOLD = 500, about 0.59 pJ a cycle over the scan of HOLD = 10 (`python3 benches/controller_power.py build/lead/ctl_h500 --hold 500` on the RTL of commit af63636).
 
 The reference row's write step, its read and eight more flip-flops add about 8%. The estimate (gate-level simulation of the synthesised netlist at the typical corner) gave these figures for one scan every 100 us:
 
 | controller | flip-flops | plain scan | host-timed scan | run |
 |---|---|---|---|---|
-| without the reference row (commit 7480acf) | 133 | 336 pJ, 3.00 uA | 361 pJ, 3.21 uA | `python3 benches/controller_power.py /work/refctrl/power_before` |
-| with the reference row | 141 | 364 pJ, 3.24 uA | 391 pJ, 3.47 uA | `python3 benches/controller_power.py /work/refctrl/power_after` |
+| without the reference row | 133 | 336 pJ, 3.00 uA | 361 pJ, 3.21 uA | `power` in the CI run of commit f4d38eb |
+| with the reference row | 141 | 364 pJ, 3.24 uA | 391 pJ, 3.47 uA | `power` in the CI run of commit af63636 |
 
 wsel_ref is loaded like a wsel bit and rsel_ref like an rsel bit.
 
@@ -126,10 +126,10 @@ The model keeps row 16 as sixteen latch cells that are written from wdata while 
 
 | figure | value | run |
 |---|---|---|
-| logic.failures | 0 (3655 strobes checked) | `bash benches/logic.sh` |
+| logic.failures | 0 (3655 strobes checked) | `logic` in the CI run of commit af63636 |
 | logic.unknown_outputs | 0 | same run |
 
-The planted fault tests/faults/hold_count_one_late.patch loads the hold wait with one cycle too many, write_order_lifts_even_rows.patch selects every row for the pattern step again, precharge_only_before_read.patch leaves the bitlines floating until the cycle before row 0's read, and reference_upsets_reach_upsets.patch counts a reference misread into UPSETS as well. Each was applied to a copy of the project in /work/refctrl/fault_NAME and the bench run there with `bash benches/logic.sh`.
+The planted fault tests/faults/hold_count_one_late.patch loads the hold wait with one cycle too many, write_order_lifts_even_rows.patch selects every row for the pattern step again, precharge_only_before_read.patch leaves the bitlines floating until the cycle before row 0's read, and reference_upsets_reach_upsets.patch counts a reference misread into UPSETS as well. signoff applies each to a copy of the project and runs the bench there. The counts are those of the CI run of commit af63636.
 
 | fault | failures |
 |---|---|
@@ -157,12 +157,12 @@ flow/run.sh runs the kit's stock ORFS flow (platform ihp-sg13g2) from rtl/scan_c
 
 The kit's Liberty is a later revision than the platform's copy, so the flow and the slack runs both read the kit's. After the flow, OpenROAD checks antennas on 6_final.odb. OpenSTA then reads 6_final.v and 6_final.spef with one corner loaded at a time, with the project's SDC, propagated clocks and a 5% derate (early 0.95, late 1.05). The violations figure is the sum of the detailed router's DRC report and the antenna nets, and the report's count must match the router's last iteration. flow/figures.py reads the reports and refuses a missing or garbled one.
 
-With the reference row, synthesis gives 141 flip-flops, 5 clock gates and 2,354 cells in all. Yosys encodes the eight states one-hot, so there are five more flip-flops than the register table lists.
+With the reference row, synthesis gives 141 flip-flops, 5 clock gates and 2,354 cells in all (synth_stat.txt of the `flow` bench in the CI run of commit af63636). Yosys encodes the eight states one-hot, so there are five more flip-flops than the register table lists.
 
 | figure | value |
 |---|---|
 | flow.violations | 0 |
-| flow.setup_slack_ns (slow, 5% derate) | 0.700 |
-| flow.hold_slack_ns (fast, 5% derate) | 0.175 |
+| flow.setup_slack_ns (slow, 5% derate) | 0.6996 |
+| flow.hold_slack_ns (fast, 5% derate) | 0.1748 |
 
-The figures come from the routed layout with its extracted parasitics, run as `signoff sim signoff/ketrad.toml flow --out /work/refctrl/flow` (455 s of wall time for the flow). Without the reference row, the CI run of commit f4d38eb gave 133 flip-flops, 2,388 cells, 0.748 ns and 0.166 ns. The controller with prescaled waits and the host-timed mode, before the write order and the precharge changed, gave 0.724 and 0.176 ns (`bash flow/run.sh` with SIGNOFF_DIR=build/lead/flow, 7 min 33 s of wall time on 2 cores), and the first release's controller 0.712 and 0.176 ns. The worst setup path runs from the falling-edge flop `released` to an rsel output, which has half a cycle less the output delay.
+The figures come from the routed layout with its extracted parasitics, in the `flow` bench of the CI run of commit af63636. Without the reference row, the CI run of commit f4d38eb gave 133 flip-flops, 2,388 cells, 0.748 ns and 0.166 ns. The controller with prescaled waits and the host-timed mode, before the write order and the precharge changed, gave 0.724 and 0.176 ns (`bash flow/run.sh` with SIGNOFF_DIR=build/lead/flow, 7 min 33 s of wall time on 2 cores), and the first release's controller 0.712 and 0.176 ns. The worst setup path runs from the falling-edge flop `released` to an rsel output, which has half a cycle less the output delay.

@@ -1,10 +1,10 @@
 # ketrad datasheet
 
-ketrad counts particle upsets in a 16 by 16 array of two-transistor floating-node cells on IHP SG13G2. A scan writes a checkerboard, leaves every storage node floating for a hold time set by the host, reads every cell back and reports how many cells changed and where the first one is. Nothing restores a written node, so a '0' cell is upset by about a femtocoulomb on its storage node, a small fraction of what a minimum 6T cell needs. The macro runs from one 1.08 to 1.32 V supply from -40 to 125 C, with a 1 uA master current and a 100 MHz clock from outside, and draws about 6.6 uA on average at one scan every 100 us.
+ketrad counts particle upsets in a 16 by 16 array of two-transistor floating-node cells on IHP SG13G2. A scan writes a checkerboard, leaves every storage node floating for a hold time set by the host, reads every cell back and reports how many cells changed and where the first one is. Nothing restores a written node, so a '0' cell is upset by about a femtocoulomb on its storage node, a small fraction of what a minimum 6T cell needs. The macro runs from one 1.08 to 1.32 V supply from -40 to 125 C, with a 1 uA master current and a 100 MHz clock from outside, and draws about 7.1 uA on average at one scan every 100 us.
 
-Each cell is a PMOS write device MW and an NMOS read device MR on one storage node SN, with the kit's smallest MIM stacked over it. A '1' is written as VDD and a '0' as the degraded level that MW passes (about 0.45 V at tt). At read, RSL of the selected row falls, a mirror load sources 5 uA into each bitline, and a StrongARM comparator per column decides against VREF one clock cycle later. A cell whose MR sinks more than the load reads '1'. A SystemVerilog scan controller sequences the array and also searches for the longest hold that still reads clean.
+Each cell is a PMOS write device MW and an NMOS read device MR on one storage node SN, with the kit's smallest MIM stacked over it. A '1' is written as VDD and a '0' as the degraded level that MW passes (about 0.45 V at tt). At read, RSL of the selected row falls, a mirror load sources 5 uA into each bitline, and a StrongARM comparator per column decides against VREF one clock cycle later. A cell whose MR sinks more than the load reads '1'. A SystemVerilog scan controller sequences the array and also searches for the longest hold that still reads clean. A seventeenth row of sixteen delay-hardened 7T cells is written, held and read in every scan as a reference, and its misreads are counted apart (Reference row, below).
 
-Figures in this sheet come from the CI run of `signoff run signoff/ketrad.toml` on a clean clone of commit f4d38eb, unless a line names another run. The plots in doc/plots/ are drawn from that run's folder (build/signoff/ketrad) by scripts/plot_datasheet.py, and the layout picture by scripts/plot_layout.py. Each figure says whether it comes from the extracted array (Magic, capacitance only, beside the periphery's schematics), the schematic, the model or a gate-level estimate.
+Figures in this sheet come from the CI run of `signoff run signoff/ketrad.toml` on a clean clone of commit af63636, unless a line names another run. The plots in doc/plots/ are drawn from that run's folder (build/signoff/ketrad) by scripts/plot_datasheet.py, and the layout picture by scripts/plot_layout.py. Each figure says whether it comes from the extracted array (Magic, capacitance only, beside the periphery's schematics), the schematic, the model or a gate-level estimate.
 
 ## Ports
 
@@ -22,6 +22,7 @@ Figures in this sheet come from the CI run of `signoff run signoff/ketrad.toml` 
 | BUSY, DONE | out | scan state |
 | UPSETS[8:0] | out | cells of the last scan that read other than written |
 | UPSET_ADDR[7:0] | out | row (high nibble) and column of the first upset |
+| REF_UPSETS[4:0] | out | reference-row cells of the last scan that read other than written, saturating at 31 |
 | HOLD_FOUND[15:0], FAIL_FIRST, CEILING | out | result of the hold search |
 | HOLDING | out | a host-timed hold is under way; rises on the edge that drops BUSY after the write, falls as DONE rises |
 
@@ -31,14 +32,14 @@ All times are in cycles of CLK (10 ns).
 
 | phase | length | what happens |
 |---|---|---|
-| wake | 128 cycles from EN rising to row 0's strobe | EN enables the VREF buffer and the read bias. For a hold of 116 cycles or less EN rises at START and the write waits. For a longer hold the write starts at START and EN stays low until 128 cycles before the strobe. |
-| write | 3 steps of 2 cycles | every cell '1', then pattern A on the even rows, then its inverse on the odd rows, so every '0' is reached from VDD and no cell rises beside a written '0' |
+| wake | 128 cycles from EN rising to row 0's strobe | EN enables the VREF buffer and the read bias. For a hold of 112 cycles or less EN rises at START and the write waits. For a longer hold the write starts at START and EN stays low until 128 cycles before the strobe. |
+| write | 16 cycles, 4 steps | the reference row with pattern A on WBL and its inverse on WBLB, then every 2T cell '1', then pattern A on the even rows, then its inverse on the odd rows, so every '0' is reached from VDD and no cell rises beside a written '0'; each select is high for two cycles |
 | hold | HOLD cycles to row 0's strobe | WWLB and RSL at VDD, every WBL at VSS, every RBL precharged to VDD from the start of the write |
-| read | 3 cycles a row | precharge, RSL low with the loads on, strobe; RSL and the loads are released half a cycle after the strobe rises |
+| read | 3 cycles a row, 17 rows | precharge, RSL low with the loads on, strobe; RSL and the loads are released half a cycle after the strobe rises; the reference row is read after row 15 and compared with row 0's pattern |
 
 Row r is strobed exactly HOLD + 3r cycles after the write ends, which the logic bench checks on every strobe. HOLD = 0 is the shortest hold, 3 cycles.
 
-In a host-timed scan (MODE = 2) the controller writes, parks every analog control with the bitlines precharged and drops BUSY with HOLDING raised on the same edge, 13 cycles after the edge that takes START. The host may then stop CLK. With CLK running again, the next START that follows a low START raises BUSY and EN, and row 0 is strobed 128 cycles later, so row 0's hold is the host's wait plus at least 128 cycles. That START latches nothing, and INVERT and MODE keep the values of the first. HOLDING falls as DONE rises. At 125 C the host's wait should stay under 74 us, set by retention (Long holds, below), and at room temperature it may fill the 100 us period. A scan with HOLD = 10 takes 1.80 us from START to DONE at tt (`power`). Read time, from the selected RSL at 50% to the last q at 50% with the controller's timing, is 10.19 to 10.45 ns over the corners against the specification's 50 ns (`read`, extracted array). The bitline crosses VREF within about 1 ns, so the clock cycle, not the cell, sets it.
+In a host-timed scan (MODE = 2) the controller writes, parks every analog control with the bitlines precharged and drops BUSY with HOLDING raised on the same edge, 13 cycles after the edge that takes START. The host may then stop CLK. With CLK running again, the next START that follows a low START raises BUSY and EN, and row 0 is strobed 128 cycles later, so row 0's hold is the host's wait plus at least 128 cycles. That START latches nothing, and INVERT and MODE keep the values of the first. HOLDING falls as DONE rises. At 125 C the host's wait should stay under 74 us, set by retention (Long holds, below), and at room temperature it may fill the 100 us period. A scan with HOLD = 10 takes 1.83 us from START to DONE at tt (`power`). Read time, from the selected RSL at 50% to the last q at 50% with the controller's timing, is 10.19 to 10.45 ns over the corners against the specification's 50 ns (`read`, extracted array). The bitline crosses VREF within about 1 ns, so the clock cycle, not the cell, sets it.
 
 In a hold search the hold doubles from 8 cycles up to the ceiling on HOLD, each trial scanning both checkerboards, and then bisects to one cycle. HOLD_FOUND = floor(0.75 (H + 45)) - 45, where H is the longest clean hold, because row 15 floats H + 45 cycles. At ff_hot the search on transistors found 36 cycles (360 ns) with CEILING set at 64 cycles (`make holdsearch`, sweeps/holdsearch_ff_hot.txt, extracted array), against the stretch goal of 300 ns.
 
@@ -46,18 +47,21 @@ In a hold search the hold doubles from 8 cycles up to the ceiling on HOLD, each 
 
 | row | limit | figure | corners | source |
 |---|---|---|---|---|
-| function_typical, function | 0 misread cells | 0 at every corner, one upset counted at (9, 5) | all five | extracted array, `scan` |
+| function_typical, function | 0 misread cells | 0 at every corner with the inverse checkerboard, one upset counted at (9, 4), the reference row read right and REF_UPSETS = 0 | all five | extracted array, reference row schematic, `scan` |
 | qcrit | at most 2 fC | 1.50 tt, 1.26 ss_cold, 1.78 ff_hot, 1.78 sf_cold, 1.42 fs_hot | all five | extracted array, `qcrit` |
 | qcrit_ratio (stretch 10) | at least 4 | 13.8 (sf_cold) to 26.5 (fs_hot) | all five | extracted array and the 6T cell on transistors, `qcrit` |
 | offset | 3 sigma within 50 mV | sigma 10.7 mV, band -29.3 to +35.0 mV | tt, 30 samples | schematic, `offset` |
 | read_time | at most 50 ns | 10.19 (ff_hot) to 10.45 ns (ss_cold) | all five | extracted array, `read` |
 | vref_pm | at least 60 deg | 75 (ss_cold) to 100 deg (tt) | all five | schematic, `vref_loop` |
-| avg_current | at most 10 uA | 6.57 uA (HOLD = 10), 5.57 uA (host-timed hold of the whole period) | tt | extracted array and schematic periphery, controller as a gate-level estimate, `power` |
+| avg_current | at most 10 uA | 7.15 uA (HOLD = 10), 6.48 uA (host-timed hold of the whole period) | tt | extracted array and schematic periphery, controller as a gate-level estimate, `power` |
 | model_qcrit | within 15% | 0.2 (ff_hot) to 3.1% (fs_hot) | all five | model against the extracted window's cell, `model` |
 | hold_found (stretch) | at least 300 ns | 360 ns, CEILING set at 64 cycles | ff_hot | extracted array, `make holdsearch` outside CI, RTL of commit b4f50d6 |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | RTL | Icarus, `logic` |
 | flow_violations | 0 | 0 | slow and fast | stock ORFS flow, `flow` |
-| flow_setup_slack, flow_hold_slack | at least 0 ns | 0.75 ns setup (slow, 1.08 V, 125 C), 0.17 ns hold (fast, 1.32 V, -40 C), 5% derate | slow and fast | OpenSTA on the routed controller, `flow` |
+| flow_setup_slack, flow_hold_slack | at least 0 ns | 0.70 ns setup (slow, 1.08 V, 125 C), 0.17 ns hold (fast, 1.32 V, -40 C), 5% derate | slow and fast | OpenSTA on the routed controller, `flow` |
+| reference_qcrit_ratio (project) | at least 2 | 5.57 (ff_hot) to 40.5 (ss_cold), lower bounds at tt and ss_cold | all five | reference cell and 6T on the schematic, `reference_cell` |
+| reference_cell_reads, reference_cell_writes (project) | 0 cells | 0 and 0 | all five | schematic, `reference_cell` |
+| reference_function (project) | 0 cells | 0, the reference row read right in the plain checkerboard with REF_UPSETS = 0 | all five | extracted array, reference row schematic, `qcrit` |
 
 ## Critical charge
 
@@ -97,6 +101,26 @@ The host's wait excludes the 128-cycle wake and row 15's 45 cycles, 1.73 us toge
 
 The left plot is the qcrit row on the extracted array, the worse of even and odd rows. The right plot gives the lowest '1' and the highest '0' of all 256 cells at their strobes in the `scan` run of each corner, the struck cell left out.
 
+## Reference row
+
+![Critical charge of the reference cell, the minimum 6T, the 2T array and the paper's 7T](plots/reference.png)
+
+Row 16 holds sixteen delay-hardened cells (circuits/reference_cell.spice) on the array's WBL and RBL, with their own WBLB, WL_REF and RSL_REF. Each is two cross-coupled inverters whose loop runs through a delay from Q to the input D of the inverter that drives QB, as in the 7T cell of "The Effects of Total Ionizing Dose on the SEU Cross-section of SOI SRAMs" (Figure 1(b)). The delay is 86 squares of rhigh (117 kohm at tt) into a 29 fF MIM, so R·C is 3.4 ns at tt, 5.5 ns at ss_cold and 1.9 ns at ff_hot. A strike on Q or QB must outlast it to flip the cell. D is poly, gate and MIM only, so a strike can reach Q and QB alone. An access pair on WL_REF writes the cell from WBL and WBLB, and a read device on Q, sized as the 2T cell's MR, reads it through RSL_REF with the polarity of a 2T '1'. The controller writes the row in its own step before the 2T rows, reads it after row 15 and counts its misreads on REF_UPSETS, not on UPSETS.
+
+The reference cell bench (benches/reference_cell.py) writes the cell at each corner through the column drivers, bisects the charge that flips it at Q and at QB, each in the direction that its junctions collect, with the specification's strike, and strikes the minimum 6T of the qcrit bench in the same run. The search stops at 1 pC, so a top figure is a lower bound. It also reads a '1' and a '0' cell twice without a rewrite.
+
+| corner | reference, weaker node (fC) | minimum 6T (fC) | ratio | 2T array, qcrit row (fC) | paper's 7T, strike at D (fC) |
+|---|---|---|---|---|---|
+| tt | 1000 or more | 32.6 | 30.6 or more | 1.50 | 0.172 |
+| ss_cold | 1000 or more | 24.7 | 40.5 or more | 1.26 | 0.039 |
+| ff_hot | 209 (QB) | 37.5 | 5.57 | 1.78 | 0.337 |
+| sf_cold | 973 (Q) | 24.7 | 39.5 | 1.78 | 0.048 |
+| fs_hot | 523 (Q) | 37.5 | 13.9 | 1.42 | 0.319 |
+
+The project row asks for at least twice the 6T at every corner. ff_hot sets the margin, because the short R·C there lets D pass the trip of its inverter about 1.5 ns after a strike that holds QB below VSS (doc/notes/reference-cell.md). Every read and write was right at every corner. In the whole-macro runs the row was read right in both checkerboards at every corner, the inverse in `scan` and the plain one in `qcrit`, with REF_UPSETS = 0.
+
+The paper's cell, with an NMOS delay transistor on the wordline, was not used. That transistor is off in the hold, so D floats, and a strike on D's junction flips the cell at 0.04 to 0.34 fC, below the 2T array's '0' (bench copy benches/ref/sram7t_nmos_delay.spice, struck at D in the same runs). The design review also found that a read through the access pair destroys a stored '1' (R27 in doc/design_review.rst), so the row has its own read device.
+
 ## Read path
 
 ![Read-path offset of 30 samples](plots/offset.png)
@@ -119,21 +143,21 @@ The power bench runs two whole-macro scans at tt side by side, a plain scan of t
 |---|---|---|---|
 | master current and bias mirror | 1.02 | 1.02 | transistors |
 | VREF buffer | 0.09 | 0.09 | transistors |
-| read paths and array | 0.15 | 0.19 | transistors, extracted array |
-| row and column drivers, with the '1' cells' read current through the RSL pull-ups | 2.18 | 0.94 | transistors |
-| comparators | 0.14 | 0.13 | transistors |
-| scan controller | 3.00 | 3.21 | gate-level estimate |
-| total | 6.57 | 5.57 | against at most 10 |
+| read paths and array | 0.17 | 0.19 | transistors, extracted array |
+| row and column drivers, with the '1' cells' read current through the RSL pull-ups | 2.49 | 1.57 | transistors, reference row included |
+| comparators | 0.14 | 0.14 | transistors |
+| scan controller | 3.24 | 3.47 | gate-level estimate |
+| total | 7.15 | 6.48 | against at most 10 |
 
 The controller's share comes from its netlist synthesised on the kit's cells, the activity of the same scans in Icarus and OpenSTA's power at the typical Liberty. Its registers are clock-gated in five groups with the kit's sg13g2_lgcp_1, and every wait runs on a 4-bit prescaler (doc/controller.md).
 
-An internal hold costs the controller about 0.72 pJ a cycle, while EN stays low through it. With the analog part of the HOLD = 10 scan the average stays under 10 uA for internal holds up to 678 cycles (6.8 us, gate-level estimate at tt). A longer hold should be timed by the host in a host-timed scan, whose average does not grow with the hold, because CLK is stopped and the macro draws its idle current of about 1.03 uA. How long a host-timed hold may be is set by retention at the hot corners, not by current (Long holds, above).
+An internal hold costs the controller about 0.59 pJ a cycle, while EN stays low through it. With the analog part of the HOLD = 10 scan the average stays under 10 uA for internal holds up to 576 cycles (5.8 us, gate-level estimate at tt). A longer hold should be timed by the host in a host-timed scan, whose average does not grow with the hold, because CLK is stopped and the macro draws its idle current of about 1.03 uA. How long a host-timed hold may be is set by retention at the hot corners, not by current (Long holds, above).
 
 ## Layout
 
 ![Lower left corner of the drawn array](layout_array.png)
 
-The array and its dummy ring are drawn by layout/array.py at a pitch of 3.345 um, 3842 um² in all, with DRC clean on the kit's KLayout deck and LVS matched (`signoff run signoff/array.toml`). doc/layout.md describes the cell, the lines and the ties. The same script draws a 3 by 3 window of the array in its own dummy ring (323 um², 75 devices, DRC clean and LVS matched in the same run), whose centre cell the model bench takes extracted. The periphery and the controller are not drawn. The controller goes through the kit's stock OpenROAD flow on its own (doc/controller.md): 133 flip-flops and 5 clock gates, routed with no DRC or antenna violation, 0.75 ns of setup slack at the slow corner and 0.17 ns of hold slack at the fast corner with a 5% derate.
+The array and its dummy ring are drawn by layout/array.py at a pitch of 3.345 um, 3842 um² in all, with DRC clean on the kit's KLayout deck and LVS matched (`signoff run signoff/array.toml`). doc/layout.md describes the cell, the lines and the ties. The same script draws a 3 by 3 window of the array in its own dummy ring (323 um², 75 devices, DRC clean and LVS matched in the same run), whose centre cell the model bench takes extracted. The periphery and the controller are not drawn. The reference row is a schematic leaf beside the drawn array. The controller goes through the kit's stock OpenROAD flow on its own (doc/controller.md): 141 flip-flops and 5 clock gates, routed with no DRC or antenna violation, 0.70 ns of setup slack at the slow corner and 0.17 ns of hold slack at the fast corner with a 5% derate.
 
 ## Planted faults
 
@@ -143,9 +167,10 @@ Each fault is a designer's slip kept as a patch in tests/faults/. `signoff run` 
 |---|---|---|---|
 | cell_capacitor_ten_times | the storage-node MIM drawn at ten times its area, in the netlist and in the array (signoff/array.toml) | sn_capacitance of the drawn array, at most 6 fF | 22.6 to 26.6 fF |
 | comparator_pair_minimum | the comparator's input pair left at the kit's minimum device | offset | 3 sigma band -45.8 to +56.3 mV |
-| hold_count_one_late | the hold wait loaded one cycle late, so every row is strobed late | logic_bench | 1168 failures |
-| write_order_lifts_even_rows | the pattern step selects every row again, so the odd rows' inverse lifts the even rows' '0' cells | logic_bench | 34 failures |
-| precharge_only_before_read | the bitlines float through the write and the hold and are precharged only before row 0's read | logic_bench | 71 failures |
+| hold_count_one_late | the hold wait loaded one cycle late, so every row is strobed late | logic_bench | 1425 failures |
+| write_order_lifts_even_rows | the pattern step selects every row again, so the odd rows' inverse lifts the even rows' '0' cells | logic_bench | 40 failures |
+| precharge_only_before_read | the bitlines float through the write and the hold and are precharged only before row 0's read | logic_bench | 84 failures |
+| reference_upsets_reach_upsets | a reference-row misread is counted into UPSETS as well as REF_UPSETS | logic_bench | 16 failures |
 | middle_tap_column_dropped | the array's middle tap column left out (signoff/array.toml) | DRC of the array | caught |
 
 The comparator's pair also moves the model, which takes the read path's offset. Under that patch the model bench at tt (`signoff sim signoff/ketrad.toml model --corner tt` on a patched copy of commit cf1d156) gave an offset sigma of 15.2 mV against 14.0, a floating trip of 741 mV against 727 and a model charge of 0.940 fC against 0.897, with the model still within 0.4% of the transistors.
@@ -157,4 +182,6 @@ The comparator's pair also moves the model, which takes the read path's offset. 
 - The controller's current is a gate-level estimate at tt only, with a wire-load model and one port buffer for the clock tree.
 - The hold search at ff_hot was cut by its ceiling of 64 cycles, so the longest safe hold there was not searched.
 - The controller's `make lvs` in the stock flow fails as installed and is not run.
-- The safe length of a host-timed hold comes from the model with transistor points at 10 and 40 us, outside CI, and internal holds past 678 cycles are estimated only for the controller's share.
+- The reference row is simulated from its schematic, with its row lines' wire capacitance estimated from the drawn array's (24.2 fF on RSL_REF, 20.2 fF on WL_REF). The model's fixture leaves it out.
+- The hold search was not rerun on transistors with the controller that reads the reference row. The hold_found figure comes from the RTL of commit b4f50d6.
+- The safe length of a host-timed hold comes from the model with transistor points at 10 and 40 us, outside CI, and internal holds past 576 cycles are estimated only for the controller's share.

@@ -30,6 +30,7 @@ Every parameter comes from a deck that benches/model_run.py writes into the run 
 - The rest of column a is thirteen schematic cells. The rest of row s is six '1' cells on bitline n and seven '0' cells on bitline z. Bitline n also carries the idle even-row cells of the eight '1' columns (56 cells as one instance with m = 56), because they hold '1', feed current into a bitline that the read pulls low and so set RSL's low level (doc/notes/model-fixture-rsl.md).
 - Every schematic cell carries the 1.66 fF that the extracted array adds to SN. Column a carries 0.77 fF of RBL and 0.57 fF of WBL wiring for each cell outside the window, and row s 0.71 fF of RSL and 1.13 fF of WWLB wiring, from array_loads at tt on the extracted and on the schematic array. Bitlines n and z carry 25.1 fF a column and a read path and a column driver a column (m = 8 and 7), and each group of idle rows a row driver a row.
 - The write is the controller's: every cell '1', pattern A on the even rows, its inverse on the odd rows, two cycles a step, with the bitlines precharged from the start. The write ends at 110 ns.
+- The fixture leaves out the reference row. In the macro column a and bitline n each carry one reference cell, whose read device adds its drain to RBL, and in the plain checkerboard of qcrit bitline n's reference cells hold '1' at full VDD while column a's holds '0'. The qcrit row at tt did not move with the row (1.4993 fC on both parities before and after, CI runs of f4d38eb and af63636), so the fixture was left as it was.
 
 | term | deck | how it is measured |
 |---|---|---|

@@ -6,12 +6,12 @@ ketrad runs one scan every 100 us. Between scans it is idle with the host's cloc
 
 The bench is a command that runs two decks side by side, each in its own ngspice with one thread, on the corner's netlist from signoff: the periphery from its schematics and the drawn array from its extracted netlist, with the controller in d_cosim. Both start from power-up at tt.
 
-- benches/power_scan.sp runs a plain scan, HOLD = 10, MODE = 0 and INVERT = 1, from 50 ns, and DONE rises at 1.80 us. Its window runs from START to 50 ns after DONE, and its idle current is the mean over the later half of the last 300 ns of the 2.16 us run, once both halves agree within 10%.
-- benches/power_hosted.sp runs a host-timed scan (host pins in benches/rig_hosted.spice). START at 50 ns writes with MODE = 2 and INVERT = 0, and MODE and INVERT then move to 0 and 1, which the waking START must not latch. The host stops CLK in its low phase from 247.5 ns to 1.2475 us, and the START at 1.26 us wakes the read, which ends at 3.01 us. Its window runs from START to 50 ns after DONE and holds the 1 us of stopped clock. The hold current is read over the last 300 ns of the stop in the same way and continued for the rest of the period, so the hold fills the 100 us.
+- benches/power_scan.sp runs a plain scan, HOLD = 10, MODE = 0 and INVERT = 1, from 50 ns, and DONE rises at 1.83 us. Its window runs from START to 50 ns after DONE, and its idle current is the mean over the later half of the last 300 ns of the 2.19 us run, once both halves agree within 10%.
+- benches/power_hosted.sp runs a host-timed scan (host pins in benches/rig_hosted.spice). START at 50 ns writes with MODE = 2 and INVERT = 0, and MODE and INVERT then move to 0 and 1, which the waking START must not latch. The host stops CLK in its low phase from 247.5 ns to 1.2475 us, and the START at 1.26 us wakes the read, which ends at 3.04 us. Its window runs from START to 50 ns after DONE and holds the 1 us of stopped clock. The hold current is read over the last 300 ns of the stop in the same way and continued for the rest of the period, so the hold fills the 100 us.
 
 The hold current is read late in the stop because the macro still settles from power-up for about 800 ns. In a first version the host-timed scan came first in one deck, and the current 450 to 750 ns after power-up still fell by 11% between the halves of its window. The two decks run side by side, because one deck of both scans took about 870 s of one core and started last among the whole-macro benches, which set CI's wall time.
 
-The bench also reads both scans back: every cell must read its checkerboard and UPSETS must be 0, so the inverse checkerboard is read on transistors in CI.
+The bench also reads both scans back: every cell must read its checkerboard, the reference row included, and UPSETS and REF_UPSETS must be 0, so the inverse checkerboard is read on transistors in CI.
 
 Each block draws through its own 0 V meter, so the bench splits the same average by block. The meters are placed by scripts/gen_top.py (inside the periphery) and scripts/gen_rig.py (master current and array). They change no node of the other benches. The bench fails if the blocks do not add up to the whole within 1%.
 
@@ -46,27 +46,29 @@ What is left out:
 
 ## Results at tt
 
-Run: the `power` bench in the CI run of commit f4d38eb (build/signoff/ketrad/spec/power/tt). The analog figures are from the transistor-level runs with the extracted array and the periphery's schematics. The controller is a gate-level estimate.
+Run: the `power` bench in the CI run of commit af63636 (build/signoff/ketrad/spec/power/tt). The analog figures are from the transistor-level runs with the extracted array, the reference row's schematic and the periphery's schematics. The controller is a gate-level estimate.
 
 | part | plain scan, HOLD = 10 (uA) | host-timed scan (uA) | source |
 |---|---|---|---|
-| master current, bias mirror | 1.020 | 1.015 | transistor level |
-| VREF buffer | 0.088 | 0.087 | transistor level |
-| read paths and array | 0.150 | 0.188 | transistor level, extracted array |
-| row and column drivers | 2.183 | 0.936 | transistor level |
-| comparators | 0.136 | 0.133 | transistor level |
-| analog part | 3.577 | 2.359 | transistor level |
-| scan controller | 2.997 | 3.208 | gate-level estimate |
-| total | 6.574 | 5.567 | against at most 10 |
+| master current, bias mirror | 1.020 | 1.017 | transistor level |
+| VREF buffer | 0.089 | 0.088 | transistor level |
+| read paths and array | 0.168 | 0.193 | transistor level, extracted array |
+| row and column drivers | 2.487 | 1.569 | transistor level |
+| comparators | 0.144 | 0.141 | transistor level |
+| analog part | 3.909 | 3.008 | transistor level |
+| scan controller | 3.240 | 3.468 | gate-level estimate |
+| total | 7.149 | 6.477 | against at most 10 |
 
-The plain scan's window was 1800.1 ns with 255.8 pC, and the idle current was 1.037 uA. The host-timed window was 3010.1 ns with 136.2 pC, and the hold current with CLK stopped was 1.028 uA. Both scans read back right. avg_current is 6.57 uA, from the plain scan. The controller has 133 flip-flops and 5 clock gates, used 336 pJ in the plain scan's window and 361 pJ in the host-timed one (with CLK stopped for two periods), and leaks 244 nW.
+The plain scan's window was 1830.1 ns with 288.7 pC, and the idle current was 1.041 uA. The host-timed window was 3040.1 ns with 200.7 pC, and the hold current with CLK stopped was 1.033 uA. Both scans read back right. avg_current is 7.15 uA, from the plain scan. The controller has 141 flip-flops and 5 clock gates, used 364 pJ in the plain scan's window and 391 pJ in the host-timed one (with CLK stopped for two periods), and leaks 253 nW.
 
-The drivers draw less than in the first CI run of the microwatt hold (2.66 and 1.24 uA, commit bea084b). Between the two runs the bitlines came to stay precharged from the write into the read (doc/notes/bitline-precharge-hold.md). A bitline that floats below VDD can be charged up through the '1' cells from RSL, whose pull-ups the drivers' meter carries, but we did not trace the difference further.
+Before the reference row, the CI run of commit f4d38eb gave 6.574 and 5.567 uA, with the drivers at 2.183 and 0.936 uA and the controller at 2.997 and 3.208 uA. The row adds a write step, a seventeenth read and sixteen WBLB gates, and the drivers' share rose by 0.30 uA in the plain scan and 0.63 uA in the host-timed one. A reference '1' holds its read gate at full VDD and sinks more than a 2T '1' from RSL, which the drivers' meter carries, but we did not trace the rise further.
+
+The drivers drew less in the run of f4d38eb than in the first CI run of the microwatt hold (2.66 and 1.24 uA, commit bea084b). Between those two runs the bitlines came to stay precharged from the write into the read (doc/notes/bitline-precharge-hold.md).
 
 The host-timed scan's read drew less charge than the plain scan's. The row drivers carry the read current of the '1' cells, so a '1' read after a hold of about 2.4 us, which has drooped, sinks less charge.
 
-A longer internal hold adds about 0.72 pJ a cycle in the controller, and EN stays low through it. With the analog part of the HOLD = 10 scan, which was not simulated at longer holds, the estimate (`python3 benches/controller_power.py build/lead/ctl_h --hold N`) crosses 10 uA between HOLD = 678 (6.419 uA for the controller, 9.996 uA in all) and HOLD = 679 (10.007 uA). The longest internal hold under 10 uA is therefore 678 cycles, 6.8 us. Longer holds are timed by the host with CLK stopped, at about 5.6 uA whatever their length.
+A longer internal hold adds about 0.59 pJ a cycle in the controller (654 pJ at HOLD = 500), and EN stays low through it. With the analog part of the HOLD = 10 scan, which was not simulated at longer holds, the estimate (`python3 benches/controller_power.py build/lead/ctl_hN --hold N` on the RTL of commit af63636) crosses 10 uA between HOLD = 576 (6.082 uA for the controller, 9.991 uA in all) and HOLD = 577 (10.005 uA). The prescaler makes the controller's share step a little, so HOLD = 574 gives 9.998 uA. The longest internal hold under 10 uA is therefore 576 cycles, 5.8 us. Longer holds are timed by the host with CLK stopped, at about 6.5 uA whatever their length.
 
 The first release's controller, ungated through the hold and with EN high from START, used 459 pJ for the scan of HOLD = 10 (4.01 uA, CI run of commit 4fa36bb).
 
-ngspice's analysis took 337 s for the plain deck and 379 s for the host-timed deck in the same CI run, which run at the same time. Synthesis, the two gate-level simulations and OpenSTA together take about 5 s.
+ngspice's analysis took 347 s for the plain deck and 387 s for the host-timed deck in the same CI run, which run at the same time. Synthesis, the two gate-level simulations and OpenSTA together take about 5 s.

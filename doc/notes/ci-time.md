@@ -65,3 +65,17 @@ The clean-clone run of commit 85a0c2d, which changed only documents and the two 
 The clean-clone run of commit cd7b5e8, which moved one function of the model scripts and gave the same figures, ran alone on the machine too. It ended in SIGNOFF PASS for both configurations, exit 0, but took 31.8 minutes of wall time (spec rows 24.7, faults 6.4) and 167.5 CPU-minutes: qcrit 47.9, scan 44.6, read 19.3, model 16.5, power 15.8, the comparator fault's offset 11.8, offset 11.4. Every bench took 15 to 25% more than in the run of 85a0c2d, with the same decks, so the spread is the machine's. It is over the plan's 30 minutes and 160 CPU-minutes, and the model bench over its 15, so the budget stands in signoff/pending as ci_time until the benches' simulated time or solver give back a margin of about a third.
 
 A clean clone held to two cores was not run. At 128 CPU-minutes of ngspice it needs at least 64 minutes there, and more with the flow beside it.
+
+## Reference row
+
+The reference row put sixteen 7T cells, sixteen WBLB gates and a seventeenth read into every whole-macro bench. At tt a standalone scan with the controller in d_cosim took 506 s of analysis against 419 s before the row (build/lead/prof/scan2_tt and base_scan_tt), with 8% more Newton iterations (39756 against 36753) and 12% more time per iteration for the added devices. The same scan without the controller running took 110 s, so the controller's activity, not the wake, sets the cost.
+
+With any XSPICE device in a deck, ngspice sets trtol to 1, so the benches with the controller in d_cosim ran with a truncation error limit seven times tighter than the others. `set xtrtol=7` in signoff/ketrad.toml's [spice] init keeps 7 for them. At tt it gave the same figures in less time:
+
+| bench at tt | trtol 1 | xtrtol 7 | figures |
+|---|---|---|---|
+| scan | 506 s | 327 s | equal, levels within 0.6 mV (build/lead/prof/x7) |
+| qcrit | 582 s | 393 s | equal: 1.4993 fC on both parities, 6T 32.641 fC, ratio 21.77 (build/lead/qcrit_x7_tt against qcrit_tt) |
+| power | | | 7.1485 uA against 7.1479 uA (build/lead/power_x7_tt against power_x1_tt) |
+
+xtrtol = 3 took 410 s on the scan. The clean-clone `.ci/run` of commit af63636, with the row and xtrtol = 7, ended in SIGNOFF PASS for both configurations, exit 0, in 31.4 minutes of wall time (spec rows 19.8 minutes, faults 10.9 minutes) with 134.7 CPU-minutes of ngspice analysis: qcrit 33.9, scan 31.0, read 20.2, model 15.4, power 12.2, offset 10.2, the comparator fault's offset 10.2, reference_cell 1.3, and 0.2 for the array's configuration. Two other jobs, the drawing of the read slice and of the reference row with their DRC, LVS and single-corner benches, ran beside it for most of its time, so its wall time says little about the budget. The CPU total is inside the plan's 160, but the model bench stands at 15.4 against its 15, and ci_time stays in signoff/pending until a run alone on the machine gives the budget a margin.

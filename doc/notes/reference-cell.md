@@ -4,7 +4,7 @@ The reference cell (circuits/reference_cell.spice) is two cross-coupled inverter
 
 ## Figures
 
-The bench is benches/reference_cell.py, run on the schematic by `signoff sim signoff/wip_reference.toml reference_cell --corner CORNER --out build/refcell/CORNER`. It writes every cell through its own pair of column drivers, bisects the four strike cases of Q and QB to 5%, strikes the minimum 6T on the qcrit bench's ladder and reads a '1' and a '0' cell twice without a rewrite. The search stops at 1 pC, so a figure of 1000 fC is a lower bound.
+The bench is benches/reference_cell.py, run on the schematic by `signoff sim signoff/ketrad.toml reference_cell --corner CORNER --out build/refcell/CORNER`. It writes every cell through its own pair of column drivers, bisects the four strike cases of Q and QB to 5%, strikes the minimum 6T on the qcrit bench's ladder and reads a '1' and a '0' cell twice without a rewrite. The search stops at 1 pC, so a figure of 1000 fC is a lower bound. The table comes from these runs. The `reference_cell` bench in the CI run of commit af63636 gave the same ratios at every corner (30.6, 40.5, 5.57, 39.5 and 13.9).
 
 | corner | Q (fC) | QB (fC) | 6T (fC) | ratio | paper's D (fC) | reads_wrong | ngspice CPU (s) |
 |---|---|---|---|---|---|---|---|
