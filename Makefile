@@ -49,6 +49,7 @@ $(BUILD)/rtl/scan_ctrl_cosim.vvp: rtl/scan_ctrl.sv rtl/scan_ctrl_cosim.sv $(BUIL
 all: layout
 layout: venv
 	$(PYTHON) layout/array.py --out $(BUILD)/layout/array.gds --window-out $(BUILD)/layout/window.gds
+	$(PYTHON) layout/read_slice.py --out $(BUILD)/layout/read_slice.gds
 
 # SIZING TABLES
 tables: venv
@@ -61,10 +62,11 @@ scan: all
 test: all
 	$(PYTHON) -m pytest -q tests
 
-# Both configurations run even when the first one fails, and the target fails if either did.
+# Every configuration runs even when an earlier one fails, and the target fails if any did.
 signoff: all
 	@status=0; \
 	signoff run signoff/array.toml || status=1; \
+	signoff run signoff/read_slice.toml || status=1; \
 	signoff run signoff/ketrad.toml || status=1; \
 	exit $$status
 
@@ -80,8 +82,10 @@ check: all
 	@cat signoff/pending
 	$(PYTHON) scripts/cpu_time.py build/signoff/ketrad
 	$(PYTHON) scripts/cpu_time.py build/signoff/array
+	$(PYTHON) scripts/cpu_time.py build/signoff/read_slice
 	$(PYTHON) layout/rules.py $(BUILD)/layout/array.gds
 	$(PYTHON) layout/rules.py $(BUILD)/layout/window.gds
+	$(PYTHON) layout/rules.py $(BUILD)/layout/read_slice.gds
 
 # HOLD SEARCH AT FF_HOT, TOO LONG FOR CI
 holdsearch: all

@@ -5,10 +5,12 @@ VDD vdd 0 {vdd}
 
 * HOLD: WWLB AND RSL HIGH, WBL PARKED AT VSS, RBL PRECHARGED
 * MW and MR are both off, so each bitline sees its wire, its junctions and the overlaps of its 16 cells.
+* The reference row holds too, with WL_REF and WBLB at VSS and RSL_REF high, and adds its own cell to each line.
 Xarray wbl0 wbl1 wbl2 wbl3 wbl4 wbl5 wbl6 wbl7 wbl8 wbl9 wbl10 wbl11 wbl12 wbl13 wbl14 wbl15
 + vdd vdd vdd vdd vdd vdd vdd vdd vdd wwlb9 vdd vdd vdd vdd vdd vdd
 + rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15
 + vdd vdd vdd vdd vdd vdd vdd vdd vdd rsl9 vdd vdd vdd vdd vdd vdd
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd
 + vdd 0 array
 
 VRBL0 rbl0 0 {vdd}

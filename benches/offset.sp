@@ -40,13 +40,13 @@ CREF vref 0 200f                                   ; one comparator's share of t
 * COLUMN
 XC wbl wwlb rbl rsl vdd 0 cell
 CRBL rbl 0 30f                                     ; estimated bitline wire, 15 unselected cells and routing
-XRP rbl pre_b ren pbias vdd 0 read_path
-XCMP vref rbl clk q qb vdd 0 strongarm
+XRS rbl pre_b ren pbias vref clk q qb vdd vdd 0 read_slice
 CQ q 0 5f                                          ; controller input and wire
 CQB qb 0 5f
 
 * PRECHARGE AND LOAD FIXTURES
 * A second read path precharges a 40 fF bitline from 0 V, and a third sources its load current into VREF's level.
+* They are schematic, because two more extracted slices took the deck from 10 to 48 CPU-minutes for 31 runs at tt.
 VPREB2 pre_b2 0 PWL(0 {vdd} 2n {vdd} 2.2n 0 12n 0 12.2n {vdd})
 XRP2 rbl2 pre_b2 0 pbias vdd 0 read_path
 CRBL2 rbl2 0 40f
@@ -61,7 +61,7 @@ set num_threads=1
 let t0 = 10n
 let period = 30n
 let tstop = t0 + nstep*period + 5n
-tran 0.2n $&tstop
+tran 0.2n $&tstop 0 1n
 meas tran supply find v(vdd) at=1n
 let half = supply/2
 

@@ -2,7 +2,6 @@ ketrad read: far row 15 of the checkerboard with the controller's timing, real V
 .include $ROOT/circuits/array.spice
 .include $ROOT/circuits/vref_buffer.spice
 .include $ROOT/circuits/periphery.spice
-.include $ROOT/circuits/reference_row.spice
 
 * SUPPLY, MASTER CURRENT AND REFERENCE
 Vsupply vsupply 0 PWL(0 0 10n {vdd})
@@ -151,10 +150,9 @@ Xtop vdd 0 ibias vref_in wsel0 wsel1 wsel2 wsel3 wsel4 wsel5 wsel6 wsel7 wsel8 w
 Xarray wbl0 wbl1 wbl2 wbl3 wbl4 wbl5 wbl6 wbl7 wbl8 wbl9 wbl10 wbl11 wbl12 wbl13 wbl14 wbl15
 + wwlb0 wwlb1 wwlb2 wwlb3 wwlb4 wwlb5 wwlb6 wwlb7 wwlb8 wwlb9 wwlb10 wwlb11 wwlb12 wwlb13 wwlb14 wwlb15
 + rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15
-+ rsl0 rsl1 rsl2 rsl3 rsl4 rsl5 rsl6 rsl7 rsl8 rsl9 rsl10 rsl11 rsl12 rsl13 rsl14 rsl15 vdd 0 array
-Xrefrow wl_ref rsl_ref wbl0 wbl1 wbl2 wbl3 wbl4 wbl5 wbl6 wbl7 wbl8 wbl9 wbl10 wbl11 wbl12 wbl13 wbl14 wbl15
++ rsl0 rsl1 rsl2 rsl3 rsl4 rsl5 rsl6 rsl7 rsl8 rsl9 rsl10 rsl11 rsl12 rsl13 rsl14 rsl15
 + wblb0 wblb1 wblb2 wblb3 wblb4 wblb5 wblb6 wblb7 wblb8 wblb9 wblb10 wblb11 wblb12 wblb13 wblb14 wblb15
-+ rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15 vdd 0 reference_row
++ wl_ref rsl_ref vdd 0 array
 * Each comparator output drives the controller's input pin, about 5 fF.
 Cq0 q0 0 5f
 Cq1 q1 0 5f
@@ -174,15 +172,16 @@ Cq14 q14 0 5f
 Cq15 q15 0 5f
 
 .options method=gear reltol=1e-4
-.save v(vdd) v(vref_in) v(xtop.vref) v(xtop.strobe_b) v(rsl15) v(xarray.xr15c0.sn) v(xrefrow.xc0.q) v(xrefrow.xc1.q)
+.save v(vdd) v(vref_in) v(xtop.vref) v(xtop.strobe_b) v(rsl15) v(xarray.xr15c0.sn) v(xarray.xr16c0.q) v(xarray.xr16c1.q)
 + v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 + v(rbl0) v(rbl1) v(rbl2) v(rbl3) v(rbl4) v(rbl5) v(rbl6) v(rbl7)
 + v(rbl8) v(rbl9) v(rbl10) v(rbl11) v(rbl12) v(rbl13) v(rbl14) v(rbl15)
 .control
 set num_threads=1
-* The 0.1 ns print step with a 0.5 ns maximum step gives the figures of a 0.1 ns maximum step within 2 ps and
-* 0.2 mV at ss_cold and fs_hot, in 40% of the time, because most of the run is the VREF buffer's wake.
-tran 0.1n 1620n 0 0.5n uic
+* Most of the run is the VREF buffer's wake, which takes steps of up to 5 ns. Through the write and the reads
+* the sources' breakpoints and the truncation error set the steps, and the figures matched those of a 0.5 ns
+* limit within 1 ps and 0.11 mV at tt and ss_cold.
+tran 0.1n 1620n 0 5n uic
 meas tran supply find v(vdd) at=1100n
 let half = supply/2
 
@@ -293,8 +292,8 @@ meas tran one_sn_read find v(xarray.xr15c0.sn) at=$&t_now
 
 * REFERENCE ROW
 * Column 0 of the reference row must hold the '1' that loads the read, and column 1 its '0'.
-meas tran reference_one find v(xrefrow.xc0.q) at=$&t_now
-meas tran reference_zero find v(xrefrow.xc1.q) at=$&t_now
+meas tran reference_one find v(xarray.xr16c0.q) at=$&t_now
+meas tran reference_zero find v(xarray.xr16c1.q) at=$&t_now
 
 * FIGURES
 let early_misreads = wrong1

@@ -98,8 +98,9 @@ def storage_node(table, row, col):
 
 
 def reference_node(table, col):
-    """Q of one cell of the reference row."""
-    for name in (f"xrefrow.xc{col}.q", f"xrefrow.xc{col}_q"):
+    """Q of one cell of the reference row, row 16 of the array: xarray.xr16c5.q on the schematic, xarray.xr16c5_q on
+    the extracted array."""
+    for name in (f"xarray.xr{REFERENCE_ROW}c{col}.q", f"xarray.xr{REFERENCE_ROW}c{col}_q"):
         if name in table:
             return table[name]
     raise BenchError(f"the table has no Q of reference cell {col}")

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Draws the lower left corner of the built array (tap column, dummy ring and core cells) as a PNG. Needs KLayout's Python module ($PYTHON_EXE)."""
+"""Draws a part of a built layout as a PNG, by default the array's lower left corner (tap column, dummy ring and core cells).
+Needs KLayout's Python module ($PYTHON_EXE)."""
 import argparse
 import os
 import sys
@@ -7,8 +8,9 @@ import sys
 import klayout.db as db
 import klayout.lay as lay
 
-# Layers drawn, bottom up. TopMetal1 is the VSS plane over everything, so it is left out.
-SHOWN = [(31, 0), (1, 0), (5, 0), (8, 0), (10, 0), (30, 0), (36, 0)]
+# Layers drawn, bottom up. TopMetal1 is the VSS plane over everything, so it is left out. PolyRes is the body of
+# the reference row's rhigh resistor.
+SHOWN = [(31, 0), (1, 0), (5, 0), (128, 0), (8, 0), (10, 0), (30, 0), (36, 0)]
 
 
 def main():
@@ -16,6 +18,7 @@ def main():
     parser.add_argument("gds")
     parser.add_argument("--out", default="doc/layout_array.png")
     parser.add_argument("--window", type=float, nargs=4, default=(-0.3, -0.3, 9.0, 5.5), metavar=("X0", "Y0", "X1", "Y1"))
+    parser.add_argument("--width", type=int, default=900, help="image width in pixels")
     options = parser.parse_args()
     if not os.path.isfile(options.gds):
         print(f"ERROR {options.gds} is missing; run make layout first")
@@ -42,7 +45,7 @@ def main():
         node.visible = source in kept
         position.next()
     view.zoom_box(db.DBox(x0, y0, x1, y1))
-    view.save_image(options.out, 900, int(900 * (y1 - y0) / (x1 - x0)))
+    view.save_image(options.out, options.width, int(options.width * (y1 - y0) / (x1 - x0)))
     print(f"wrote {options.out}")
     return 0
 

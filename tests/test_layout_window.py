@@ -29,6 +29,6 @@ def test_both_layouts_have_one_top_cell_with_every_port_labelled(tmp_path):
 
 def test_window_netlist_is_the_generated_one():
     text = (ROOT / "circuits" / "window.spice").read_text()
-    assert text == gen_array.netlist("window", gen_array.WINDOW, gen_array.WINDOW)
+    assert text == gen_array.netlist("window", gen_array.WINDOW, gen_array.WINDOW, reference=False)
     assert f".subckt window {WINDOW_PORTS}\n" in text
     assert text.count(" cell\n") == 25

@@ -25,7 +25,7 @@ def with_results(table, upsets, address, done_at, reference_upsets=0):
         for col in range(16):
             table[f"xarray.xr{row}c{col}.sn"] = np.full_like(time, 0.5 if (row ^ col) & 1 else 1.1)
     for col in range(16):
-        table[f"xrefrow.xc{col}.q"] = np.full_like(time, VDD if col & 1 == 0 else 0.0)
+        table[f"xarray.xr16c{col}.q"] = np.full_like(time, VDD if col & 1 == 0 else 0.0)
     return table
 
 

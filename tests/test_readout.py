@@ -195,3 +195,14 @@ def test_storage_node_on_schematic_and_extracted_names():
     assert readout.storage_node(extracted, 9, 5)[0] == pytest.approx(0.5)
     with pytest.raises(readout.BenchError):
         readout.storage_node(extracted, 5, 9)
+
+
+def test_reference_node_is_row_16_of_the_array():
+    schematic = {"xarray.xr16c3.q": np.array([1.2]), "xarray.xr15c3.sn": np.array([0.4])}
+    extracted = {"xarray.xr16c4_q": np.array([0.1])}
+    assert readout.reference_node(schematic, 3)[0] == pytest.approx(1.2)
+    assert readout.reference_node(extracted, 4)[0] == pytest.approx(0.1)
+    with pytest.raises(readout.BenchError):
+        readout.reference_node(extracted, 3)
+    with pytest.raises(readout.BenchError):
+        readout.reference_node({"xrefrow.xc3.q": np.array([1.2])}, 3)

@@ -17,15 +17,16 @@ Each cell holds one storage node SN. A PMOS write device MW passes the column's 
     |wsel    |wdata    |rsel      |pre_b, ren, strobe             |         | VREF
     |wsel_ref|         |rsel_ref  |                               |         |
  +--v------+ +--v-----------+ +---v-------------------------+     |         |
- | row drv | | column drv   | | read_path x16: mirror load  |<----+         |
- | WWLB,RSL| | WBL, and WBLB| | and precharge on RBL        |               |
- | WL_REF, | | for row 16   | +---+-------------------------+               |
- | RSL_REF | +--+-----------+     | RBL[15:0]                               |
- +--+------+    |                 |                                         |
- +--v-----------v--------------+  +--v------------------------+             |
- | array 16x16 2T cells        |  | strongarm x16 with latch  |<------------+
- | with dummy ring             |  +--+------------------------+
- | row 16: 16 hardened 7T cells|     | Q[15:0] to scan_ctrl
+ | row drv | | column drv   | | read_slice x16, drawn:      |<----+         |
+ | WWLB,RSL| | WBL, and WBLB| | precharge and mirror load   |               |
+ | WL_REF, | | for row 16   | | on RBL, StrongARM with its  |<--------------+
+ | RSL_REF | +--+-----------+ | latch against VREF          |
+ +--+------+    |             +---+------------+------------+
+    |           |                 ^ RBL[15:0]  | Q[15:0] to scan_ctrl
+ +--v-----------v--------------+  |            v
+ | array 16x16 2T cells, drawn |--+
+ | with dummy ring             |
+ | row 16: 16 hardened 7T cells|
  +-----------------------------+
 ```
 
@@ -120,14 +121,14 @@ A host that gates CLK with BUSY can never start a scan, because the controller n
 
 | folder | contents |
 |---|---|
-| circuits/ | one ngspice subcircuit per block; array.spice and window.spice (the array's and the window's schematics), periphery.spice (every block but the array and the reference row, with their lines as ports) and reference_row.spice (row 16 of reference_cell) are written by scripts/gen_array.py and scripts/gen_top.py |
-| layout/ | array.py, the gdstk script that draws the array and a 3 by 3 window of it for the model bench (`make layout`), and rules.py, the project's own LU.b and wide-line spacing check |
+| circuits/ | one ngspice subcircuit per block; read_slice.spice joins the read path and the comparator of one column; array.spice (the sixteen 2T rows and the reference row), window.spice and periphery.spice (every block but the array, with the array's lines as ports) are written by scripts/gen_array.py and scripts/gen_top.py |
+| layout/ | array.py, the gdstk script that draws the array with its reference row and a 3 by 3 window of it for the model bench, read_slice.py, which draws one column's read path and comparator (both `make layout`), and rules.py, the project's own LU.b and wide-line spacing check |
 | rtl/ | scan_ctrl.sv, its d_cosim wrapper, and the logic testbench with its model of the macro |
 | flow/ | run.sh, the `flow` bench that takes scan_ctrl.sv through the kit's stock OpenROAD flow, with its configuration, constraints and slack scripts |
 | model/ | the critical-charge model (doc/model.md), fed by the `model` bench, benches/model_run.py |
 | benches/ | ngspice decks and their measurement scripts; rig*.spice are written by scripts/gen_rig.py |
 | scripts/ | netlist generators, sizing tables (scripts/sizing_tables.py, `make tables`), CPU-time report, the datasheet's plots (scripts/plot_datasheet.py) |
-| signoff/ | the sign-off configurations (ketrad.toml for the macro, array.toml for the drawn array alone), the locked limits and the pending list |
+| signoff/ | the sign-off configurations (ketrad.toml for the macro, array.toml for the drawn array alone, read_slice.toml for the drawn read slice alone), the locked limits and the pending list |
 | sweeps/ | runs outside CI: the hold search at ff_hot (`make holdsearch`), the row reads (`make read_row`), the crossings of the ranges (`make crossings`), the qcrit deck with a finer step and with RSL's resistance (`make qcrit_checks`), and the model's holds to 100 us (`make longhold`) |
 | doc/ | datasheet, design review table, notes on the model, the controller and the supply current, and design notes |
 | tests/ | tests of the measurement scripts, and the planted faults |

@@ -1,6 +1,6 @@
 # Array layout
 
-The drawn core is the 16 by 16 array with its ring of dummy cells, written as GDS by layout/array.py (`make layout`, to build/layout/array.gds). One cell is placed by hand and stepped at a pitch of 3.345 um in both directions, every cell in the same orientation. Three tap columns, 1.0 um wide, hold the substrate and n-well ties: one at each side and one between columns 7 and 8.
+The drawn core is the 16 by 16 array and the reference row above it, in one ring of dummy cells, written as GDS by layout/array.py (`make layout`, to build/layout/array.gds). One cell is placed by hand and stepped at a pitch of 3.345 um in both directions, every cell in the same orientation, and the reference cell is stepped at the same column pitch in a row 13.9 um tall. Three tap columns, 1.0 um wide, hold the substrate and n-well ties: one at each side and one between columns 7 and 8. Below the array, each column's read path and comparator are drawn as one leaf, read_slice, at the same pitch by layout/read_slice.py (Read slice, below).
 
 ## Cell
 
@@ -27,6 +27,26 @@ A dummy cell is the core cell with its own short Metal2 and Metal3 stubs in plac
 ## Ties
 
 Every row's n-well stripe runs through the three tap columns, where an ntap on the VDD rail ties it, and a ptap on the VSS rail sits in the p-substrate of every row of every tap column. The farthest N+ area is 15.2 um from a tie (LU.b allows 20 um).
+
+## Reference row
+
+Row 16 holds sixteen reference cells (circuits/reference_cell.spice) between row 15 and the top dummy row, with a reference dummy cell at each end and reference tap cells in the three tap columns. The row is 13.9 um tall. Its seven transistors lie at the bottom of the cell, the rhigh resistor (w 0.5 um, l 8.5 um, three bends, four legs) above them, and the 1.9 by 10 um MIM over the resistor, with D on its Metal5 bottom plate and its top plate on the TopMetal1 VSS plane like the 2T cells'. The resistor and the MIM are drawn from the polygons of the kit's PCells.
+
+- MR is the 2T cell's read device, drawn from the same function, with its gate on Q, its drain on RBL and its source on RSL_REF.
+- The access pair MA and MAB lies beside MR on the row's own WL_REF, from WBL and WBLB.
+- D touches poly, gates and the MIM only. Q and QB are the row's only storage junctions, so a strike reaches them alone.
+- The rhigh PCell's salicide block is 2.94 um wide, so the blocks of neighbouring columns would be 0.405 um apart, under Sal.b's 0.42 um. Each cell's block is drawn to the cell's edges, so neighbouring blocks merge (doc/notes/reference-row-drc.md).
+
+| line | layer | direction |
+|---|---|---|
+| RBL, WBL | Metal2 | the 2T columns' lines, continued through the row |
+| WBLB | Metal2 | vertical, in the reference row only |
+| WL_REF, RSL_REF | Metal3 | horizontal, labelled at their left end |
+| VSS, VDD | Metal3 | horizontal, the whole width |
+
+![Left end of the reference row](layout_reference_row.png)
+
+The figure shows the left end of the reference row in build/layout/array.gds, with the left tap column, the dummy reference cell and columns 0 and 1, over row 15 and under the top dummy row, with the layers of the array's figure and PolyRes. It is drawn by `$PYTHON_EXE scripts/plot_layout.py build/layout/array.gds --window -0.3 53.2 9.0 71.0 --width 420 --out doc/layout_reference_row.png`.
 
 ## Results
 
@@ -96,3 +116,20 @@ The wiring on SN of the centre cell matches that of cell (9, 5) of the array to 
 ![The whole window](layout_window.png)
 
 The figure shows the whole of build/layout/window.gds with the same layers as the array's figure, TopMetal1 left out. It is drawn by `$PYTHON_EXE scripts/plot_layout.py build/layout/window.gds --window -0.5 -0.4 19.2 17.1 --out doc/layout_window.png`.
+
+## Read slice
+
+One column's read path and StrongARM comparator with its SR latch are drawn as one leaf, read_slice, by layout/read_slice.py (to build/layout/read_slice.gds). Its schematic, circuits/read_slice.spice, joins circuits/read_path.spice and circuits/strongarm.spice, so LVS compares like with like. The slice is exactly one column pitch wide, 3.345 um, and 35.12 um tall. Its RBL is a Metal2 track at the array cell's RBL position, so sixteen slices placed side by side under the array, in the same orientation, meet the sixteen RBLs, with a 1 um gap under the middle tap column. The read path keeps its own supply, vdd_read, and the comparator vdd_comparators, because the power bench meters them apart.
+
+From the top down:
+
+- The precharge PMOS (two fingers) and the load switch sit directly under RBL, and the twenty 0.3 um fingers of the mirror load follow in one column with their gates along x. The bias block's four-finger reference must be drawn with its gates the same way when it is drawn.
+- The enable inverter, an n-well tie and a substrate tie sit beside the read column.
+- The comparator's input pair is split into four fingers a device (W 0.375 um, L 0.3 um), drawn in the order AABBBBAA with a dummy finger tied to TAIL at each end, so both devices have one centroid along the slice. Each pair of fingers shares its drain. The tail device sits under the pair.
+- The rest of the comparator is a ladder of rungs, PMOS on the left in the comparator's own n-well and NMOS on the right, one gate across both. The comparator's well keeps NW.b1's 1.8 um from the read column's well.
+
+Every port is labelled in the top cell: rbl at the top edge, q and qb on Metal2 at the bottom edge, and the control, bias, reference and supply lines on Metal3 lines across the whole width, so neighbouring slices join them by abutment. Magic reads two Via1 or Via2 cuts 0.22 um apart as one contact, which shorted two Metal2 tracks in the first drawing, so tracks that carry vias at the same height keep their cuts 0.24 um apart (doc/notes/slice-via-merge.md).
+
+![The read slice](layout_read_slice.png)
+
+The figure shows the whole of build/layout/read_slice.gds, top up, with the array's layers. It is drawn by `$PYTHON_EXE scripts/plot_layout.py build/layout/read_slice.gds --window -0.3 -0.3 3.7 35.4 --width 200 --out doc/layout_read_slice.png`.

@@ -79,3 +79,76 @@ With any XSPICE device in a deck, ngspice sets trtol to 1, so the benches with t
 | power | | | 7.1485 uA against 7.1479 uA (build/lead/power_x7_tt against power_x1_tt) |
 
 xtrtol = 3 took 410 s on the scan. The clean-clone `.ci/run` of commit af63636, with the row and xtrtol = 7, ended in SIGNOFF PASS for both configurations, exit 0, in 31.4 minutes of wall time (spec rows 19.8 minutes, faults 10.9 minutes) with 134.7 CPU-minutes of ngspice analysis: qcrit 33.9, scan 31.0, read 20.2, model 15.4, power 12.2, offset 10.2, the comparator fault's offset 10.2, reference_cell 1.3, and 0.2 for the array's configuration. Two other jobs, the drawing of the read slice and of the reference row with their DRC, LVS and single-corner benches, ran beside it for most of its time, so its wall time says little about the budget. The CPU total is inside the plan's 160, but the model bench stands at 15.4 against its 15, and ci_time stays in signoff/pending until a run alone on the machine gives the budget a margin.
+
+## Read slices and step limits
+
+The sixteen extracted read slices and the extracted reference row made every whole-macro bench slower. We tried longer time steps where the macro sits still in each of them, and kept a change only where every printed figure stayed close to the old deck's at tt and ss_cold and the run gave no new warning. Only the read deck changed. Its step limit went from 0.5 to 5 ns, and the bench now takes about a third less CPU. The run folders named below are under build/b/.
+
+A change was kept when every figure stayed within these limits of the old deck at the same corner:
+
+- levels within 1 mV
+- times within 1%, or 1 ps where the deck prints whole picoseconds
+- currents and charges within 1%
+- counts, flags and ladder steps equal
+
+The CPU time of one run moves by about a tenth with the machine's load (the old scan deck took 433 and 445 s in two runs at tt), so the transient iterations are given beside it where the run printed them.
+
+### Read deck
+
+The read deck has no XSPICE device, so its steps are free of the controller's tick. Most of its run is the VREF buffer's wake, which now takes steps of up to 5 ns. Through the write and the reads the PWL sources put a breakpoint at every control edge, and the truncation error keeps the steps short while the signals move.
+
+| corner | CPU before (s) | CPU after (s) | iterations before | iterations after | runs before, after |
+|---|---|---|---|---|---|
+| tt | 275.6 | 180.5 | | 11796 | read_base_tt, read_t1_tt |
+| ss_cold | 324.5 | 222.0 | 18472 | 12787 | read_base_ss_cold, read_t1_ss_cold |
+
+Every read was right at both corners. read_time went from 10.355 to 10.354 ns at tt and stayed 10.676 ns at ss_cold. The margins and VREF offsets moved by at most 0.11 mV, and the leads and t_select_ns by at most 1 ps. A 10 ns limit took under 2% fewer iterations at tt (read_t2_tt), so the deck keeps 5 ns.
+
+### Decks with the controller in d_cosim
+
+The scan, qcrit and power decks step at most 0.5 ns, their print step, through the whole run, although the macro only waits for the VREF buffer from about 60 ns to 1.05 us. We tried 1 ns, the longest step that the controller's 1 ns tick allows, with trtol kept at 7. It saved 11 to 16% and kept every figure but one, yet it is not kept, because the qcrit deck at ss_cold reported `XSPICE time is behind vtime` three times. d_cosim prints that when ngspice accepts a step that ends before the time to which Icarus has already run. Each report came 5 ns after a strobe rose, where the controller releases the strobe, and Icarus led by 0.05 to 0.49 ns. The figures of that run were equal, but scan and power pass the same edges, so the decks keep 0.5 ns.
+
+| deck | corner | CPU at 0.5 ns (s) | CPU at 1 ns (s) | iterations at 0.5 ns | iterations at 1 ns | runs at 0.5 ns, 1 ns |
+|---|---|---|---|---|---|---|
+| scan | tt | 444.6 | 390.5 | 27318 | 23967 | scan_base2_tt, scan_s1b_tt |
+| scan | ss_cold | 444.7 | 393.8 | | 24447 | scan_base_ss_cold, scan_s1_ss_cold |
+| qcrit | tt | 468.5 | 413.8 | 27540 | 24535 | qcrit_base2_tt, qcrit_s1b_tt |
+| qcrit | ss_cold | 501.7 | 447.5 | | 25075 | qcrit_base_ss_cold, qcrit_s1_ss_cold |
+| power_scan | tt | 468.9 | 406.5 | | 24515 | power_base_tt, power_p1_tt |
+| power_hosted | tt | 533.8 | 445.8 | | 26562 | power_base_tt, power_p1_tt |
+| power_scan | ss_cold | 470.0 | 418.8 | 28987 | 25092 | power_base_ss_cold, power_p1_ss_cold |
+| power_hosted | ss_cold | 530.5 | 423.1 | 32409 | 26453 | power_base_ss_cold, power_p1_ss_cold |
+
+The scan and qcrit runs at 1 ns also ended at 1.86 us, 30 ns after DONE. The power bench runs its controller estimate at tt alone, so at ss_cold its two decks ran outside signoff on signoff's ss_cold header and netlist, and only their analog figures were compared. With the 1 ns limit the figures moved as follows:
+
+- scan. Misreads 0, UPSETS = 1 at (9, 4) and the reference row read right at both corners. The rows' levels moved by at most 0.13 mV at tt and 0.32 mV at ss_cold. vref_first_strobe_v rose by 2.06 mV at tt and 1.39 mV at ss_cold, for the reason given under interp below.
+- qcrit. Every figure equal at both corners (1.5886 fC, 6T 32.641 fC and ratio 20.547 at tt, 1.4151 fC, 24.672 fC and 17.434 at ss_cold).
+- power. i_avg_ua went from 7.2028 to 7.2034 uA at tt, and every current and charge stayed within 0.28% at tt and 0.39% at ss_cold.
+
+A pacing node that held the steps near 0.5 ns from the write to DONE through the truncation error, and left the wake on the 1 ns limit, did worse. A 6 ns sine on 10 fF nearly doubled the rejected steps, gave 17 and 24 reports of the same kind in scan and qcrit at tt, and moved qcrit by a ladder step to 1.7832 fC (scan_s2_tt, qcrit_s2_tt).
+
+### Interp and long steps
+
+With the `interp` option, ngspice 45 writes a broken rawfile once a step is longer than the print step. The first scan with a 1 ns limit and the 0.5 ns print step wrote 3783 points in place of 3901, the last of them 59 ns after the one before, and RSL0 reached 16 kV in the file. The same deck run for 200 ns without interp stayed inside the supply (diag1). A deck that takes steps longer than its print step must therefore drop interp, as the 1 ns trials above did.
+
+The computed points also move vref_first_strobe_v, which is VREF 0.2 ns ahead of the first strobe. On the 0.5 ns grid that point falls in an interval that ends inside the comparators' kickback, so the interpolation reads VREF low. At tt the computed points hold VREF within 0.1 mV over the last 2 ns before the strobe, and resampled on the old grid they give the old figure within 3 uV at tt and ss_cold.
+
+### Breakpoint pacing
+
+A PULSE with a pulse width of 0, such as `PULSE(0 1 {t0} 0.5n 0.5n 0 1n)`, sets breakpoints at its first two corners only in ngspice 45. An earlier read trial with one and a 5 ns limit therefore ran its reads on the 5 ns limit alone, and it gave the read_time of the new read deck (10.354 ns at tt). A pulse that does set a breakpoint every 0.5 ns, such as `PULSE(0 1 {t0} 0.5n 0.5n 0.5n 1.5n)`, took five steps in every 0.5 ns of a quiet RC test, because ngspice cuts the order and the next step to a tenth after each breakpoint. That is more steps than a 0.5 ns limit gives, so no deck uses a pacing source.
+
+### Estimate for the whole check
+
+Each bench's five corners are taken at the mean of its tt and ss_cold runs. Only the read bench changes.
+
+| bench | runs | CPU-min |
+|---|---|---|
+| scan | 5 | 37.1 |
+| qcrit | 5 | 40.4 |
+| read | 5 | 16.8, against 25.0 |
+| power | 1 | 16.7 |
+| whole-macro benches | | 111.0, against 119.2 |
+
+The offset bench simulates the extracted slice as its comparator and read path, with its two fixture read paths kept on the schematic, because two more extracted slices took its 31 runs at tt from 10 to 48 CPU-minutes. Its step limit went from 0.2 to 1 ns, which took the 31 runs at tt from 23.3 to 13.6 CPU-minutes and moved the band from -26.32 to +37.53 mV to -26.40 to +37.45 mV (0.5 ns gave 16.3 CPU-minutes and -26.37 to +37.56 mV). The comparator fault left ketrad.toml, where it reran the whole offset bench, for the slice's own row in signoff/read_slice.toml. That configuration halves RBL - VREF in twelve short trials a sample, in place of a 2 mV staircase, and its row and fault took 0.3 CPU-minutes together (build/signoff/read_slice), against 14.5 for the staircase's 30 samples at tt alone. These runs were made on the same working tree but are not kept.
+
+With the model at 15.4, the reference cell at 1.3 and the array's configuration at 0.2 CPU-minutes from the run of af63636, the check comes to about 142 CPU-minutes against the budget of 160. ff_hot, sf_cold and fs_hot were not run, and the CI run of the drawn slices gives the measured figure.
