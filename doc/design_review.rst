@@ -3,7 +3,7 @@ Design review findings
 
 The plan was reviewed before design work by reviewers who had no part in it, and a second reading of the plan added cases C1 to C6. This table keeps each finding with its failing case, the fix we carry and the run that covers it. A run marked *not yet run* is planned but has not produced a figure. Each figure says whether it comes from the schematic (with estimated wire loads, or with the drawn array extracted by Magic) and names its run. Runs under build/s2/ are ``signoff sim`` runs of one bench at one corner on the circuits of this commit.
 
-The review of the first circuit added R14 to R19, the review of the first release R20 to R25, and the review of the second-release plan R26 to R30. Rows whose status is *open* belong to parts of the second release that are not built yet.
+The review of the first circuit added R14 to R19, the review of the first release R20 to R25, and the review of the second-release plan R26 to R30.
 
 Six changes came after the review and have not been reviewed yet: the MIM on every storage node (doc/notes/rsl-coupling.md), the controller's clock made in the event domain of the benches (doc/notes/cosim-clock.md), the bitlines precharged from the start of the write until row 0's read (doc/notes/bitline-precharge-hold.md), the reference row's write step placed first in the write (doc/controller.md), the scan bench moved to the inverse checkerboard with its strike at (9, 4), and `set xtrtol=7` for the benches with the controller in d_cosim (doc/notes/ci-time.md).
 
@@ -80,7 +80,7 @@ Six changes came after the review and have not been reviewed yet: the MIM on eve
      - MR at 0.078 um² took 42 mV of the 50 mV offset budget.
      - minor
      - MR is 1.0 um by 0.13 um (0.13 um²).
-     - ``offset`` row, 30 samples at tt: run, schematic. With the strobe ahead of the release and a four-finger bias reference, sigma is 10.7 mV and the band -29.3 to +35.0 mV at tt, -28.7 to +35.8 mV at ss_cold and -28.9 to +36.5 mV at fs_hot (doc/notes/read-offset-load.md), each trip read to 2 mV.
+     - ``offset`` row, 30 samples at tt: run. On the extracted read slice in the CI run of 2802ca8, sigma is 10.5 mV and the band -26.5 to +36.2 mV. On the schematic, with the strobe ahead of the release and a four-finger bias reference, sigma was 10.7 mV and the band -29.3 to +35.0 mV at tt, -28.7 to +35.8 mV at ss_cold and -28.9 to +36.5 mV at fs_hot (doc/notes/read-offset-load.md), each trip read to 2 mV.
    * - R14
      - The controller's current was budgeted six times too low. 121 flip-flops clocked for a whole scan cost about 0.74 nJ, 6.2 uA at one scan every 100 us, and the power row passed on a 1.0 uA placeholder.
      - serious
@@ -180,12 +180,12 @@ Six changes came after the review and have not been reviewed yet: the MIM on eve
      - A read through the 7T cell's access pair destroys a stored '1'.
      - serious
      - Separate write wordline and a read device on its own source line.
-     - ``reference_cell`` reads a '1' and a '0' cell twice without a rewrite at every corner: 0 wrong reads and 0 lost cells (reference_cell_reads). The whole-macro ``scan`` (inverse checkerboard) and ``qcrit`` (plain) read the row right at every corner with REF_UPSETS = 0, in the CI run of af63636: run.
+     - ``reference_cell`` reads a '1' and a '0' cell twice without a rewrite at every corner: 0 wrong reads and 0 lost cells (reference_cell_reads). The whole-macro ``scan`` (inverse checkerboard) and ``qcrit`` (plain) read the row right at every corner with REF_UPSETS = 0, in the CI run of af63636 on the row's schematic and in that of 2802ca8 with the row drawn and extracted: run.
    * - R28
      - The second release's additions would take CI past its limit on 2 cores.
      - serious
      - A budget per bench, savings in simulated time and solver only.
-     - CPU total printed by CI: 142.9 CPU-minutes for commit bea084b, 167.5 for cd7b5e8 and 134.7 for af63636 with the reference row and xtrtol = 7, against 160 (doc/notes/ci-time.md). The drawn read column is not built yet, and ci_time stays in signoff/pending.
+     - CPU total printed by CI: 142.9 CPU-minutes for commit bea084b, 167.5 for cd7b5e8, 134.7 for af63636 and 126.4 for 2802ca8 with the drawn read slices, against 160. The run of 2802ca8 took 22.3 minutes on 8 cores against 30, with the comparator fault moved to the slice's own short row and the read deck's step limit raised to 5 ns (doc/notes/ci-time.md): run. A clean-clone run held to two cores: not yet run.
    * - R29
      - The model bench cannot take its terms from the whole extracted array within its budget.
      - serious
@@ -196,3 +196,5 @@ Six changes came after the review and have not been reviewed yet: the MIM on eve
      - moderate
      - Host-timed holds are MODE = 2, and HOLD = 0 stays the shortest internal hold (3 cycles).
      - ``logic`` bench cases HOLD_FOUND = 0 written back as HOLD and MODE = 1 with HOLD = 0, each with DONE rising: run.
+
+The review of the second-release plan also noted that the comparator fault patched only the schematic, so it would stop moving the offset once the read slice was drawn. The drawn slice now has its own offset row in signoff/read_slice.toml, and its planted fault, an input pair drawn long in the schematic and the layout, is rebuilt with the layout and caught there. The former fault, a pair of minimum fingers, widens the slice's offset sigma from 12.0 to 17.3 mV at tt but stays inside both offset rows, and is kept as a listed miss (doc/datasheet.md, Planted faults).

@@ -34,37 +34,39 @@ Row 16, the reference row, holds sixteen delay-hardened 7T latch cells beside ro
 
 ## Results
 
-The array is drawn (doc/layout.md), and every bench that places it simulates the netlist that Magic extracts from build/layout/array.gds, beside the periphery's schematics. The model bench takes its cell from a drawn 3 by 3 window of the array, extracted the same way (build/layout/window.gds). The offset and VREF benches use schematic blocks only. The reference row is simulated from its schematic beside the extracted array. The table is that of `signoff run signoff/ketrad.toml` in `.ci/run` on a clean clone of commit af63636 (build/signoff/ketrad/spec/table.md), which ended in SIGNOFF PASS for both configurations in 31.4 minutes of wall time on 8 cores, with 134.7 CPU-minutes of ngspice analysis, while layout and bench runs of other work shared the machine. Earlier clean-clone runs alone on the machine took 24.9 to 31.8 minutes and 128 to 168 CPU-minutes with the same benches, so the budget stands in signoff/pending (doc/notes/ci-time.md). doc/datasheet.md gives the figures with their plots.
+The array with its reference row and each column's read slice (read path and comparator) are drawn (doc/layout.md). Every whole-macro bench simulates the netlists that Magic extracts from build/layout/array.gds and build/layout/read_slice.gds, beside the schematics of the drivers, the bias block and the VREF buffer. The offset bench simulates one extracted slice with its cell and bias on the schematic, and the model bench takes its cell from a drawn 3 by 3 window of the array, extracted the same way (build/layout/window.gds). The VREF loop, the model's read path and the reference cell's own bench are schematic. The table is that of `.ci/run` on a clean clone of commit 2802ca8 (build/signoff/ketrad/spec/table.md and build/signoff/read_slice), which ended in SIGNOFF PASS for all three configurations in 22.3 minutes of wall time on 8 cores, with 126.4 CPU-minutes of ngspice analysis (doc/notes/ci-time.md). doc/datasheet.md gives the figures with their plots.
 
 | row | limit | figure | corners | source |
 |---|---|---|---|---|
-| function_typical, function | 0 misread cells | 0 at every corner with the inverse checkerboard, UPSETS = 1 at (9, 4), the reference row read right with REF_UPSETS = 0 | all five | extracted array, reference row schematic, `scan` |
-| qcrit | at most 2 fC | 1.50 fC tt, 1.26 ss_cold, 1.78 sf_cold, 1.78 ff_hot, 1.42 fs_hot, the worse of even and odd rows, each the least charge above which every cell of the row parity flipped (ladder steps of 6%) | all five | extracted array, `qcrit` |
-| qcrit_ratio (stretch 10) | at least 4 | 21.8 tt, 19.6 ss_cold, 13.8 sf_cold, 21.1 ff_hot, 26.5 fs_hot, the minimum 6T cell's ladder running to 100 fC in steps of 15% | all five | extracted array and the 6T cell on transistors, `qcrit` |
-| offset | 3 sigma at most 50 mV | sigma 10.7 mV, band -29.3 to +35.0 mV | tt, 30 samples | schematic, `offset` |
-| read_time | at most 50 ns | 10.26 ns tt, 10.45 ss_cold, 10.34 sf_cold, 10.19 ff_hot, 10.23 fs_hot | all five | extracted array, `read` |
+| function_typical, function | 0 misread cells | 0 at every corner with the inverse checkerboard, UPSETS = 1 at (9, 4), the reference row read right with REF_UPSETS = 0 | all five | extracted array with its reference row and extracted read slices, `scan` |
+| qcrit | at most 2 fC | 1.50 fC tt, 1.26 ss_cold, 1.78 sf_cold, 1.78 ff_hot, 1.42 fs_hot, the worse of even and odd rows, each the least charge above which every cell of the row parity flipped (ladder steps of 6%) | all five | extracted array and read slices, `qcrit` |
+| qcrit_ratio (stretch 10) | at least 4 | 21.8 tt, 19.6 ss_cold, 13.8 sf_cold, 21.1 ff_hot, 26.5 fs_hot, the minimum 6T cell's ladder running to 100 fC in steps of 15% | all five | extracted array and read slices, and the 6T cell on transistors, `qcrit` |
+| offset | 3 sigma at most 50 mV | sigma 10.5 mV, band -26.5 to +36.2 mV (schematic of the first release: sigma 10.7 mV, -29.3 to +35.0 mV) | tt, 30 samples | extracted read slice, cell and bias on the schematic, `offset` |
+| read_time | at most 50 ns | 10.31 ns tt, 10.57 ss_cold, 10.42 sf_cold, 10.22 ff_hot, 10.28 fs_hot | all five | extracted array and read slices, `read` |
 | vref_pm | at least 60 deg | 100 tt, 75 ss_cold, 91 sf_cold, 81 ff_hot, 91 fs_hot | all five | schematic, `vref_loop` |
-| avg_current | at most 10 uA | 7.15 uA for a scan of HOLD = 10 (3.91 uA on the analog macro, 3.24 uA for the controller), 6.48 uA for a host-timed hold that fills the period (3.01 and 3.47 uA); the figure is the larger | tt | extracted array, `power`; the controller's share is a gate-level estimate (doc/power.md) |
-| model_qcrit | within 15% | 2.2% tt, 1.7 ss_cold, 0.2 ff_hot, 2.0 sf_cold, 3.1 fs_hot | all five | model against the struck cell of the extracted window, `model` (doc/model.md) |
+| avg_current | at most 10 uA | 7.20 uA for a scan of HOLD = 10 (3.96 uA on the analog macro, 3.24 uA for the controller), 6.52 uA for a host-timed hold that fills the period (3.05 and 3.47 uA); the figure is the larger | tt | extracted array and read slices, `power`; the controller's share is a gate-level estimate (doc/power.md) |
+| model_qcrit | within 15% | 2.2% tt, 1.7 ss_cold, 0.2 ff_hot, 2.0 sf_cold, 3.1 fs_hot | all five | model against the struck cell of the extracted window, schematic read path, `model` (doc/model.md) |
 | hold_found (stretch) | at least 300 ns | 360 ns (36 cycles), CEILING set at 64 cycles | ff_hot | extracted array, `make holdsearch` outside CI with the RTL of commit b4f50d6 (sweeps/holdsearch_ff_hot.txt), not rerun with the controller that reads the reference row |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | RTL | Icarus, `logic` |
 | flow_violations | 0 | 0 DRC and antenna violations | slow and fast | stock ORFS flow on rtl/scan_ctrl.sv, `flow` (doc/controller.md) |
 | flow_setup_slack, flow_hold_slack | at least 0 ns | 0.70 ns setup at the slow corner, 0.17 ns hold at the fast corner, 5% derate | slow and fast | OpenSTA on the routed controller, `flow` |
 | reference_qcrit_ratio (project) | at least 2 | 30.6 or more tt, 40.5 or more ss_cold, 5.57 ff_hot, 39.5 sf_cold, 13.9 fs_hot, the reference cell's weaker node over the minimum 6T, search stopped at 1 pC | all five | schematic, `reference_cell` |
 | reference_cell_reads, reference_cell_writes (project) | 0 cells | 0 and 0 | all five | schematic, `reference_cell` |
-| reference_function (project) | 0 cells | 0, the reference row read right in the plain checkerboard | all five | extracted array, reference row schematic, `qcrit` |
+| reference_function (project) | 0 cells | 0, the reference row read right in the plain checkerboard | all five | extracted array with its reference row, `qcrit` |
+| slice_comparator_offset (project, signoff/read_slice.toml) | 3 sigma within 75 mV | sigma 12.0 mV, band -9.5 to +62.6 mV, trip about 25 mV above VREF on the schematic as on the layout | tt, 30 samples | extracted read slice, `read_slice` |
 
 The schematic figures before the array was drawn, from the CI run of the first circuit, were qcrit 1.10 to 1.45 fC and read_time 0.27 to 0.65 ns. That read_time left out the cycle between the bitline crossing and the strobe, and the present figure runs from RSL at 50% to the last q at 50% with the controller's timing.
 
 Other figures:
-- Offset at ss_cold and fs_hot (30 samples each, outside CI, schematic, `signoff sim signoff/ketrad.toml offset --corner ss_cold,fs_hot --samples 30`): sigma 10.7 and 10.9 mV, bands -28.7 to +35.8 and -28.9 to +36.5 mV (doc/notes/read-offset-load.md).
-- The model lies 3.4 to 10.2% under the qcrit row's figure of either row parity at every corner, and both parities need the same charge within one ladder step (doc/model.md).
+- Offset at ss_cold and fs_hot (30 samples each, outside CI, on the schematic read path of the first release, `signoff sim signoff/ketrad.toml offset --corner ss_cold,fs_hot --samples 30`): sigma 10.7 and 10.9 mV, bands -28.7 to +35.8 and -28.9 to +36.5 mV (doc/notes/read-offset-load.md).
+- The read slice's comparator offset at the other four corners (30 samples each, outside CI, extracted, `signoff sim signoff/read_slice.toml read_slice`): sigma 10.7 to 13.2 mV, 3 sigma about the mean at most +70.4 mV (fs_hot), and the extracted trip within 0.6 mV of the schematic's at every corner (doc/datasheet.md, Read path).
+- The model lies between 0.8% over (sf_cold, odd rows) and 10.2% under the qcrit row's figure of either row parity, and both parities need the same charge within one ladder step (doc/model.md).
 - At the rows' strobes (RSL low) in the `scan` run at tt, with the inverse checkerboard, the lowest '1' was 0.90 V in even rows and 0.94 V in odd rows, and the highest '0' 0.31 V in both. The reference row's '1' sat at 1.20 V and its '0' at 0 V.
 - Longest safe hold, where a read margin falls to 6 sigma of the read's error (model on the extracted window with strikes at 10 and 40 us, `make longhold` outside CI, doc/model.md): 77.1 us at ff_hot and 76.2 us at fs_hot, at least 100 us at tt, ss_cold and sf_cold. A host-timed wait should stay under 74 us at 125 C.
-- The strobe leads the RSL release by half a cycle. With RSL released about 1 ns ahead of the strobe every read was still right, with the '1' bitlines 50 mV under VREF at fs_hot and 31 mV at fs, 125 C, 1.08 V (`read`, doc/notes/read-release.md, doc/crossings.md).
-- VREF sits within 0.4 mV of VREF_IN before the first strobe (`read`), and up to 4.5 mV above it before later strobes, which moves the trip by about 1.1 mV (doc/notes/vref-strobe-ripple.md).
+- The strobe leads the RSL release by half a cycle. With RSL released about 1 ns ahead of the strobe every read was still right, with the '1' bitlines 70 mV under VREF at ff_hot and 72 mV at fs_hot (`read`, doc/notes/read-release.md), and 31 mV at fs, 125 C, 1.08 V in the crossings run of the schematic periphery (doc/crossings.md).
+- VREF sits within 0.5 mV of VREF_IN before the first strobe (`read`), and up to 5.3 mV above it before later strobes (ff_hot). By the offset deck's measure in doc/notes/vref-strobe-ripple.md, the trip moves by about a quarter of that.
 - Each block's shortest bench was run at the crossings of supply, temperature and passives (doc/crossings.md), and every one passed.
-- Internal holds stay under 10 uA up to 576 cycles (gate-level estimate with the analog part of the HOLD = 10 scan, doc/power.md). Longer holds are host-timed (MODE = 2).
+- Internal holds stay under 10 uA up to 564 cycles (gate-level estimate with the analog part of the HOLD = 10 scan, doc/power.md). Longer holds are host-timed (MODE = 2).
 - The storage-node capacitance of the drawn array is 4.97 to 5.37 fF over the corners, against a project row of 6 fF in signoff/array.toml (`array_loads`).
 
 ![Whole-macro scan at tt](doc/scan_tt.png)
@@ -84,7 +86,7 @@ The Makefile builds the project's own Python environment in build/venv from requ
 
 `make scan` prints `upsets = 1`, `upset_row = 9` and `upset_column = 4` for the strike that the scan bench injects into the inverted checkerboard, `ref_upsets = 0`, and `misreads = 0` when every other cell, the reference row's too, reads its written value.
 
-The project needs `signoff`, the sign-off tool installed on this machine, and ngspice 45 with d_cosim, Icarus Verilog 13, Yosys, OpenROAD with OpenSTA (`sta`), OpenROAD-flow-scripts at $FLOW_HOME (/opt/orfs/flow unless set) and the IHP SG13G2 kit at $PDK_ROOT. Only a last line of `SIGNOFF PASS` from `signoff run signoff/ketrad.toml` is signed off. An item not met stands in signoff/pending with its reason, and CI prints that list. It now holds one row, ci_time, because clean-clone runs have gone over the plan's CPU and wall-time budget.
+The project needs `signoff`, the sign-off tool installed on this machine, and ngspice 45 with d_cosim, Icarus Verilog 13, Yosys, OpenROAD with OpenSTA (`sta`), OpenROAD-flow-scripts at $FLOW_HOME (/opt/orfs/flow unless set) and the IHP SG13G2 kit at $PDK_ROOT. Only a last line of `SIGNOFF PASS` from `signoff run signoff/ketrad.toml` is signed off. An item not met stands in signoff/pending with its reason, and CI prints that list. It now holds one row, ci_time_two_cores, because a clean-clone run held to two cores has not been timed against the plan's 100 minutes.
 
 ## Ports
 

@@ -26,7 +26,7 @@ A dummy cell is the core cell with its own short Metal2 and Metal3 stubs in plac
 
 ## Ties
 
-Every row's n-well stripe runs through the three tap columns, where an ntap on the VDD rail ties it, and a ptap on the VSS rail sits in the p-substrate of every row of every tap column. The farthest N+ area is 15.2 um from a tie (LU.b allows 20 um).
+Every row's n-well stripe runs through the three tap columns, where an ntap on the VDD rail ties it, and a ptap on the VSS rail sits in the p-substrate of every row of every tap column. The farthest N+ area is 15.4 um from a tie, in the reference row (LU.b allows 20 um).
 
 ## Reference row
 
@@ -50,20 +50,20 @@ The figure shows the left end of the reference row in build/layout/array.gds, wi
 
 ## Results
 
-Figures from the extracted array come from Magic's extraction in `signoff run signoff/array.toml` (build/s2/array_run) and from benches that simulate that netlist.
+Figures from the extracted array come from Magic's extraction in `signoff run signoff/array.toml` in the CI run of commit 2802ca8 (build/signoff/array) and from benches that simulate that netlist.
 
 | figure | value | run |
 |---|---|---|
 | cell pitch | 3.345 by 3.345 um | layout/array.py |
-| array, ties included | 63.81 by 60.21 um, 3842 um² | `signoff run signoff/array.toml` |
+| array with the reference row, ties included | 63.81 by 74.11 um, 4729 um² (3842 um² without the row) | `signoff run signoff/array.toml` |
 | DRC, kit deck | no violation | same run |
-| LVS | 972 devices and 66 ports match | same run |
-| C_RBL, column 5 | 25.1 fF at tt, 24.7 to 25.5 fF over the five corners (schematic estimate 12.9 fF) | `array_loads` in the same run, extracted |
-| C_WBL, column 5 | 11.6 fF at tt (schematic estimate 2.5 fF) | same, extracted |
+| LVS | 1134 devices and 84 ports match | same run |
+| C_RBL, column 5 | 28.1 fF at tt, 27.7 to 28.6 fF over the five corners (25.1 fF before the reference row, schematic estimate 12.9 fF) | `array_loads` in the same run, extracted |
+| C_WBL, column 5 | 14.7 fF at tt (11.6 fF before the reference row, schematic estimate 2.5 fF) | same, extracted |
 | C_SN, cell (9, 5) at 0.45 V in hold | 5.17 fF at tt, 4.97 to 5.37 fF over the corners (schematic 3.51 fF) | same, extracted |
-| qcrit, worse row parity | 1.50 fC at tt, 1.78 fC at sf_cold, the same in even and odd rows | `qcrit` in the CI run of commit f4d38eb, extracted array (doc/notes/plate-coupling.md for the earlier split) |
-| LU.b, worst N+ area | 15.2 um | layout/rules.py |
-| space beside a wide line | no wide line has a run above 1 um within 0.48 um of another shape | layout/rules.py |
+| qcrit, worse row parity | 1.50 fC at tt, 1.78 fC at sf_cold in even rows and 1.68 fC in odd rows | `qcrit` in the CI run of commit 2802ca8, extracted array and read slices |
+| LU.b, worst N+ area | 15.4 um | layout/rules.py |
+| space beside a wide line | no violation | layout/rules.py in the same CI run |
 
 Of the 1.94 fF of wiring on SN in cell (9, 5), 0.71 fF goes to VSS (mostly the TopMetal1 plane), 0.19 fF to its own RBL, 0.15 fF to WBL, 0.13 fF to RSL and 0.13 to 0.15 fF to each of the four neighbouring storage nodes. The rest of C_SN is the MIM and the two junctions and gates.
 
@@ -89,7 +89,7 @@ The subcircuit's ports are in the order `wbl0 wbl1 wbl2 wwlb0 wwlb1 wwlb2 rbl0 r
 
 ### Results
 
-The window's figures come from `signoff run signoff/array.toml --only drc,lvs,pex --out build/window/array_run`, and its capacitances from Magic's extraction in that run (build/window/array_run/netlists/window.spice, the same netlist that `signoff extract signoff/array.toml window` writes). The array's figures beside them come from the array's netlist of the same run. The full `signoff run signoff/array.toml` (build/signoff/array) passes with the window listed, with the array's LVS still at 972 devices and both planted faults caught.
+The window's figures come from `signoff run signoff/array.toml --only drc,lvs,pex --out build/window/array_run`, and its capacitances from Magic's extraction in that run (build/window/array_run/netlists/window.spice, the same netlist that `signoff extract signoff/array.toml window` writes). The array's figures beside them come from the array's netlist of the same run. The full `signoff run signoff/array.toml` (build/signoff/array) passes with the window listed, with the array's LVS then at 972 devices, before the reference row was drawn, and both planted faults caught.
 
 | figure | value | run |
 |---|---|---|
@@ -119,17 +119,19 @@ The figure shows the whole of build/layout/window.gds with the same layers as th
 
 ## Read slice
 
-One column's read path and StrongARM comparator with its SR latch are drawn as one leaf, read_slice, by layout/read_slice.py (to build/layout/read_slice.gds). Its schematic, circuits/read_slice.spice, joins circuits/read_path.spice and circuits/strongarm.spice, so LVS compares like with like. The slice is exactly one column pitch wide, 3.345 um, and 35.12 um tall. Its RBL is a Metal2 track at the array cell's RBL position, so sixteen slices placed side by side under the array, in the same orientation, meet the sixteen RBLs, with a 1 um gap under the middle tap column. The read path keeps its own supply, vdd_read, and the comparator vdd_comparators, because the power bench meters them apart.
+One column's read path and StrongARM comparator with its SR latch are drawn as one leaf, read_slice, by layout/read_slice.py (to build/layout/read_slice.gds). Its schematic, circuits/read_slice.spice, joins circuits/read_path.spice and circuits/strongarm.spice, so LVS compares like with like. The slice is exactly one column pitch wide, 3.345 um, and 34.33 um tall. Its RBL is a Metal2 track at the array cell's RBL position, so sixteen slices placed side by side under the array, in the same orientation, meet the sixteen RBLs, with a 1 um gap under the middle tap column. The read path keeps its own supply, vdd_read, and the comparator vdd_comparators, because the power bench meters them apart.
 
 From the top down:
 
 - The precharge PMOS (two fingers) and the load switch sit directly under RBL, and the twenty 0.3 um fingers of the mirror load follow in one column with their gates along x. The bias block's four-finger reference must be drawn with its gates the same way when it is drawn.
 - The enable inverter, an n-well tie and a substrate tie sit beside the read column.
-- The comparator's input pair is split into four fingers a device (W 0.375 um, L 0.3 um), drawn in the order AABBBBAA with a dummy finger tied to TAIL at each end, so both devices have one centroid along the slice. Each pair of fingers shares its drain. The tail device sits under the pair.
-- The rest of the comparator is a ladder of rungs, PMOS on the left in the comparator's own n-well and NMOS on the right, one gate across both. The comparator's well keeps NW.b1's 1.8 um from the read column's well.
+- The comparator's input pair, beside the mirror load, is split into four fingers a device (W 0.375 um, L 0.3 um), drawn in the order AABBBBAA with a dummy finger tied to TAIL at each end, so both devices have one centroid along the slice. Each pair of fingers shares its drain. DN leaves on a rail beside the VREF heads and DP on a rail of the same length beside the RBL heads, and VREF and RBL come down over their own heads on Metal3.
+- The rest of the comparator lies below the load and the pair, across the whole pitch, as two halves mirrored about the middle of the pitch, the DN side on the left and the DP side on the right: the tail device with one strobe gate across both halves, the reset devices and latch PMOS, the latch NMOS, and the output inverters. XN and XP cross once each, on Metal3. The SR latch sits at the bottom, mirrored so that SET enters on the left and RESET on the right.
+
+The first drawing stacked the whole comparator in one ladder, and its unequal wiring on the latch and pair drains moved the extracted offset by -84 mV at tt. In the mirrored drawing the extracted slice trips within 2 mV of the schematic at every corner (doc/notes/slice-offset-balance.md).
 
 Every port is labelled in the top cell: rbl at the top edge, q and qb on Metal2 at the bottom edge, and the control, bias, reference and supply lines on Metal3 lines across the whole width, so neighbouring slices join them by abutment. Magic reads two Via1 or Via2 cuts 0.22 um apart as one contact, which shorted two Metal2 tracks in the first drawing, so tracks that carry vias at the same height keep their cuts 0.24 um apart (doc/notes/slice-via-merge.md).
 
 ![The read slice](layout_read_slice.png)
 
-The figure shows the whole of build/layout/read_slice.gds, top up, with the array's layers. It is drawn by `$PYTHON_EXE scripts/plot_layout.py build/layout/read_slice.gds --window -0.3 -0.3 3.7 35.4 --width 200 --out doc/layout_read_slice.png`.
+The figure shows the whole of build/layout/read_slice.gds, top up, with the array's layers. It is drawn by `$PYTHON_EXE scripts/plot_layout.py build/layout/read_slice.gds --window -0.3 -0.3 3.7 34.6 --width 200 --out doc/layout_read_slice.png`.

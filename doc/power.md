@@ -46,20 +46,20 @@ What is left out:
 
 ## Results at tt
 
-Run: the `power` bench in the CI run of commit af63636 (build/signoff/ketrad/spec/power/tt). The analog figures are from the transistor-level runs with the extracted array, the reference row's schematic and the periphery's schematics. The controller is a gate-level estimate.
+Run: the `power` bench in the CI run of commit 2802ca8 (build/signoff/ketrad/spec/power/tt). The analog figures are from the transistor-level runs with the extracted array and its reference row, the sixteen extracted read slices and the schematics of the rest of the periphery. The controller is a gate-level estimate.
 
 | part | plain scan, HOLD = 10 (uA) | host-timed scan (uA) | source |
 |---|---|---|---|
-| master current, bias mirror | 1.020 | 1.017 | transistor level |
-| VREF buffer | 0.089 | 0.088 | transistor level |
-| read paths and array | 0.168 | 0.193 | transistor level, extracted array |
-| row and column drivers | 2.487 | 1.569 | transistor level |
-| comparators | 0.144 | 0.141 | transistor level |
-| analog part | 3.909 | 3.008 | transistor level |
+| master current, bias mirror | 1.019 | 1.017 | transistor level |
+| VREF buffer | 0.089 | 0.089 | transistor level |
+| read paths and array | 0.186 | 0.212 | transistor level, extracted array and read slices |
+| row and column drivers | 2.483 | 1.562 | transistor level |
+| comparators | 0.178 | 0.171 | transistor level, extracted read slices |
+| analog part | 3.956 | 3.050 | transistor level |
 | scan controller | 3.240 | 3.468 | gate-level estimate |
-| total | 7.149 | 6.477 | against at most 10 |
+| total | 7.196 | 6.518 | against at most 10 |
 
-The plain scan's window was 1830.1 ns with 288.7 pC, and the idle current was 1.041 uA. The host-timed window was 3040.1 ns with 200.7 pC, and the hold current with CLK stopped was 1.033 uA. Both scans read back right. avg_current is 7.15 uA, from the plain scan. The controller has 141 flip-flops and 5 clock gates, used 364 pJ in the plain scan's window and 391 pJ in the host-timed one (with CLK stopped for two periods), and leaks 253 nW.
+The plain scan's window was 1830.1 ns with 292.7 pC, and the idle current was 1.048 uA. The host-timed window was 3040.1 ns with 204.7 pC, and the hold current with CLK stopped was 1.035 uA. Both scans read back right. avg_current is 7.20 uA, from the plain scan. The drawn read slices added about 0.05 uA to the read paths and comparators against the schematic blocks of the CI run of af63636 (7.149 and 6.477 uA in all). The controller has 141 flip-flops and 5 clock gates, used 364 pJ in the plain scan's window and 391 pJ in the host-timed one (with CLK stopped for two periods), and leaks 253 nW.
 
 Before the reference row, the CI run of commit f4d38eb gave 6.574 and 5.567 uA, with the drivers at 2.183 and 0.936 uA and the controller at 2.997 and 3.208 uA. The row adds a write step, a seventeenth read and sixteen WBLB gates, and the drivers' share rose by 0.30 uA in the plain scan and 0.63 uA in the host-timed one. A reference '1' holds its read gate at full VDD and sinks more than a 2T '1' from RSL, which the drivers' meter carries, but we did not trace the rise further.
 
@@ -67,8 +67,8 @@ The drivers drew less in the run of f4d38eb than in the first CI run of the micr
 
 The host-timed scan's read drew less charge than the plain scan's. The row drivers carry the read current of the '1' cells, so a '1' read after a hold of about 2.4 us, which has drooped, sinks less charge.
 
-A longer internal hold adds about 0.59 pJ a cycle in the controller (654 pJ at HOLD = 500), and EN stays low through it. With the analog part of the HOLD = 10 scan, which was not simulated at longer holds, the estimate (`python3 benches/controller_power.py build/lead/ctl_hN --hold N` on the RTL of commit af63636) crosses 10 uA between HOLD = 576 (6.082 uA for the controller, 9.991 uA in all) and HOLD = 577 (10.005 uA). The prescaler makes the controller's share step a little, so HOLD = 574 gives 9.998 uA. The longest internal hold under 10 uA is therefore 576 cycles, 5.8 us. Longer holds are timed by the host with CLK stopped, at about 6.5 uA whatever their length.
+A longer internal hold adds about 0.59 pJ a cycle in the controller (654 pJ at HOLD = 500), and EN stays low through it. With the analog part of the HOLD = 10 scan (3.956 uA), which was not simulated at longer holds, the estimate (`python3 benches/controller_power.py build/lead/ctl_hN --hold N` on the RTL of commit 2802ca8) crosses 10 uA between HOLD = 564 (6.031 uA for the controller, 9.987 uA in all) and HOLD = 565 (10.001 uA). The prescaler makes the controller's share step a little, so HOLD = 568 gives 10.006 uA, and every hold that was run from 565 to 572, and 576, lies above 10 uA. The longest internal hold under 10 uA is therefore 564 cycles, 5.6 us. Longer holds are timed by the host with CLK stopped, at about 6.5 uA whatever their length.
 
 The first release's controller, ungated through the hold and with EN high from START, used 459 pJ for the scan of HOLD = 10 (4.01 uA, CI run of commit 4fa36bb).
 
-ngspice's analysis took 347 s for the plain deck and 387 s for the host-timed deck in the same CI run, which run at the same time. Synthesis, the two gate-level simulations and OpenSTA together take about 5 s.
+ngspice's analysis took 15.6 CPU-minutes for the two decks together in the same CI run (scripts/cpu_time.py), which run at the same time. Synthesis, the two gate-level simulations and OpenSTA together take about 5 s.

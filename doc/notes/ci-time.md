@@ -152,3 +152,7 @@ Each bench's five corners are taken at the mean of its tt and ss_cold runs. Only
 The offset bench simulates the extracted slice as its comparator and read path, with its two fixture read paths kept on the schematic, because two more extracted slices took its 31 runs at tt from 10 to 48 CPU-minutes. Its step limit went from 0.2 to 1 ns, which took the 31 runs at tt from 23.3 to 13.6 CPU-minutes and moved the band from -26.32 to +37.53 mV to -26.40 to +37.45 mV (0.5 ns gave 16.3 CPU-minutes and -26.37 to +37.56 mV). The comparator fault left ketrad.toml, where it reran the whole offset bench, for the slice's own row in signoff/read_slice.toml. That configuration halves RBL - VREF in twelve short trials a sample, in place of a 2 mV staircase, and its row and fault took 0.3 CPU-minutes together (build/signoff/read_slice), against 14.5 for the staircase's 30 samples at tt alone. These runs were made on the same working tree but are not kept.
 
 With the model at 15.4, the reference cell at 1.3 and the array's configuration at 0.2 CPU-minutes from the run of af63636, the check comes to about 142 CPU-minutes against the budget of 160. ff_hot, sf_cold and fs_hot were not run, and the CI run of the drawn slices gives the measured figure.
+
+### The run of 2802ca8
+
+The clean-clone `.ci/run` of commit 2802ca8, alone on the machine but for two short single-corner runs of the slice bench, ended in SIGNOFF PASS for array.toml, read_slice.toml and ketrad.toml in 22.3 minutes, with 126.4 CPU-minutes of ngspice analysis: qcrit 37.6, scan 33.3, power 15.6, model 14.3, read 14.3, offset 9.6, reference_cell 0.9, the slice's row and its fault 0.5, and the array's configuration 0.2. That is about 16 CPU-minutes under the estimate above. The whole-macro decks ran faster than at tt in the trials, which ran two at a time beside other work. The plan's bound for a run held to two cores, 100 minutes, was not measured.

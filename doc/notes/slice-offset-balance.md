@@ -63,6 +63,8 @@ The slice is 34.33 um tall, against 35.12 um before. It is DRC clean in the kit'
 | sf_cold | +21.3 | +21.5 | +3.5 to +45.5 | 10.8 | -9.9 to +55.2 |
 | fs_hot | +29.6 | +29.8 | +7.8 to +59.8 | 13.6 | -7.9 to +74.0 |
 
+These figures come from the bench's first deck, a 2 mV staircase on RBL. The present deck halves RBL - VREF in twelve trials a sample, with the bias line's load on PBIAS and a tighter charge tolerance, and gives the datasheet's figures, within about 2 mV of these.
+
 The row passes at every corner, with 1 mV to spare at fs_hot. That margin belongs to the circuit, not to the layout. The schematic's own 30 samples at fs_hot give -25.0 to +87.1 mV (sigma 18.7 mV) with the same seeds.
 
 ## Remaining differences
@@ -74,4 +76,6 @@ In an array the next slice's read column faces DP and RBL at about the same dist
 
 ## Planted fault
 
-The fault comparator_pair_minimum still applies, and its slice is DRC clean and matches LVS, but the row no longer fails under it. The patched slice's 3 sigma band runs from -40.4 to +61.7 mV at tt (sigma 17.0 mV) and from -49.8 to +72.5 mV at fs_hot (sigma 20.4 mV). Its mean stays near +11 mV, so only the wider spread marks it, and a band of ±75 mV cannot see a sigma of 17 to 20 mV. A limit on sigma would, since the sized pair gives 12.0 mV at tt and 10.8 to 13.6 mV over the five corners.
+The fault comparator_pair_minimum still applies, and its slice is DRC clean and matches LVS, but the row no longer fails under it. The patched slice's 3 sigma band runs from -40.4 to +61.7 mV at tt (sigma 17.0 mV) and from -49.8 to +72.5 mV at fs_hot (sigma 20.4 mV). Its mean stays near +11 mV, so only the wider spread marks it, and a band of ±75 mV cannot see a sigma of 17 to 20 mV. The macro's offset row did not catch it either, because it sees the comparator through the bitline's gain (sigma 10.3 mV, band -25.0 to +36.8 mV at tt, against 10.8 mV without the fault).
+
+The slice's row is planted with comparator_pair_long instead, an input pair lengthened to 1 um as if for matching. Its gates then carry about three times the kickback onto the floating bitline, and the extracted slice trips at +68.6 mV at tt, against +25.6 mV. The minimum pair stays in tests/faults/ as a listed miss.
