@@ -185,7 +185,7 @@ Six changes came after the review and have not been reviewed yet: the MIM on eve
      - The second release's additions would take CI past its limit on 2 cores.
      - serious
      - A budget per bench, savings in simulated time and solver only.
-     - CPU total printed by CI: 142.9 CPU-minutes for commit bea084b, 167.5 for cd7b5e8, 134.7 for af63636 and 126.4 for 2802ca8 with the drawn read slices, against 160. The run of 2802ca8 took 22.3 minutes on 8 cores against 30, with the comparator fault moved to the slice's own short row and the read deck's step limit raised to 5 ns (doc/notes/ci-time.md): run. A clean-clone run held to two cores: not yet run.
+     - CPU total printed by CI: 142.9 CPU-minutes for commit bea084b, 167.5 for cd7b5e8, 134.7 for af63636 and 126.4 for 2802ca8 with the drawn read slices, against 160. The run of 2802ca8 took 22.3 minutes on 8 cores against 30, with the comparator fault moved to the slice's own short row and the read deck's step limit raised to 5 ns (doc/notes/ci-time.md): run. A clean-clone run of 24f4a27 held to two cores: 75.7 minutes against 100, SIGNOFF PASS: run.
    * - R29
      - The model bench cannot take its terms from the whole extracted array within its budget.
      - serious

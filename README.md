@@ -86,7 +86,7 @@ The Makefile builds the project's own Python environment in build/venv from requ
 
 `make scan` prints `upsets = 1`, `upset_row = 9` and `upset_column = 4` for the strike that the scan bench injects into the inverted checkerboard, `ref_upsets = 0`, and `misreads = 0` when every other cell, the reference row's too, reads its written value.
 
-The project needs `signoff`, the sign-off tool installed on this machine, and ngspice 45 with d_cosim, Icarus Verilog 13, Yosys, OpenROAD with OpenSTA (`sta`), OpenROAD-flow-scripts at $FLOW_HOME (/opt/orfs/flow unless set) and the IHP SG13G2 kit at $PDK_ROOT. Only a last line of `SIGNOFF PASS` from `signoff run signoff/ketrad.toml` is signed off. An item not met stands in signoff/pending with its reason, and CI prints that list. It now holds one row, ci_time_two_cores, because a clean-clone run held to two cores has not been timed against the plan's 100 minutes.
+The project needs `signoff`, the sign-off tool installed on this machine, and ngspice 45 with d_cosim, Icarus Verilog 13, Yosys, OpenROAD with OpenSTA (`sta`), OpenROAD-flow-scripts at $FLOW_HOME (/opt/orfs/flow unless set) and the IHP SG13G2 kit at $PDK_ROOT. Only a last line of `SIGNOFF PASS` from `signoff run signoff/ketrad.toml` is signed off. An item not met stands in signoff/pending with its reason, and CI prints that list. It is empty: a clean-clone run of commit 24f4a27 held to two cores (taskset) ended in SIGNOFF PASS in 75.7 minutes, against the plan's 100 (doc/notes/ci-time.md).
 
 ## Ports
 

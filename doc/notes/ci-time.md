@@ -155,4 +155,4 @@ With the model at 15.4, the reference cell at 1.3 and the array's configuration 
 
 ### The run of 2802ca8
 
-The clean-clone `.ci/run` of commit 2802ca8, alone on the machine but for two short single-corner runs of the slice bench, ended in SIGNOFF PASS for array.toml, read_slice.toml and ketrad.toml in 22.3 minutes, with 126.4 CPU-minutes of ngspice analysis: qcrit 37.6, scan 33.3, power 15.6, model 14.3, read 14.3, offset 9.6, reference_cell 0.9, the slice's row and its fault 0.5, and the array's configuration 0.2. That is about 16 CPU-minutes under the estimate above. The whole-macro decks ran faster than at tt in the trials, which ran two at a time beside other work. The plan's bound for a run held to two cores, 100 minutes, was not measured.
+The clean-clone `.ci/run` of commit 2802ca8, alone on the machine but for two short single-corner runs of the slice bench, ended in SIGNOFF PASS for array.toml, read_slice.toml and ketrad.toml in 22.3 minutes, with 126.4 CPU-minutes of ngspice analysis: qcrit 37.6, scan 33.3, power 15.6, model 14.3, read 14.3, offset 9.6, reference_cell 0.9, the slice's row and its fault 0.5, and the array's configuration 0.2. That is about 16 CPU-minutes under the estimate above. The whole-macro decks ran faster than at tt in the trials, which ran two at a time beside other work. A clean-clone `.ci/run` of commit 24f4a27, which changed only documents, held to two cores with taskset, ended in SIGNOFF PASS for all three configurations in 75.7 minutes with 134.5 CPU-minutes of analysis, against the plan's 100 minutes on two cores.
