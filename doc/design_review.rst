@@ -196,5 +196,10 @@ Six changes came after the review and have not been reviewed yet: the MIM on eve
      - moderate
      - Host-timed holds are MODE = 2, and HOLD = 0 stays the shortest internal hold (3 cycles).
      - ``logic`` bench cases HOLD_FOUND = 0 written back as HOLD and MODE = 1 with HOLD = 0, each with DONE rising: run.
+   * - R31
+     - The datasheet gave HOLDING 13 cycles after START, not 17, and left unstated avg_current's stopped clock and the 6T node that qcrit_ratio strikes.
+     - moderate
+     - Stated in the datasheet and README.
+     - Documents only: none.
 
 The review of the second-release plan also noted that the comparator fault patched only the schematic, so it would stop moving the offset once the read slice was drawn. The drawn slice now has its own offset row in signoff/read_slice.toml, and its planted fault, an input pair drawn long in the schematic and the layout, is rebuilt with the layout and caught there. The former fault, a pair of minimum fingers, widens the slice's offset sigma from 12.0 to 17.3 mV at tt but stays inside both offset rows, and is kept as a listed miss (doc/datasheet.md, Planted faults).

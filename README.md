@@ -40,11 +40,11 @@ The array with its reference row and each column's read slice (read path and com
 |---|---|---|---|---|
 | function_typical, function | 0 misread cells | 0 at every corner with the inverse checkerboard, UPSETS = 1 at (9, 4), the reference row read right with REF_UPSETS = 0 | all five | extracted array with its reference row and extracted read slices, `scan` |
 | qcrit | at most 2 fC | 1.50 fC tt, 1.26 ss_cold, 1.78 sf_cold, 1.78 ff_hot, 1.42 fs_hot, the worse of even and odd rows, each the least charge above which every cell of the row parity flipped (ladder steps of 6%) | all five | extracted array and read slices, `qcrit` |
-| qcrit_ratio (stretch 10) | at least 4 | 21.8 tt, 19.6 ss_cold, 13.8 sf_cold, 21.1 ff_hot, 26.5 fs_hot, the minimum 6T cell's ladder running to 100 fC in steps of 15% | all five | extracted array and read slices, and the 6T cell on transistors, `qcrit` |
+| qcrit_ratio (stretch 10) | at least 4 | 21.8 tt, 19.6 ss_cold, 13.8 sf_cold, 21.1 ff_hot, 26.5 fs_hot, the minimum 6T cell's ladder running to 100 fC in steps of 15%, the 6T struck on its '0' node by the same pulse as the 2T's '0', d_s = 1 um (tau 0.225 ns). The same pulse on the 6T's '1' node flips it at less charge: with that node the ratio misses the stretch's 10 at sf_cold, and at d_s = 0.5 um it falls under the row's 4 | all five | extracted array and read slices, and the 6T cell on transistors, `qcrit` |
 | offset | 3 sigma at most 50 mV | sigma 10.5 mV, band -26.5 to +36.2 mV (schematic of the first release: sigma 10.7 mV, -29.3 to +35.0 mV) | tt, 30 samples | extracted read slice, cell and bias on the schematic, `offset` |
 | read_time | at most 50 ns | 10.31 ns tt, 10.57 ss_cold, 10.42 sf_cold, 10.22 ff_hot, 10.28 fs_hot | all five | extracted array and read slices, `read` |
 | vref_pm | at least 60 deg | 100 tt, 75 ss_cold, 91 sf_cold, 81 ff_hot, 91 fs_hot | all five | schematic, `vref_loop` |
-| avg_current | at most 10 uA | 7.20 uA for a scan of HOLD = 10 (3.96 uA on the analog macro, 3.24 uA for the controller), 6.52 uA for a host-timed hold that fills the period (3.05 and 3.47 uA); the figure is the larger | tt | extracted array and read slices, `power`; the controller's share is a gate-level estimate (doc/power.md) |
+| avg_current | at most 10 uA | 7.20 uA for a scan of HOLD = 10 (3.96 uA on the analog macro, 3.24 uA for the controller), 6.52 uA for a host-timed hold that fills the period (3.05 and 3.47 uA); the figure is the larger. Both hold with CLK stopped between scans: with a 100 MHz CLK left running, the controller's clocked cells alone take the average over the specification's 10 uA | tt | extracted array and read slices, `power`; the controller's share is a gate-level estimate (doc/power.md) |
 | model_qcrit | within 15% | 2.2% tt, 1.7 ss_cold, 0.2 ff_hot, 2.0 sf_cold, 3.1 fs_hot | all five | model against the struck cell of the extracted window, schematic read path, `model` (doc/model.md) |
 | hold_found (stretch) | at least 300 ns | 360 ns (36 cycles), CEILING set at 64 cycles | ff_hot | extracted array, `make holdsearch` outside CI with the RTL of commit b4f50d6 (sweeps/holdsearch_ff_hot.txt), not rerun with the controller that reads the reference row |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | RTL | Icarus, `logic` |
@@ -95,7 +95,7 @@ The project needs `signoff`, the sign-off tool installed on this machine, and ng
 | VDD, VSS | supply | 1.08 to 1.32 V |
 | IBIAS | in | master current, 1 uA into the bias mirror |
 | VREF_IN | in | read reference, VDD - 0.3 V, high impedance |
-| CLK | in | 100 MHz, must run from before START is asserted until BUSY falls |
+| CLK | in | 100 MHz, must run from before START is asserted until BUSY falls; must be stopped once BUSY falls to meet the average supply current |
 | RST_N | in | asynchronous reset, active low |
 | START | in | starts one scan, or one hold search when MODE = 1; must be held until BUSY rises and dropped before BUSY falls; ignored while BUSY; in a host-timed hold, wakes the read |
 | MODE[1:0] | in | 0 scan, 1 hold search, 2 host-timed scan (3 is taken as 0) |
@@ -108,7 +108,7 @@ The project needs `signoff`, the sign-off tool installed on this machine, and ng
 | HOLDING | out | a host-timed hold is under way, from the edge that drops BUSY after the write until DONE rises |
 | REF_UPSETS[4:0] | out | reference-row cells that read other than written, summed over every scan of a run, saturating at 31 |
 
-A host that gates CLK with BUSY can never start a scan, because the controller needs a clock edge to see START. Every analog control is parked by the edge that clears BUSY, so the clock may stop after that.
+A host that gates CLK with BUSY can never start a scan, because the controller needs a clock edge to see START. Every analog control is parked by the edge that clears BUSY, so the clock can stop there, and it must stop for the average supply current to stay within its row.
 
 ## Operation
 

@@ -1,6 +1,6 @@
 # ketrad datasheet
 
-ketrad counts particle upsets in a 16 by 16 array of two-transistor floating-node cells on IHP SG13G2. A scan writes a checkerboard, leaves every storage node floating for a hold time set by the host, reads every cell back and reports how many cells changed and where the first one is. Nothing restores a written node, so a '0' cell is upset by about a femtocoulomb on its storage node, a small fraction of what a minimum 6T cell needs. The macro runs from one 1.08 to 1.32 V supply from -40 to 125 C, with a 1 uA master current and a 100 MHz clock from outside, and draws about 7.2 uA on average at one scan every 100 us.
+ketrad counts particle upsets in a 16 by 16 array of two-transistor floating-node cells on IHP SG13G2. A scan writes a checkerboard, leaves every storage node floating for a hold time set by the host, reads every cell back and reports how many cells changed and where the first one is. Nothing restores a written node, so a '0' cell is upset by about a femtocoulomb on its storage node, a small fraction of what a minimum 6T cell needs. The macro runs from one 1.08 to 1.32 V supply from -40 to 125 C, with a 1 uA master current and a 100 MHz clock from outside, and draws about 7.2 uA on average at one scan every 100 us with CLK stopped between scans. With a 100 MHz CLK left running, the controller's clocked cells alone take the average over the specification's 10 uA.
 
 Each cell is a PMOS write device MW and an NMOS read device MR on one storage node SN, with the kit's smallest MIM stacked over it. A '1' is written as VDD and a '0' as the degraded level that MW passes (about 0.45 V at tt). At read, RSL of the selected row falls, a mirror load sources 5 uA into each bitline, and a StrongARM comparator per column decides against VREF one clock cycle later. A cell whose MR sinks more than the load reads '1'. A SystemVerilog scan controller sequences the array and also searches for the longest hold that still reads clean. A seventeenth row of sixteen delay-hardened 7T cells is written, held and read in every scan as a reference, and its misreads are counted apart (Reference row, below).
 
@@ -13,7 +13,7 @@ Figures in this sheet come from the CI run of `signoff run signoff/ketrad.toml` 
 | VDD, VSS | supply | 1.08 to 1.32 V |
 | IBIAS | in | master current, 1 uA into the bias mirror |
 | VREF_IN | in | read reference, VDD - 0.3 V, high impedance |
-| CLK | in | 100 MHz, must run from before START until BUSY falls, and may stop after that |
+| CLK | in | 100 MHz, must run from before START until BUSY falls; must be stopped once BUSY falls to meet the average supply current |
 | RST_N | in | asynchronous reset, active low |
 | START | in | starts one scan, or one hold search when MODE = 1; held until BUSY rises; ignored while BUSY; in a host-timed hold, wakes the read once it has been low |
 | MODE[1:0] | in | 0 scan, 1 hold search, 2 host-timed scan (3 is taken as 0), latched at START |
@@ -39,7 +39,7 @@ All times are in cycles of CLK (10 ns).
 
 Row r is strobed exactly HOLD + 3r cycles after the write ends, which the logic bench checks on every strobe. HOLD = 0 is the shortest hold, 3 cycles.
 
-In a host-timed scan (MODE = 2) the controller writes, parks every analog control with the bitlines precharged and drops BUSY with HOLDING raised on the same edge, 13 cycles after the edge that takes START. The host may then stop CLK. With CLK running again, the next START that follows a low START raises BUSY and EN, and row 0 is strobed 128 cycles later, so row 0's hold is the host's wait plus at least 128 cycles. That START latches nothing, and INVERT and MODE keep the values of the first. HOLDING falls as DONE rises. At 125 C the host's wait should stay under 74 us, set by retention (Long holds, below), and at room temperature it may fill the 100 us period. A scan with HOLD = 10 takes 1.83 us from START to DONE at tt (`power`). Read time, from the selected RSL at 50% to the last q at 50% with the controller's timing, is 10.22 to 10.57 ns over the corners against the specification's 50 ns (`read`, extracted array and read slices). The bitline crosses VREF within about 1 ns, so the clock cycle, not the cell, sets it.
+In a host-timed scan (MODE = 2) the controller writes, parks every analog control with the bitlines precharged and drops BUSY with HOLDING raised on the same edge, 17 cycles after the edge that takes START. The host may then stop CLK. With CLK running again, the next START that follows a low START raises BUSY and EN, and row 0 is strobed 128 cycles later, so row 0's hold is the host's wait plus at least 128 cycles. That START latches nothing, and INVERT and MODE keep the values of the first. HOLDING falls as DONE rises. At 125 C the host's wait should stay under 74 us, set by retention (Long holds, below), and at room temperature it may fill the 100 us period. A scan with HOLD = 10 takes 1.83 us from START to DONE at tt (`power`). Read time, from the selected RSL at 50% to the last q at 50% with the controller's timing, is 10.22 to 10.57 ns over the corners against the specification's 50 ns (`read`, extracted array and read slices). The bitline crosses VREF within about 1 ns, so the clock cycle, not the cell, sets it.
 
 In a hold search the hold doubles from 8 cycles up to the ceiling on HOLD, each trial scanning both checkerboards, and then bisects to one cycle. HOLD_FOUND = floor(0.75 (H + 45)) - 45, where H is the longest clean hold, because row 15 floats H + 45 cycles. At ff_hot the search on transistors found 36 cycles (360 ns) with CEILING set at 64 cycles (`make holdsearch`, sweeps/holdsearch_ff_hot.txt, extracted array), against the stretch goal of 300 ns.
 
@@ -49,11 +49,11 @@ In a hold search the hold doubles from 8 cycles up to the ceiling on HOLD, each 
 |---|---|---|---|---|
 | function_typical, function | 0 misread cells | 0 at every corner with the inverse checkerboard, one upset counted at (9, 4), the reference row read right and REF_UPSETS = 0 | all five | extracted array with its reference row and extracted read slices, `scan` |
 | qcrit | at most 2 fC | 1.50 tt, 1.26 ss_cold, 1.78 ff_hot, 1.78 sf_cold, 1.42 fs_hot | all five | extracted array and read slices, `qcrit` |
-| qcrit_ratio (stretch 10) | at least 4 | 13.8 (sf_cold) to 26.5 (fs_hot) | all five | extracted array and the 6T cell on transistors, `qcrit` |
+| qcrit_ratio (stretch 10) | at least 4 | 13.8 (sf_cold) to 26.5 (fs_hot), the 6T struck on its '0' node by the same pulse as the 2T's '0', d_s = 1 um (tau 0.225 ns); the same pulse on its '1' node flips it at less charge, and with that node the ratio misses the stretch's 10 at sf_cold and falls under 4 at d_s = 0.5 um | all five | extracted array and the 6T cell on transistors, `qcrit` |
 | offset | 3 sigma within 50 mV | sigma 10.5 mV, band -26.5 to +36.2 mV | tt, 30 samples | extracted read slice with the cell and bias on the schematic, `offset` |
 | read_time | at most 50 ns | 10.22 (ff_hot) to 10.57 ns (ss_cold) | all five | extracted array and read slices, `read` |
 | vref_pm | at least 60 deg | 75 (ss_cold) to 100 deg (tt) | all five | schematic, `vref_loop` |
-| avg_current | at most 10 uA | 7.20 uA (HOLD = 10), 6.52 uA (host-timed hold of the whole period) | tt | extracted array and read slices, the rest of the periphery on the schematic, controller as a gate-level estimate, `power` |
+| avg_current | at most 10 uA | 7.20 uA (HOLD = 10), 6.52 uA (host-timed hold of the whole period), with CLK stopped between scans; with a 100 MHz CLK left running, the controller's clocked cells alone take the average over 10 uA | tt | extracted array and read slices, the rest of the periphery on the schematic, controller as a gate-level estimate, `power` |
 | model_qcrit | within 15% | 0.2 (ff_hot) to 3.1% (fs_hot) | all five | model against the extracted window's cell, `model` |
 | hold_found (stretch) | at least 300 ns | 360 ns, CEILING set at 64 cycles | ff_hot | extracted array, `make holdsearch` outside CI, RTL of commit b4f50d6 |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | RTL | Icarus, `logic` |
@@ -108,7 +108,7 @@ The left plot is the qcrit row on the extracted array, the worse of even and odd
 
 Row 16 holds sixteen delay-hardened cells (circuits/reference_cell.spice) on the array's WBL and RBL, with their own WBLB, WL_REF and RSL_REF. Each is two cross-coupled inverters whose loop runs through a delay from Q to the input D of the inverter that drives QB, as in the 7T cell of "The Effects of Total Ionizing Dose on the SEU Cross-section of SOI SRAMs" (Figure 1(b)). The delay is 86 squares of rhigh (117 kohm at tt) into a 29 fF MIM, so R·C is 3.4 ns at tt, 5.5 ns at ss_cold and 1.9 ns at ff_hot. A strike on Q or QB must outlast it to flip the cell. D is poly, gate and MIM only, so a strike can reach Q and QB alone. An access pair on WL_REF writes the cell from WBL and WBLB, and a read device on Q, sized as the 2T cell's MR, reads it through RSL_REF with the polarity of a 2T '1'. The controller writes the row in its own step before the 2T rows, reads it after row 15 and counts its misreads on REF_UPSETS, not on UPSETS.
 
-The reference cell bench (benches/reference_cell.py) writes the cell at each corner through the column drivers, bisects the charge that flips it at Q and at QB, each in the direction that its junctions collect, with the specification's strike, and strikes the minimum 6T of the qcrit bench in the same run. The search stops at 1 pC, so a top figure is a lower bound. It also reads a '1' and a '0' cell twice without a rewrite.
+The reference cell bench (benches/reference_cell.py) writes the cell at each corner through the column drivers, bisects the charge that flips it at Q and at QB, each in the direction that its junctions collect, with the specification's strike, and strikes the minimum 6T of the qcrit bench in the same run. The 6T is struck as in the qcrit row, on its '0' node, lifted by the same pulse as the 2T's '0' at d_s = 1 um (tau 0.225 ns). The same pulse on its '1' node, pulled down through the off NMOS's drain, flips it at less charge. With that node the qcrit_ratio row misses the stretch's 10 at sf_cold, and at d_s = 0.5 um it falls under the row's 4. The search stops at 1 pC, so a top figure is a lower bound. It also reads a '1' and a '0' cell twice without a rewrite.
 
 | corner | reference, weaker node (fC) | minimum 6T (fC) | ratio | 2T array, qcrit row (fC) | paper's 7T, strike at D (fC) |
 |---|---|---|---|---|---|
