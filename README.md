@@ -44,7 +44,7 @@ The array with its reference row and each column's read slice (read path and com
 | offset | 3 sigma at most 50 mV | sigma 10.5 mV, band -26.5 to +36.2 mV (schematic of the first release: sigma 10.7 mV, -29.3 to +35.0 mV) | tt, 30 samples | extracted read slice, cell and bias on the schematic, `offset` |
 | read_time | at most 50 ns | 10.31 ns tt, 10.57 ss_cold, 10.42 sf_cold, 10.22 ff_hot, 10.28 fs_hot | all five | extracted array and read slices, `read` |
 | vref_pm | at least 60 deg | 100 tt, 75 ss_cold, 91 sf_cold, 81 ff_hot, 91 fs_hot | all five | schematic, `vref_loop` |
-| avg_current | at most 10 uA | 7.20 uA for a scan of HOLD = 10 (3.96 uA on the analog macro, 3.24 uA for the controller), 6.52 uA for a host-timed hold that fills the period (3.05 and 3.47 uA); the figure is the larger. Both hold with CLK stopped between scans: with a 100 MHz CLK left running, the controller's clocked cells alone take the average over the specification's 10 uA | tt | extracted array and read slices, `power`; the controller's share is a gate-level estimate (doc/power.md) |
+| avg_current | at most 10 uA | 7.20 uA for a scan of HOLD = 10 (3.96 uA on the analog macro, 3.24 uA for the controller), 6.52 uA for a host-timed hold that fills the period (3.05 and 3.47 uA); the figure is the larger. Both hold with CLK stopped once BUSY falls: with a 100 MHz CLK left running, the controller's clocked cells alone take the average over the specification's 10 uA | tt | extracted array and read slices, `power`; the controller's share is a gate-level estimate (doc/power.md) |
 | model_qcrit | within 15% | 2.2% tt, 1.7 ss_cold, 0.2 ff_hot, 2.0 sf_cold, 3.1 fs_hot | all five | model against the struck cell of the extracted window, schematic read path, `model` (doc/model.md) |
 | hold_found (stretch) | at least 300 ns | 360 ns (36 cycles), CEILING set at 64 cycles | ff_hot | extracted array, `make holdsearch` outside CI with the RTL of commit b4f50d6 (sweeps/holdsearch_ff_hot.txt), not rerun with the controller that reads the reference row |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | RTL | Icarus, `logic` |

@@ -53,7 +53,7 @@ In a hold search the hold doubles from 8 cycles up to the ceiling on HOLD, each 
 | offset | 3 sigma within 50 mV | sigma 10.5 mV, band -26.5 to +36.2 mV | tt, 30 samples | extracted read slice with the cell and bias on the schematic, `offset` |
 | read_time | at most 50 ns | 10.22 (ff_hot) to 10.57 ns (ss_cold) | all five | extracted array and read slices, `read` |
 | vref_pm | at least 60 deg | 75 (ss_cold) to 100 deg (tt) | all five | schematic, `vref_loop` |
-| avg_current | at most 10 uA | 7.20 uA (HOLD = 10), 6.52 uA (host-timed hold of the whole period), with CLK stopped between scans; with a 100 MHz CLK left running, the controller's clocked cells alone take the average over 10 uA | tt | extracted array and read slices, the rest of the periphery on the schematic, controller as a gate-level estimate, `power` |
+| avg_current | at most 10 uA | 7.20 uA (HOLD = 10), 6.52 uA (host-timed hold of the whole period), with CLK stopped once BUSY falls; with a 100 MHz CLK left running, the controller's clocked cells alone take the average over 10 uA | tt | extracted array and read slices, the rest of the periphery on the schematic, controller as a gate-level estimate, `power` |
 | model_qcrit | within 15% | 0.2 (ff_hot) to 3.1% (fs_hot) | all five | model against the extracted window's cell, `model` |
 | hold_found (stretch) | at least 300 ns | 360 ns, CEILING set at 64 cycles | ff_hot | extracted array, `make holdsearch` outside CI, RTL of commit b4f50d6 |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | RTL | Icarus, `logic` |
